@@ -5,10 +5,13 @@ CONFIG := signoff/ellwakerx.toml
 export TMPDIR := /tmp
 
 SEQ := build/seq
+LAYOUT := build/layout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+JOBS ?= $(shell nproc)
 
-.PHONY: all seq test chain signoff converge clean
+.PHONY: all seq layout test chain signoff converge crossings mismatch clean
 
-all: seq
+all: seq layout
 
 seq: $(SEQ)/wur_seq.spice $(SEQ)/wur_seq_listening.spice
 
@@ -27,17 +30,31 @@ $(SEQ)/wur_seq_generic.json: rtl/wur_seq.sv synth/wur_seq_generic.ys
 $(SEQ)/wur_seq_listening.spice: $(SEQ)/wur_seq_generic.json synth/seq_xspice.py
 	$(PYTHON) synth/seq_xspice.py $< $@
 
+layout: $(LAYOUT)/wur_det.gds $(LAYOUT)/wur_bbamp.gds
+
+$(LAYOUT)/%.gds: layout/%.py
+	mkdir -p $(LAYOUT)
+	$(KLAYOUT_PYTHON) $< $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-chain: seq
+chain: seq layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
 
-signoff: seq
+signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
 
-converge: seq
+converge: seq layout
 	$(PYTHON) analysis/converge.py $(CONFIG)
+
+crossings: seq layout
+	$(SIGNOFF) sim crossings/ellwakerx_crossings.toml s11 rfloop loop wake pd detconv chain \
+		--corner ss_cold,ff_hot_lowv,ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out build/crossings
+
+mismatch: seq layout
+	$(SIGNOFF) sim mismatch/ellwakerx_mismatch.toml chain loop --corner ff_hot --samples 30 -j $(JOBS) \
+		--out build/mismatch
 
 clean:
 	rm -rf build

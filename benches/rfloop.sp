@@ -9,7 +9,7 @@ xmatch rf_in lna_in vss wur_match
 xamp lna_in lna_out pb vdd vss wur_lna_amp
 xfb lna_out rf_end vss wur_lna_fb
 xdet lna_out vb det_p det_n pb vdd vss wur_det
-xbb det_p det_n out nb fs_bb vdd vss wur_bbamp
+xbb det_p det_n out out nb fs_bb vdd vss wur_bbamp
 xbias iref nb pb vb pd pdb fs_bias vdd vss wur_bias
 xaon en clk rail_good pd pdb vdd_seq clk_seq seq_fs_bias seq_fs_bb seq_ready fs_bias fs_bb ready vdd vss wur_aon
 xseq clk_seq en rail_good seq_fs_bias seq_fs_bb seq_ready vdd_seq vss wur_seq_listening

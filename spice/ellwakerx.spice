@@ -1,17 +1,18 @@
 .subckt ellwakerx vdd vss rf_in out en clk iref ready
-xcore vdd vss rf_in out en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias seq_fs_bb seq_ready ellwakerx_core
+xcore vdd vss rf_in out out en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias seq_fs_bb seq_ready ellwakerx_core
 xseq clk_seq en rail_good seq_fs_bias seq_fs_bb seq_ready vdd_seq vss wur_seq
 .ends ellwakerx
 
 * everything but the sequencer, so that the listening benches can put its model in place
-.subckt ellwakerx_core vdd vss rf_in out en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias seq_fs_bb
+* fb is the top of the band-pass feedback resistor, joined to out by the level above
+.subckt ellwakerx_core vdd vss rf_in out fb en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias seq_fs_bb
 + seq_ready
 
 * receive chain
 xmatch rf_in lna_in vss wur_match
 xlna lna_in lna_out pb vdd vss wur_lna
 xdet lna_out vb det_p det_n pb vdd vss wur_det
-xbb det_p det_n out nb fs_bb vdd vss wur_bbamp
+xbb det_p det_n out fb nb fs_bb vdd vss wur_bbamp
 
 * bias and control
 xbias iref nb pb vb pd pdb fs_bias vdd vss wur_bias

@@ -1,9 +1,9 @@
-.subckt wur_bbamp_ota inp inn out nb vdd vss
+.subckt wur_bbamp det_p det_n out fb nb fs_bb vdd vss
 
 * input pair, 50 um2 each for flicker noise
 * nfet_01v8_lvt, because det_p falls to 0.52 v at ff_hot and the tail still needs 0.1 v
 xmin1 stage1_ref inn tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmin2 stage1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xmin2 stage1 det_p tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * tail, 4 ua
 xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,16 +27,24 @@ xmsink2 out nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xrz stage1 comp vss sky130_fd_pr__res_high_po_0p35 l=90
 xcc comp out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-.ends wur_bbamp_ota
-
-.subckt wur_bbamp_net det_n inn out fs_bb vdd vss
-
 * feedback network
 * r1 plus the replica's 23 to 25 kohm sets the gain with r2, and with c1 a recovery time
-* constant of 2.7 to 3.8 us over the corners
-xr2 out inn vss sky130_fd_pr__res_high_po_0p35 l=400
+* constant of 2.7 to 3.8 us over the corners. r2 runs from fb, joined to out above this cell,
+* so that the loop can be opened on the drawn cell.
+xr2a fb r2a vss sky130_fd_pr__res_high_po_0p35 l=50
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=50
+xr2c r2b r2c vss sky130_fd_pr__res_high_po_0p35 l=50
+xr2d r2c r2d vss sky130_fd_pr__res_high_po_0p35 l=50
+xr2e r2d r2e vss sky130_fd_pr__res_high_po_0p35 l=50
+xr2f r2e r2f vss sky130_fd_pr__res_high_po_0p35 l=50
+xr2g r2f r2g vss sky130_fd_pr__res_high_po_0p35 l=50
+xr2h r2g inn vss sky130_fd_pr__res_high_po_0p35 l=50
 xr1 inn hold vss sky130_fd_pr__res_high_po_0p35 l=20
-xc1 hold det_n sky130_fd_pr__cap_mim_m3_1 w=185 l=185
+
+* c1, 68 pf in 25 equal units
+* bottom plates on det_n, the replica's low-impedance output, where their 0.45 pf to
+* substrate only adds to the replica's own output capacitor
+xc1 hold det_n sky130_fd_pr__cap_mim_m3_1 w=37 l=37 m=25
 
 * fast-settle hold
 * a transmission gate shorts r1 while fs_bb is high. half-size dummies on both sides take back
@@ -50,9 +58,4 @@ xdmp_hold hold fs_bb hold vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xdmn_inn inn fs_bb_n inn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdmp_inn inn fs_bb inn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-.ends wur_bbamp_net
-
-.subckt wur_bbamp det_p det_n out nb fs_bb vdd vss
-xota det_p inn out nb vdd vss wur_bbamp_ota
-xnet det_n inn out fs_bb vdd vss wur_bbamp_net
 .ends wur_bbamp

@@ -31,6 +31,6 @@ xsrep2 det_n pb srep2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 p
 * both branches get the same corner, near 3 mhz, so the noise of vb and pb cancels in the
 * band-pass. 1 pf still holds the detector source against the carrier on its gate.
 xcdet det_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcrep det_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcrep det_n vss sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6
 
 .ends wur_det

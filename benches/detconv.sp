@@ -1,0 +1,59 @@
+ellwakerx front-end conversion, det_p - det_n for a cw carrier at 868 MHz
+.include blocks.inc
+.include ../spice/ellwakerx.spice
+.include listening.inc
+
+.param prf_dbm=-55
+.param vpk={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
+
+vdd vdd 0 {vdd}
+vref refrail 0 {vdd}
+iref refrail iref 1u
+dclamp iref refrail dcomp
+.model dcomp d(is=1e-14)
+
+ven en 0 {vdd}
+vclk clk 0 0
+
+* carrier from the operating point on, behind 50 ohm
+brf rf_src 0 v = {vpk} * sin(2 * pi * 868e6 * time)
+rsrc rf_src rf_in 50
+
+xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
+
+* correlator load
+rload out 0 2meg
+cload out 0 10p
+
+.save v(xdut.xcore.det_p) v(xdut.xcore.det_n) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(vdd)
+* the band-pass pulls det_n while c1 recharges after the carrier starts (about 3 us), so the
+* shift is read over the last 2 us of 15 us
+.tran 40p 15u 0 40p
+
+.control
+op
+let quiet_v = v(xdut.xcore.det_p) - v(xdut.xcore.det_n)
+run
+let fs_bias_level = abs(v(xdut.xcore.fs_bias))
+let fs_bb_level = abs(v(xdut.xcore.fs_bb))
+meas tran fs_bias_max max fs_bias_level
+meas tran fs_bb_max max fs_bb_level
+meas tran ready_min min v(ready)
+let fs_max = fs_bias_max
+if fs_bb_max > fs_max
+  let fs_max = fs_bb_max
+end
+let ready_frac = ready_min / v(vdd)[0]
+echo "seq_fs_max_v = $&fs_max"
+echo "seq_ready_min_frac = $&ready_frac"
+
+let detected = v(xdut.xcore.det_p) - v(xdut.xcore.det_n)
+meas tran late avg detected from=13u to=15u
+meas tran early avg detected from=11u to=13u
+* a pmos follower's source falls with the carrier, so the conversion is printed as a drop
+let det_drop_uv = (quiet_v - late) * 1e6
+let det_drift_uv = (late - early) * 1e6
+echo "det_drop_uv = $&det_drop_uv"
+echo "det_drift_uv = $&det_drift_uv"
+.endc
+.end
