@@ -6,6 +6,7 @@ export TMPDIR := /tmp
 
 SEQ := build/seq
 LAYOUT := build/layout
+MERGED := build/merged
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
@@ -30,11 +31,14 @@ $(SEQ)/wur_seq_generic.json: rtl/wur_seq.sv synth/wur_seq_generic.ys
 $(SEQ)/wur_seq_listening.spice: $(SEQ)/wur_seq_generic.json synth/seq_xspice.py
 	$(PYTHON) synth/seq_xspice.py $< $@
 
-layout: $(LAYOUT)/wur_det.gds $(LAYOUT)/wur_bbamp.gds
+layout: $(LAYOUT)/wur_det.gds $(LAYOUT)/wur_bbamp.gds $(MERGED)/wur_det.spice $(MERGED)/wur_bbamp.spice
 
 $(LAYOUT)/%.gds: layout/%.py
 	mkdir -p $(LAYOUT)
 	$(KLAYOUT_PYTHON) $< $@
+
+$(MERGED)/%.spice: $(LAYOUT)/%.gds spice/%.spice layout/extract.py
+	$(PYTHON) layout/extract.py $* $< spice/$*.spice $@
 
 test:
 	$(PYTHON) -m pytest -q tests

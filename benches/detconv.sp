@@ -31,9 +31,12 @@ cload out 0 10p
 .tran 40p 15u 0 40p
 
 .control
+* the operating point's plot is gone after the transient, so its level is kept as text
 op
-let quiet_v = v(xdut.xcore.det_p) - v(xdut.xcore.det_n)
+let quiet = v(xdut.xcore.det_p) - v(xdut.xcore.det_n)
+set quiet_text = "$&quiet"
 run
+let quiet_v = $quiet_text
 let fs_bias_level = abs(v(xdut.xcore.fs_bias))
 let fs_bb_level = abs(v(xdut.xcore.fs_bb))
 meas tran fs_bias_max max fs_bias_level

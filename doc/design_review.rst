@@ -123,4 +123,5 @@ cases. Each was run as the shortest bench that shows it.
      - The RF amplifier's header line has no filter and settles with the other PMOS mirrors.
        The wake bench holds its current and the lna_out level to their fitted final values
        from ready onwards.
-     - ``wake`` at every corner: rows ``wake_lna_current`` and ``wake_lna_level`` (within 5%)
+     - ``wake`` at every corner: rows ``lna_startup_current`` and ``lna_startup_level`` (within
+       5%), now among the specification's rows
