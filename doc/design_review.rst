@@ -59,9 +59,11 @@ Plan review
    * - R6
      - Gate lines parked at the rails take about 53 us to charge from 1 uA at ss_cold.
      - serious
-     - Mirror levels are sized to charge in 10 us or less at ss_cold, and fs_bias doubles the
-       PMOS line's charging current.
+     - Mirror levels are sized to charge in 10 us or less at ss_cold. The PMOS line runs at
+       1 uA at all times, through a diode of four units, and has no fast-settle boost,
+       because the end of a boost stepped det_p - det_n by 0.5 to 0.9 mV.
      - ``wake`` prints each gate line's distance from final when fs_bias falls
+       (GATE_ERR_FIGURES)
    * - R7
      - A model built from linear amplifier gain and a detector coefficient misses the
        amplifier's own rectification.
@@ -125,3 +127,68 @@ cases. Each was run as the shortest bench that shows it.
        from ready onwards.
      - ``wake`` at every corner: rows ``lna_startup_current`` and ``lna_startup_level`` (within
        5%), now among the specification's rows
+
+Review of the drawn core
+------------------------
+
+A reading of the plan for the drawn core and of the first landing's circuits and benches, with
+nothing simulated, raised six more cases. R15 and R16 are errors in this project's own
+documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R11
+     - Carrier lost to capacitance on lna_out and the detector gate. Each femtofarad on
+       lna_out costs about 0.3 dB of output, and Cc's bottom plate with the gate route was
+       estimated at 1.5 to 1.9 dB against 1.7 dB of margin at ff_hot. Removing the top-level
+       estimate on lna_out would hide the route.
+     - serious
+     - A budget before drawing (1 fF on lna_out in the cell, 3 fF on the gate with Cc's
+       plate), Cc over the gate with Rg beside it. The gate reached 4.6 fF, most of it Cc's
+       own plate, and cost 1.86 dB at tt, so the followers were narrowed from 20 to 10 um,
+       which halves their own gate capacitance. The top level keeps every route estimate.
+     - ``chain`` at every corner over mismatch on the extracted core (row
+       ``sensitivity``); ``make mismatch`` at ff_hot; the capacitances in the design notes
+   * - R12
+     - Trapezoidal integration overstates the drive where the tank is off resonance, so a
+       convergence check at tt alone cannot see the error at ff_hot.
+     - serious
+     - ``make converge`` runs tt, ss_cold and ff_hot, each against half the step and reltol
+       1e-5. The step stays at 40 ps.
+     - ``make converge``, recorded in the design notes
+   * - R13
+     - An extraction with every current-source unit and dummy as its own device triples the
+       chain's run time, and CI would not close.
+     - serious
+     - The models configuration simulates Magic extractions with parallel units merged
+       (``layout/extract.py``, the cells' ``extracted`` key). Shorted dummies are dropped from
+       it, as LVS drops them.
+     - timed runs and CI time in the design notes
+   * - R14
+     - The loop bench opened the band-pass inside wur_bbamp through its inner subcircuits,
+       which the sign-off does not replace, so it would keep simulating the schematic
+       op-amp once the cell is drawn.
+     - moderate
+     - R2's top end is the port fb of wur_bbamp, joined to out at the top level. The loop
+       benches open the loop between out and fb.
+     - ``loop`` (row ``loop_phase_margin``) and wur_bbamp's own ``bbloop`` (row
+       ``bbamp_loop_phase_margin``) on the extracted cell
+   * - R15
+     - The design notes gave C1 as 185 pF and 190 pF. The netlist's C1 is 185 by 185 um of
+       MIM, about 68 pF.
+     - moderate
+     - Notes corrected. C1 is drawn as 25 units of 37 by 37 um, the netlist's total.
+     - LVS of wur_bbamp
+   * - R16
+     - Row R6 above said that fs_bias doubles the PMOS line's charging current. That boost
+       was removed in the first landing.
+     - moderate
+     - R6 now states the circuit as built.
+     - ``wake`` at every corner, gate-line distances at the fs_bias release

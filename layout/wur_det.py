@@ -87,26 +87,27 @@ def contact_strip(x, y0, y1, metal=True):
 
 
 def follower(x, y, gate_top, gate_bottom, source_strap, drain_strap):
-    """pfet_01v8_lvt w=20 l=0.5 centred on (x, y), in its own n-well tapped beside the source.
+    """pfet_01v8_lvt w=10 l=0.5 centred on (x, y), in its own n-well tapped beside the source.
 
-    Source and drain are contacted over 5 and 4 um at opposite ends of the width, because
-    full-width contact strips add about 0.7 fF from the gate to det_p and vss.
+    Source and drain are contacted over 3.3 and 2.6 um at opposite ends of the width, because
+    full-width contact strips add to the gate's capacitance to det_p and vss. The source span
+    is the longer one, so that it reaches both the det_p and the det_n strap.
     """
-    rect("diff", x - 0.54, y - 10, x + 0.54, y + 10)
-    rect("psdm", x - 0.665, y - 10.125, x + 0.665, y + 10.125)
-    rect("lvtn", x - 0.43, y - 10.18, x + 0.43, y + 10.18)
-    rect("poly", x - 0.25, y - 10.485, x + 0.25, y + 10.485)
-    rect("nwell", x - 1.35, y - 10.2, x + 0.72, y + 10.2)
+    rect("diff", x - 0.54, y - 5, x + 0.54, y + 5)
+    rect("psdm", x - 0.665, y - 5.125, x + 0.665, y + 5.125)
+    rect("lvtn", x - 0.43, y - 5.18, x + 0.43, y + 5.18)
+    rect("poly", x - 0.25, y - 5.485, x + 0.25, y + 5.485)
+    rect("nwell", x - 1.35, y - 5.2, x + 0.72, y + 5.2)
 
     source, drain = x - 0.39, x + 0.39
-    contact_strip(source, y + source_span[0], y + source_span[1], [(source_strap - 0.6, source_strap + 0.6)])
+    contact_strip(source, y + source_span[0], y + source_span[1], [(source_strap - 0.3, source_strap + 0.3)])
     contact_strip(drain, y + drain_span[0], y + drain_span[1], [(drain_strap - 0.6, drain_strap + 0.6)])
-    tap("n", x - 1.17, y - 10, x - 0.88, y + 10)
+    tap("n", x - 1.17, y - 5, x - 0.88, y + 5)
     rect("li", x - 1.17, y + source_span[0] + 0.1, source, y + source_span[1] - 0.1)
 
     for side, used in ((1, gate_top), (-1, gate_bottom)):
         if used:
-            yc = y + side * 10.32
+            yc = y + side * 5.32
             rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
             rect("li", x - 0.25, yc - 0.085, x + 0.25, yc + 0.085)
             rect("npc", x - 0.185, yc - 0.185, x + 0.185, yc + 0.185)
@@ -187,15 +188,15 @@ ring = (strip_start - 0.77, strip_y["dummy_low"] - 0.945, strip_end + 0.77, stri
 ring_low, ring_high = ring[1] + 0.145, ring[3] - 0.145
 
 # followers, cc and rg
-xf, yf = 89.5, 11.0
+xf, yf = 89.5, 7.0
 follower_pitch = 3.4
-source_span, drain_span = (-6.0, -1.0), (5.0, 9.0)
+source_span, drain_span = (-3.9, -0.6), (1.9, 4.5)
 det_p_bus = row_pitch + bus_offset["det_p"] + 0.15
-det_n_bus = row_pitch + bus_offset["det_n"] + 0.15
-vss_bus = yf + 7.0
-vb_line = yf - 10.915
-gate_stack = (xf, yf + 10.32)
-cc_x, cc_y, cc_size = xf - 1.65, 21.7, 10.0
+det_n_bus = bus_offset["det_n"] + 0.15
+vss_bus = yf + 3.2
+vb_line = yf - 5.915
+gate_stack = (xf, yf + 5.32)
+cc_x, cc_y, cc_size = xf - 1.65, 12.7, 10.0
 rg_x, rg_start, rg_length = 98.3, -0.62, 20.0
 rg_top = (rg_x, rg_start + rg_length + 3.08)
 
@@ -228,12 +229,12 @@ for r in range(rows):
             via("via1", source, y + bus_offset[source_net] + 0.15)
             via("via1", drain, y + bus_offset[drain_net] + 0.15)
 
-    # row buses, det_p and det_n of the second row run on to the followers
+    # row buses, det_p of the second row and det_n of the first run on to the followers
     for net, offset in bus_offset.items():
         right = trunk[net] + 0.25
         if r == 1 and net == "det_p":
             right = xf - 0.14
-        if r == 1 and net == "det_n":
+        if r == 0 and net == "det_n":
             right = xf + follower_pitch - 0.14
         rect("met2", unit_pitch - 0.1, y + offset, right, y + offset + 0.3)
         via("via1", trunk[net], y + offset + 0.15)
@@ -275,18 +276,18 @@ stack(strip_start + 0.16, -0.6, "li", "met1")
 # followers: dummy, replica, detector, replica, dummy
 for kind, k in [("dummy", -2), ("rep", -1), ("det", 0), ("rep", 1), ("dummy", 2)]:
     x = xf + k * follower_pitch
-    source_strap = {"det": det_p_bus, "rep": det_n_bus, "dummy": yf - 3.5}[kind]
+    source_strap = {"det": det_p_bus, "rep": det_n_bus, "dummy": yf - 2.25}[kind]
     source, drain = follower(x, yf, kind != "rep", kind == "rep", source_strap, vss_bus)
     via("via1", drain, vss_bus)
     if kind != "dummy":
         via("via1", source, source_strap)
     if kind == "rep":
-        rect("li", x - 0.085, vb_line - 0.085, x + 0.085, yf - 10.235)
+        rect("li", x - 0.085, vb_line - 0.085, x + 0.085, yf - 5.235)
     if kind == "dummy":
         # gate, source, drain and well on vss, so that lvs drops it
-        stack(x, yf + 10.32, "li", "met1")
-        rect("met1", x - 0.16, yf + 10.16, drain + 0.13, yf + 10.48)
-        rect("met1", drain - 0.13, ring_high - 0.2, drain + 0.13, yf + 10.3)
+        stack(x, yf + 5.32, "li", "met1")
+        rect("met1", x - 0.16, yf + 5.16, drain + 0.13, yf + 5.48)
+        rect("met1", drain - 0.13, ring_high - 0.2, drain + 0.13, yf + 5.3)
         rect("met1", source - 0.13, source_strap - 0.15, drain, source_strap + 0.15)
         via("mcon", drain, ring_high)
 rect("met2", xf - 2 * follower_pitch - 0.55, vss_bus - 0.15, xf + 2 * follower_pitch + 0.55, vss_bus + 0.15)
