@@ -10,7 +10,7 @@ MERGED := build/merged
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all seq layout test chain signoff converge crossings mismatch clean
+.PHONY: all seq layout pictures test chain signoff converge crossings mismatch clean
 
 all: seq layout
 
@@ -39,6 +39,11 @@ $(LAYOUT)/%.gds: layout/%.py
 
 $(MERGED)/%.spice: $(LAYOUT)/%.gds spice/%.spice layout/extract.py
 	$(PYTHON) layout/extract.py $* $< spice/$*.spice $@
+
+pictures: layout
+	for cell in wur_det wur_bbamp; do \
+		klayout -zz -r layout/picture.py -rd gds=$(LAYOUT)/$$cell.gds -rd png=doc/pictures/$$cell.png; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

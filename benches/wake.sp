@@ -35,7 +35,7 @@ cload out 0 10p
 .save v(xdut.xcore.nb) v(xdut.xcore.pb) v(xdut.xcore.vb) v(xdut.xcore.lna_out) v(xdut.xcore.det_p) v(xdut.xcore.det_n)
 .save v(xdut.xseq.count_0) v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
 .save @m.xdut.xcore.xlna.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
-.tran 20n 300u
+.tran 20n 200u
 
 .control
 run
@@ -80,7 +80,7 @@ end
 
 * gate lines against their final values when fs_bias falls
 if t_fs > t_en & t_en > 0
-  let t_end = 299.9u
+  let t_end = 199.9u
   foreach line nb pb vb
     meas tran at_fs find v(xdut.xcore.$line) at=$&t_fs
     meas tran at_end find v(xdut.xcore.$line) at=$&t_end
@@ -104,7 +104,7 @@ if t_fsbb > t_en & t_en > 0
   echo "fs_bb_release_out_uv = $&step"
 end
 
-meas tran idd_avg avg i(vdd) from=260u to=300u
+meas tran idd_avg avg i(vdd) from=160u to=200u
 let idd_active_ua = -idd_avg * 1e6
 echo "idd_active_ua = $&idd_active_ua"
 

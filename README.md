@@ -71,35 +71,49 @@ reasons.
 
 ## Set-up
 
-The tools are ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with NumPy and pytest,
-and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The tools are ngspice, Magic, Netgen, KLayout with its Python module, Yosys (with read_slang),
+Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure is on the pending list.
 
-Run the chain at tt and print its 125 kHz amplitude (`vout_uvp`, about 10 minutes):
+Build the sequencer's netlists, the two drawn blocks and their merged extractions:
+
+    make seq layout
+
+Run the chain at tt and print its 125 kHz amplitude (`vout_uvp`):
 
     make chain
 
-Run the tests of the measurement scripts:
+Run the tests of the measurement and extraction scripts:
 
     python3 -m pytest -q tests
 
-`make signoff` runs the whole sign-off, and `make converge` repeats the tt chain run with half
-the time step and reltol ten times tighter and fails if the amplitude moves by 0.3 dB or more.
+`make signoff` runs the macro's sign-off. `.ci/run` builds everything and runs the sign-off
+of every configuration in `signoff/`. Three longer records are make targets outside CI, each
+written up in `doc/` with the run that made it:
+
+| target | what it runs |
+|---|---|
+| `make converge` | the chain at tt, ss_cold and ff_hot against half the time step and reltol ten times tighter; fails if the amplitude moves by 0.3 dB or more |
+| `make crossings` | s11, rfloop, loop, wake, pd, detconv and chain at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`) |
+| `make mismatch` | the chain and the loop bench at ff_hot with 30 fixed-seed mismatch samples (`mismatch/ellwakerx_mismatch.toml`) |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `ellwakerx.spice` |
+| `layout/` | the klayout.db scripts of wur_det and wur_bbamp, the merged extraction and the layout picture |
 | `rtl/` | the sequencer in SystemVerilog |
 | `synth/` | Yosys scripts and the scripts that turn their output into SPICE and XSPICE netlists |
 | `benches/` | ngspice decks, one a bench |
 | `analysis/` | amplitude fit, settling fit, noise listing and convergence check |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (the macro, and each drawn block), the specification's limits and the pending list |
+| `crossings/`, `mismatch/` | configurations of the records outside CI, which include the macro's |
+| `doc/` | design review, design notes, crossings record and layout pictures |
 
-The listening benches (chain, chain58, s11, noise, loop, rfloop) replace the sequencer's
+The listening benches (chain, chain58, s11, noise, loop, rfloop, detconv, bbloop) replace the sequencer's
 standard cells by an event-driven XSPICE model of the same RTL with its flip-flops preset to the
 listening state (`build/seq/wur_seq_listening.spice`, made by `make seq`). The wake and
 power-down benches simulate the synthesised standard cells.
