@@ -59,7 +59,7 @@ converge: seq layout
 
 crossings: seq layout
 	$(SIGNOFF) sim crossings/ellwakerx_crossings.toml s11 rfloop loop wake pd detconv chain \
-		--corner ss_cold,ff_hot_lowv,ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out build/crossings
+		--corner ff_hot_lowv,ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out build/crossings
 
 mismatch: seq layout
 	$(SIGNOFF) sim mismatch/ellwakerx_mismatch.toml chain loop --corner ff_hot --samples 30 -j $(JOBS) \

@@ -95,7 +95,7 @@ written up in `doc/` with the run that made it:
 | target | what it runs |
 |---|---|
 | `make converge` | the chain at tt, ss_cold and ff_hot against half the time step and reltol ten times tighter; fails if the amplitude moves by 0.3 dB or more |
-| `make crossings` | s11, rfloop, loop, wake, pd, detconv and chain at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`) |
+| `make crossings` | s11, rfloop, loop, wake, pd, detconv and chain at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`); the slow and cold crossing is ss_cold, which the sign-off runs |
 | `make mismatch` | the chain and the loop bench at ff_hot with 30 fixed-seed mismatch samples (`mismatch/ellwakerx_mismatch.toml`) |
 
 ## Layout of the repository
