@@ -63,7 +63,8 @@ Plan review
        1 uA at all times, through a diode of four units, and has no fast-settle boost,
        because the end of a boost stepped det_p - det_n by 0.5 to 0.9 mV.
      - ``wake`` prints each gate line's distance from final when fs_bias falls
-       (GATE_ERR_FIGURES)
+       (at most 0.003 mV on nb and pb and 0.33 mV on vb at every corner, schematic record of
+       commit 28194b6's circuits; the extracted figures are in the README's run)
    * - R7
      - A model built from linear amplifier gain and a detector coefficient misses the
        amplifier's own rectification.

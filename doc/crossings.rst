@@ -1,0 +1,126 @@
+Crossings
+=========
+
+The sign-off corners pair slow devices with high resistors and capacitors, cold and low
+supply (ss_cold), and fast devices with low passives, hot and high supply (ff_hot). The
+specification's ranges allow three more crossings, which ``make crossings`` runs once
+outside CI with every block's shortest bench and one chain run
+(``crossings/ellwakerx_crossings.toml``). The slow and cold crossing is ss_cold itself,
+whose figures come from the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - ff_hot_lowv
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.62
+     - -20
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.98
+     - 85
+     - high
+
+The three crossings were run by ``make crossings`` on the circuits of commit b3e237e, with
+wur_det and wur_bbamp simulated from their merged extractions and every other block from
+its schematic. The run took 37 minutes on 4 of 8 cores (129 CPU-minutes) beside other work.
+The ss_cold column is from the CI run of commit 28194b6, the sign-off run named in the
+README. pd runs at ff_hot in the
+sign-off and was not run at ss_cold, where leakage is lowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (bench)
+     - limit
+     - ss_cold
+     - ff_hot_lowv
+     - ss_rc_low
+     - ff_rc_high
+   * - output at -55 dBm, uVp (chain)
+     - at least 113
+     - 349.5
+     - 170.1
+     - 301.7
+     - 192.6
+   * - S11, dB (s11)
+     - at most -6
+     - -7.16
+     - -7.31
+     - -6.77
+     - -6.72
+   * - band-pass loop margin, deg (loop)
+     - at least 55
+     - 74.8
+     - 61.0
+     - 63.5
+     - 72.2
+   * - RF loop margin, deg (rfloop)
+     - at least 45
+     - 85.9
+     - 87.4
+     - 87.3
+     - 86.2
+   * - front-end conversion, uV (detconv)
+     - at least 20
+     - 59.1
+     - 28.6
+     - 55.6
+     - 30.8
+   * - enable to ready, us (wake)
+     - at most 100
+     - 58.5
+     - 22.5 (wrong, see below)
+     - 57.5
+     - 58.5
+   * - output baseline from ready, uV (wake)
+     - at most 50
+     - 0.42
+     - **168.3, missed**
+     - 0.015
+     - 0.31
+   * - listening supply current, uA (wake)
+     - at most 18 at tt
+     - 16.79
+     - 17.50
+     - 17.35
+     - 17.28
+   * - power-down current, nA (pd)
+     - at most 100 at ff_hot
+     - not run
+     - 23.0
+     - 0.38
+     - 41.7
+
+Every other row of the macro's configuration (the listening checks, the switched rail and
+counter at the clear, and the RF amplifier's start-up) held at every crossing.
+
+S11 keeps 0.7 dB of margin at the two passive crossings, against 1.1 dB at the sign-off
+corners. The tank capacitance is shared between the series MIM and the transistors and pad,
+so a crossing that moves them in opposite directions detunes it most.
+
+The wake run at ff_hot_lowv fails. fs_bias and fs_bb are low from the moment rail_good
+rises, so the sequence skips its fast-settle phases and raises ready after the guard count
+alone, 22.5 us after en, with the gate lines far from final (pb 691 mV, vb 423 mV) and the
+output baseline 168 uV from its final value. At this corner rail_good rises while the clock
+is high, so the clock gate opens and gives the flip-flops a rising edge at the same instant
+as their asynchronous set and reset release. The D input of fs_bias and fs_bb equals their
+set value then, so a flip-flop that resolves the edge keeps it. A run of the first 8 us of
+the same deck with a 1 ns largest step kept fs_bias and fs_bb high and the synchroniser
+took the edge as intended, while the bench's 20 ns largest step let ngspice resolve both
+flip-flops low. The release of an asynchronous set on a clock edge is a recovery violation
+in silicon as well, so the fix belongs in the circuit. The clock gate must open later than
+the clear releases, for example through a second delay on its enable, so that no clock edge
+can meet the release. The case is listed in ``signoff/pending`` until that fix is built and
+the crossing is run again.

@@ -14,6 +14,18 @@ in a non-inverting band-pass amplifies it by about ten, and a bias tree with pow
 fast-settle switches feeds every block. A synthesised sequencer on a switched rail holds
 fast-settle for a counted number of clock cycles after enable and then raises ready.
 
+The detector and the band-pass amplifier are drawn by klayout.db scripts (`layout/`), clean in
+the kit's KLayout DRC deck, Magic's full rules and LVS, and every bench of the macro simulates
+them from their extracted layout. The match, the RF amplifier, the bias tree and the
+always-on control are schematics with estimated wire loads, and so are the routes between
+blocks.
+
+| wur_det | wur_bbamp |
+|---|---|
+| ![wur_det layout, 101 by 34 um](doc/pictures/wur_det.png) | ![wur_bbamp layout, 191 by 237 um](doc/pictures/wur_bbamp.png) |
+
+The pictures are made by `make pictures` (`layout/picture.py`) from the built layouts.
+
 ```
           56 nH (Q 10)                                wur_det                      wur_bbamp
 rf_in --[ wur_match ]-- lna_in --[ wur_lna ]-- lna_out --Cc--+-- detector --- det_p ----(+)\
@@ -39,35 +51,63 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/ellwakerx.toml` on commit 6ca8958
-(2026-12-20), from the schematic (every block is hand-written SPICE with estimated wire loads;
-nothing is drawn yet). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and
-capacitors high) and ff_hot (1.98 V, 85 C, low).
+The extracted figures below come from the CI run of commit 28194b6 (2026-12-21): `.ci/run`
+in a clean clone, which runs `signoff run` on `signoff/ellwakerx.toml`, `signoff/wur_det.toml`
+and `signoff/wur_bbamp.toml`. In them wur_det and wur_bbamp are simulated from their extracted
+layouts (Magic extractions with parallel units merged, by `layout/extract.py`; wur_bbamp's own
+configuration uses the sign-off's full extraction), and every other block from its
+schematic with estimated wire loads. The schematic figures beside them come from
+`signoff sim` with `--schematic` on the same circuits (benches at each corner, no mismatch
+samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
+high) and ff_hot (1.98 V, 85 C, low).
 
-| row | bench | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | 265.9 | 289.1 | 149.9 |
-| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | 240.9 | 257.5 | 138.1 |
-| output at -58 dBm, stretch (uVp) | chain58 | at least 113 | 133.3 | | |
-| S11 at 868 MHz (dB) | s11 | at most -6 (-10 at tt, stretch) | -15.31 | -7.14 | -7.33 |
-| output noise, 117 to 133 kHz, from .noise (uVrms) | noise | at most 75 | 66.45 | | |
-| band-pass loop phase margin (deg) | loop | at least 55 | 68.1 | 75.8 | 62.0 |
-| RF amplifier loop phase margin (deg) | rfloop | at least 45 | 87.1 | 86.2 | 87.6 |
-| enable to ready (us) | wake | at most 100 | 58.5 | 58.5 | 57.5 |
-| output baseline from ready, largest distance from final (uV) | wake | at most 50 | 0.018 | 0.087 | 0.020 |
-| supply current when listening, bench reference excluded (uA) | wake | at most 18 | 17.30 | | |
-| supply current in power-down, clock running (nA) | pd | at most 100 | | | 41.7 |
+| row | bench | limit | source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 320.4 | 349.5 | 182.8 |
+| | | | schematic | 415.9 | 456.5 | 234.2 |
+| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 288.0 | 309.4 | 166.6 |
+| output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 160.7 |  |  |
+| | | | schematic | 208.6 |  |  |
+| S11 at 868 MHz (dB) | s11 | at most -6 (-10 at tt, stretch) | extracted | -15.4 | -7.16 | -7.33 |
+| | | | schematic | -15.5 | -7.19 | -7.34 |
+| output noise, 117 to 133 kHz, from .noise (uVrms) | noise | at most 75 | extracted | 68.6 |  |  |
+| | | | schematic | 68.6 |  |  |
+| band-pass loop phase margin (deg) | loop | at least 55 | extracted | 67.1 | 74.8 | 60.9 |
+| | | | schematic | 68.5 | 76.3 | 62.5 |
+| band-pass loop phase margin, wur_bbamp alone (deg) | bbloop | at least 55 | extracted | 67.4 | 75.2 | 61.2 |
+| | | | schematic | 68.5 | 76.3 | 62.5 |
+| RF amplifier loop phase margin (deg) | rfloop | at least 45 | extracted | 86.7 | 85.9 | 87.3 |
+| | | | schematic | 87.0 | 86.2 | 87.6 |
+| front-end conversion, det_p - det_n drop (uV) | detconv | at least 20 (19 in the run) | extracted | 53.4 | 59.1 | 30.5 |
+| | | | schematic | 69.2 | 77.0 | 39.2 |
+| enable to ready (us) | wake | at most 100 | extracted | 58.5 | 58.5 | 57.5 |
+| | | | schematic | 58.5 | 58.5 | 57.5 |
+| output baseline from ready, largest distance from final (uV) | wake | at most 50 | extracted | 0.0652 | 0.417 | 0.0319 |
+| | | | schematic | 0.0176 | 0.21 | 0.0205 |
+| RF amplifier current from ready, largest distance from final (%) | wake | at most 5 | extracted | 7.9e-05 | 4.7e-05 | 8.6e-05 |
+| | | | schematic | 8e-05 | 4.8e-05 | 8.6e-05 |
+| lna_out level from ready, largest distance from final (%) | wake | at most 5 | extracted | 2.1e-05 | 1.1e-05 | 3.5e-05 |
+| | | | schematic | 2.4e-05 | 1.3e-05 | 4e-05 |
+| supply current when listening, bench reference excluded (uA) | wake | at most 18 | extracted | 17.3 |  |  |
+| | | | schematic | 17.3 |  |  |
+| supply current in power-down, clock running (nA) | pd | at most 100 | extracted |  |  | 41.7 |
+| | | | schematic |  |  | 41.7 |
 
 The project adds rows of its own, all met in the same run: the switched rail is at 0.998 of vdd
-or more and the counter at zero when the synchroniser clear releases; the RF amplifier's current
-and its output level stay within 0.0001% of their final values from ready onwards; fs_bias and
-fs_bb stay below 1 uV and ready within 1 ppm of vdd in every listening bench; and every poly resistor makes
-noise in the noise bench. Each fast-settle release moves det_p - det_n by 6.4 uV or less.
+or more and the counter at zero when the synchroniser clear releases, fs_bias and fs_bb stay
+below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly resistor
+makes noise in the noise bench. The planted faults (a shared n-well under the follower row
+in wur_det's layout script, and a series capacitor in the match drawn a tenth of its width)
+are caught by LVS and by the S11 row.
 
-The whole run took 37 minutes on 8 cores, most of it in the 19 chain runs.
+The 30-sample mismatch record at ff_hot, the convergence check at every corner and the
+crossings are in `doc/design_notes.rst` and `doc/crossings.rst`. One crossing misses a row:
+the wake bench at ff devices, 1.62 V and 85 C. It is listed in `signoff/pending` with the
+other parts not built yet.
 
-Rows that are not met, and the parts not built yet, are listed in `signoff/pending` with their
-reasons.
+The CI run took 59 minutes on 8 cores and 413 CPU-minutes, against the 45 minutes aimed
+for. Each of the 19 chain runs took 15 to 21 minutes beside the others, and the three wake
+runs started after them. The time is discussed in `doc/design_notes.rst`.
 
 ## Set-up
 
