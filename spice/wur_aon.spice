@@ -35,14 +35,31 @@ xact_pr active_n rail_good vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=
 xact_ne active_n en active_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xact_nr active_foot rail_good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xact_n active active_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xact_p active active_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four gates and the clock gate
+xact_p active active_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four gates and the clock gate's delay
+
+* clock gate enable, active delayed by 43 ns (ff, 1.62 v, 85 c) to 75 ns (ss, 1.62 v, -20 c)
+* the sequencer's clear releases with active, so an undelayed gate opening while clk is high
+* hands every flip-flop a rising edge at the release of its set or reset (a recovery violation;
+* fs_bias and fs_bb fell at ff, 1.62 v, 85 c). delayed, the first edge comes at least 40 ns
+* after the release, and a short first pulse meets flip-flops whose d equals q. the delay was
+* timed on this cell alone with a 2 pf rail load
+xgdel_r active gate_rc vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm
+xgdel_c gate_rc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf
+xgtrig_p1 gtrig_p gate_rc vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ schmitt as for rail_good: a clean edge from the slow ramp
+xgtrig_p2 gate_en_n gate_rc gtrig_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgtrig_pf gtrig_p gate_en_n vss vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgtrig_n1 gtrig_n gate_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgtrig_n2 gate_en_n gate_rc gtrig_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgtrig_nf gtrig_n gate_en_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgen_n gate_en gate_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two gates
+xgen_p gate_en gate_en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * clock gate
-* active sits next to the output, so the stack node stays still while clk runs in power-down.
+* gate_en sits next to the output, so the stack node stays still while clk runs in power-down.
 * long clk devices cut the crossover current of the 10 ns clock edges
 xgate_pc clk_n clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgate_pa clk_n active vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgate_na clk_n active gate_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_pa clk_n gate_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_na clk_n gate_en gate_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_nc gate_foot clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclk_n clk_seq clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten flip-flop clock pins
 xclk_p clk_seq clk_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
