@@ -31,7 +31,9 @@ rload out 0 2meg
 cload out 0 10p
 
 .save v(vdd) v(out) v(ready) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb)
-.tran 40p 30u 0 40p
+* 20 us: the keying starts at 2 us and the fit takes the two whole periods from 4 to 20 us;
+* over the CI run of 28194b6's 30 us waveforms that window read within 0.2% of 10 to 30 us
+.tran 40p 20u 0 40p
 
 .control
 run
