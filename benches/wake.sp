@@ -76,6 +76,14 @@ else
   echo "wake: rail_good never rose after en"
 end
 
+* fast-settle phase from the clear's release to fs_bias falling
+if t_fs > t_clear & t_clear > t_en & t_en > 0
+  let fs_bias_held_us = (t_fs - t_clear) * 1e6
+  echo "fs_bias_held_us = $&fs_bias_held_us"
+else
+  echo "wake: fs_bias never fell, or fell before the clear released"
+end
+
 * gate lines against their final values when fs_bias falls
 if t_fs > t_en & t_en > 0
   let t_end = 199.9u
