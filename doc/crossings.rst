@@ -35,9 +35,16 @@ whose figures come from the sign-off.
 The three crossings were run by ``make crossings`` on the circuits of commit b3e237e, with
 wur_det and wur_bbamp simulated from their merged extractions and every other block from
 its schematic. The run took 37 minutes on 4 of 8 cores (129 CPU-minutes) beside other work.
-The ss_cold column is from the CI run of commit 28194b6, the sign-off run named in the
-README. pd runs at ff_hot in the
-sign-off and was not run at ss_cold, where leakage is lowest.
+The wake run at ff_hot_lowv failed there, and the clock gate was changed (commit 723d984,
+see below). The wake and pd rows were then run again at the three crossings on commit
+bbe09e1 (``signoff sim crossings/ellwakerx_crossings.toml wake`` and ``pd`` with
+``--corner ff_hot_lowv,ss_rc_low,ff_rc_high``), and their columns below come from those
+runs. The other rows were not run again: the change holds the clock gate's enable static in
+the listening state, and the chain bench has been cut from 30 to 20 us since, which moved
+the CI run of 28194b6's figures by at most 0.2% when refitted. The ss_cold column is from
+the CI run of commit 28194b6 for the listening rows and from the run of bbe09e1's wake bench
+at ss_cold (``signoff sim signoff/ellwakerx.toml wake pd``) for the wake rows. pd runs at
+ff_hot in the sign-off and was not run at ss_cold, where leakage is lowest.
 
 .. list-table::
    :header-rows: 1
@@ -81,14 +88,20 @@ sign-off and was not run at ss_cold, where leakage is lowest.
    * - enable to ready, us (wake)
      - at most 100
      - 58.5
-     - 22.5 (wrong, see below)
+     - 57.5
      - 57.5
      - 58.5
+   * - fs_bias held from the clear, us (wake)
+     - at least 30
+     - 31.0
+     - 30.8
+     - 30.6
+     - 31.3
    * - output baseline from ready, uV (wake)
      - at most 50
      - 0.42
-     - **168.3, missed**
-     - 0.015
+     - 0.024
+     - 0.016
      - 0.31
    * - listening supply current, uA (wake)
      - at most 18 at tt
@@ -99,9 +112,9 @@ sign-off and was not run at ss_cold, where leakage is lowest.
    * - power-down current, nA (pd)
      - at most 100 at ff_hot
      - not run
-     - 23.0
-     - 0.38
-     - 41.7
+     - 23.1
+     - 0.40
+     - 41.8
 
 Every other row of the macro's configuration (the listening checks, the switched rail and
 counter at the clear, and the RF amplifier's start-up) held at every crossing.
@@ -110,17 +123,18 @@ S11 keeps 0.7 dB of margin at the two passive crossings, against 1.1 dB at the s
 corners. The tank capacitance is shared between the series MIM and the transistors and pad,
 so a crossing that moves them in opposite directions detunes it most.
 
-The wake run at ff_hot_lowv fails. fs_bias and fs_bb are low from the moment rail_good
-rises, so the sequence skips its fast-settle phases and raises ready after the guard count
-alone, 22.5 us after en, with the gate lines far from final (pb 691 mV, vb 423 mV) and the
-output baseline 168 uV from its final value. At this corner rail_good rises while the clock
-is high, so the clock gate opens and gives the flip-flops a rising edge at the same instant
-as their asynchronous set and reset release. The D input of fs_bias and fs_bb equals their
-set value then, so a flip-flop that resolves the edge keeps it. A run of the first 8 us of
-the same deck with a 1 ns largest step kept fs_bias and fs_bb high and the synchroniser
-took the edge as intended, while the bench's 20 ns largest step let ngspice resolve both
-flip-flops low. The release of an asynchronous set on a clock edge is a recovery violation
-in silicon as well, so the fix belongs in the circuit. The clock gate must open later than
-the clear releases, for example through a second delay on its enable, so that no clock edge
-can meet the release. The case is listed in ``signoff/pending`` until that fix is built and
-the crossing is run again.
+The wake run at ff_hot_lowv failed on the circuits of commit b3e237e. fs_bias and fs_bb
+were low from the moment rail_good rose, so the sequence skipped its fast-settle phases and
+raised ready after the guard count alone, 22.5 us after en, with the gate lines far from
+final (pb 691 mV, vb 423 mV) and the output baseline 168.3 uV from its final value (limit
+50). At this corner rail_good rose while the clock was high, so the clock gate opened and
+gave the flip-flops a rising edge at the same instant as their asynchronous set and reset
+released. A run of the first 8 us of the same deck with a 1 ns largest step kept fs_bias
+and fs_bb high, while the bench's 20 ns largest step let ngspice resolve both flip-flops
+low. A clock edge on the release of an asynchronous set is a recovery violation in silicon
+as well, so the fix is in the circuit: the clock gate's enable now lags the clear's release
+by 43 ns at this corner (75 ns at ss_cold), through an RC and a Schmitt inverter in wur_aon.
+Rerun on commit bbe09e1, ready rises 57.5 us after en with fs_bias held 30.8 us from the
+release, and the baseline is 0.024 uV from final. The case is kept as the row
+``wake_fast_settle_held`` of the macro's configuration, which the crossings configuration
+includes.

@@ -39,7 +39,8 @@ Plan review
        start in random states and ready can rise about 1 us after en.
      - serious
      - rail_good senses the switched rail. The clear, the clock gate and the isolation use en
-       AND rail_good, and the rising edge of rail_good is delayed by about 1 us.
+       AND rail_good, and the rising edge of rail_good is delayed by about 1 us. The clock
+       gate takes it a further 43 to 75 ns later (S3).
      - ``wake`` at every corner prints the rail voltage and the counter at the clear's release
        (rows ``wake_rail_at_clear`` and ``wake_count_at_clear``)
    * - R4
@@ -90,14 +91,15 @@ Plan review
        no operating point. A latch clock gate leaks.
      - moderate
      - iref is opened by a series switch and the bench reference has a compliance clamp. The
-       clock gate is a plain AND.
+       clock gate is a plain AND, behind an RC delay on its enable (S3) and no latch.
      - ``pd`` at ff_hot (row ``powerdown_current``)
 
 Second review
 -------------
 
 A second reading of the plan and the specification, with nothing simulated, raised two more
-cases. Each was run as the shortest bench that shows it.
+cases (S1 and S2). Each was run as the shortest bench that shows it. S3 came later, from the
+crossings run.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +130,17 @@ cases. Each was run as the shortest bench that shows it.
        from ready onwards.
      - ``wake`` at every corner: rows ``lna_startup_current`` and ``lna_startup_level`` (within
        5%), now among the specification's rows
+   * - S3
+     - The clock gate opened on the same en AND rail_good that releases the sequencer's clear,
+       so a rail_good rising while clk was high gave every flip-flop a clock edge at the
+       release of its set or reset. Found by the crossings run (ff devices, 1.62 V, 85 C):
+       fs_bias and fs_bb resolved low, ready rose 22.5 us after en and the baseline was
+       168 uV from final.
+     - serious
+     - The gate's enable is en AND rail_good through an RC of about 45 ns and a Schmitt
+       inverter, so the first edge comes 43 ns or more after the release.
+     - ``wake`` at every corner and at the crossings (``make crossings``): row
+       ``wake_fast_settle_held`` (fs_bias held at least 30 us from the release)
 
 Review of the drawn core
 ------------------------
