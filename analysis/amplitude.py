@@ -15,7 +15,7 @@ import numpy as np
 from waveform import WaveformError, read_columns
 
 KEYING_HZ = 125e3
-WINDOW_S = 16e-6  # two keying periods
+WINDOW_S = 10e-6  # the chain's 4 to 14 us, one and a quarter keying periods
 RESAMPLE_S = 5e-9
 HARMONICS = (1, 3, 5)
 
@@ -71,7 +71,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("waveform", help="two columns: time in s, output in V")
     parser.add_argument("--name", default="vout_uvp", help="figure name to print")
-    parser.add_argument("--window", type=float, default=WINDOW_S, help="fit window in s (default 16 us)")
+    parser.add_argument("--window", type=float, default=WINDOW_S, help="fit window in s (default 10 us)")
     parser.add_argument("--start", type=float, help="window start in s (default: the last window of the file)")
     parser.add_argument("--frequency", type=float, default=KEYING_HZ, help="keying frequency in Hz")
     parser.add_argument("--reference", type=float, default=0.0, help="start of a carrier-on half period in s")

@@ -31,11 +31,13 @@ rload out 0 2meg
 cload out 0 10p
 
 .save v(vdd) v(out) v(ready) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb)
-* 20 us: the keying starts at 2 us and the fit takes the two whole periods from 4 to 20 us;
-* over the CI run of 28194b6's 30 us waveforms that window read within 0.2% of 10 to 30 us
+* 14 us: the keying starts at 2 us and the fit takes the 10 us from 4 to 14 us; refitted so,
+* the 20 us waveforms of the aborted CI run of 7204ced and of make converge read within 0.25%
+* of their 4 to 20 us fits, and the 30 us waveforms of the CI run of 28194b6 within 0.3% of
+* their 10 to 30 us fits (design notes, run time)
 * 60 ps: the coarsest step run through make converge that moved the amplitude by less than
 * 0.3 dB at tt, ss_cold and ff_hot (design notes, convergence)
-.tran 60p 20u 0 60p
+.tran 60p 14u 0 60p
 
 .control
 run

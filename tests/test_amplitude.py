@@ -49,7 +49,7 @@ def test_reference_moves_the_phase():
         ("missing_file.txt", "no such file"),
         ("three_columns.txt", "expected 2 columns"),
         ("nan_value.txt", "not finite"),
-        ("short_window.txt", "shorter than the 16.000 us window"),
+        ("short_window.txt", "shorter than the 10.000 us window"),
         ("time_not_increasing.txt", "time does not increase"),
     ],
 )

@@ -92,7 +92,7 @@ def main():
     write("known_200uvp_shifted.txt", time, output(time - 4e-6, 200e-6, 30.0))
     write("known_60uvp_300deg.txt", time, output(time, 60e-6, 300.0, drift=400.0))
 
-    short = uneven_time(15e-6, seed=12)
+    short = uneven_time(8e-6, seed=12)
     write("short_window.txt", short, output(short, 200e-6, 30.0))
 
     three = output(time, 200e-6, 30.0)
