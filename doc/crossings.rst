@@ -40,8 +40,9 @@ see below). The wake and pd rows were then run again at the three crossings on c
 bbe09e1 (``signoff sim crossings/ellwakerx_crossings.toml wake`` and ``pd`` with
 ``--corner ff_hot_lowv,ss_rc_low,ff_rc_high``), and their columns below come from those
 runs. The other rows were not run again: the change holds the clock gate's enable static in
-the listening state, and the chain bench has been cut from 30 to 20 us since, which moved
-the CI run of 28194b6's figures by at most 0.2% when refitted. The ss_cold column is from
+the listening state, and the chain bench has since been cut from 30 to 14 us (refitted over
+the new window, the CI run of 28194b6's waveforms moved by at most 0.3%) and runs at 60 ps
+instead of 40 (at most 0.07 dB apart in the convergence runs). The ss_cold column is from
 the CI run of commit 28194b6 for the listening rows and from the run of bbe09e1's wake bench
 at ss_cold (``signoff sim signoff/ellwakerx.toml wake pd``) for the wake rows. pd runs at
 ff_hot in the sign-off and was not run at ss_cold, where leakage is lowest.
