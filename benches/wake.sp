@@ -10,14 +10,17 @@ dclamp iref refrail dcomp
 * en rises at 5 us, the clock runs throughout
 ven en_src 0 pwl(0 0 5u 0 5.02u {vdd})
 ren en_src en 1k
-* each 10 ns clock edge is drawn in 1 ns steps, because ngspice otherwise crosses it in
-* 3 ns steps and the kit flip-flops settle to their other state (0.5 ns steps cost 19% more
-* time at tt for the same phase times)
+* each 10 ns clock edge is drawn in 0.5 ns steps, because ngspice otherwise crosses it in
+* 3 ns steps and the kit flip-flops settle to their other state. 1 ns steps miscounted at
+* ss_cold in the CI run of 89c7488 (fs_bias held 27 us instead of 31)
 vclk clk_src 0
-+ pwl(0 0 490n 0 491n {vdd*0.1} 492n {vdd*0.2} 493n {vdd*0.3} 494n {vdd*0.4} 495n {vdd*0.5}
-+ 496n {vdd*0.6} 497n {vdd*0.7} 498n {vdd*0.8} 499n {vdd*0.9} 500n {vdd} 990n {vdd}
-+ 991n {vdd*0.9} 992n {vdd*0.8} 993n {vdd*0.7} 994n {vdd*0.6} 995n {vdd*0.5} 996n {vdd*0.4}
-+ 997n {vdd*0.3} 998n {vdd*0.2} 999n {vdd*0.1} 1000n 0) r=0
++ pwl(0 0 490n 0 490.5n {vdd*0.05} 491n {vdd*0.1} 491.5n {vdd*0.15} 492n {vdd*0.2} 492.5n {vdd*0.25}
++ 493n {vdd*0.3} 493.5n {vdd*0.35} 494n {vdd*0.4} 494.5n {vdd*0.45} 495n {vdd*0.5} 495.5n {vdd*0.55}
++ 496n {vdd*0.6} 496.5n {vdd*0.65} 497n {vdd*0.7} 497.5n {vdd*0.75} 498n {vdd*0.8} 498.5n {vdd*0.85}
++ 499n {vdd*0.9} 499.5n {vdd*0.95} 500n {vdd} 990n {vdd} 990.5n {vdd*0.95} 991n {vdd*0.9} 991.5n
++ {vdd*0.85} 992n {vdd*0.8} 992.5n {vdd*0.75} 993n {vdd*0.7} 993.5n {vdd*0.65} 994n {vdd*0.6} 994.5n
++ {vdd*0.55} 995n {vdd*0.5} 995.5n {vdd*0.45} 996n {vdd*0.4} 996.5n {vdd*0.35} 997n {vdd*0.3} 997.5n
++ {vdd*0.25} 998n {vdd*0.2} 998.5n {vdd*0.15} 999n {vdd*0.1} 999.5n {vdd*0.05} 1000n 0) r=0
 rclk clk_src clk 500
 rsrc rf_in 0 50
 
