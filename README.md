@@ -51,7 +51,7 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 
 ## Results
 
-The extracted figures below come from the CI run of commit 28194b6 (2026-12-21): `.ci/run`
+The extracted figures below come from the CI run of commit 19c6e61 (2026-12-21): `.ci/run`
 in a clean clone, which runs `signoff run` on `signoff/ellwakerx.toml`, `signoff/wur_det.toml`
 and `signoff/wur_bbamp.toml`. In them wur_det and wur_bbamp are simulated from their extracted
 layouts (Magic extractions with parallel units merged, by `layout/extract.py`; wur_bbamp's own
@@ -63,10 +63,10 @@ high) and ff_hot (1.98 V, 85 C, low).
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 320.4 | 349.5 | 182.8 |
+| function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 319.7 | 346.9 | 183.6 |
 | | | | schematic | 415.9 | 456.5 | 234.2 |
-| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 288.0 | 309.4 | 166.6 |
-| output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 160.7 |  |  |
+| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 287.4 | 307.1 | 167.3 |
+| output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 160.3 |  |  |
 | | | | schematic | 208.6 |  |  |
 | S11 at 868 MHz (dB) | s11 | at most -6 (-10 at tt, stretch) | extracted | -15.4 | -7.16 | -7.33 |
 | | | | schematic | -15.5 | -7.19 | -7.34 |
@@ -78,36 +78,39 @@ high) and ff_hot (1.98 V, 85 C, low).
 | | | | schematic | 68.5 | 76.3 | 62.5 |
 | RF amplifier loop phase margin (deg) | rfloop | at least 45 | extracted | 86.7 | 85.9 | 87.3 |
 | | | | schematic | 87.0 | 86.2 | 87.6 |
-| front-end conversion, det_p - det_n drop (uV) | detconv | at least 20 (19 in the run) | extracted | 53.4 | 59.1 | 30.5 |
+| front-end conversion, det_p - det_n drop (uV) | detconv | at least 20 | extracted | 53.4 | 59.1 | 30.5 |
 | | | | schematic | 69.2 | 77.0 | 39.2 |
 | enable to ready (us) | wake | at most 100 | extracted | 58.5 | 58.5 | 57.5 |
 | | | | schematic | 58.5 | 58.5 | 57.5 |
 | output baseline from ready, largest distance from final (uV) | wake | at most 50 | extracted | 0.0652 | 0.417 | 0.0319 |
 | | | | schematic | 0.0176 | 0.21 | 0.0205 |
-| RF amplifier current from ready, largest distance from final (%) | wake | at most 5 | extracted | 7.9e-05 | 4.7e-05 | 8.6e-05 |
+| RF amplifier current from ready, largest distance from final (%) | wake | at most 5 | extracted | 7.9e-05 | 4.8e-05 | 8.8e-05 |
 | | | | schematic | 8e-05 | 4.8e-05 | 8.6e-05 |
 | lna_out level from ready, largest distance from final (%) | wake | at most 5 | extracted | 2.1e-05 | 1.1e-05 | 3.5e-05 |
 | | | | schematic | 2.4e-05 | 1.3e-05 | 4e-05 |
 | supply current when listening, bench reference excluded (uA) | wake | at most 18 | extracted | 17.3 |  |  |
 | | | | schematic | 17.3 |  |  |
-| supply current in power-down, clock running (nA) | pd | at most 100 | extracted |  |  | 41.7 |
+| supply current in power-down, clock running (nA) | pd | at most 100 | extracted |  |  | 41.8 |
 | | | | schematic |  |  | 41.7 |
 
-The project adds rows of its own, all met in the same run: the switched rail is at 0.998 of vdd
-or more and the counter at zero when the synchroniser clear releases, fs_bias and fs_bb stay
+The project adds rows of its own, all met in the same run: the switched rail is at 0.999 of vdd
+or more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us or
+more from the clear's release (at least 30, the sequencer's count), fs_bias and fs_bb stay
 below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly resistor
 makes noise in the noise bench. The planted faults (a shared n-well under the follower row
 in wur_det's layout script, and a series capacitor in the match drawn a tenth of its width)
 are caught by LVS and by the S11 row.
 
 The 30-sample mismatch record at ff_hot, the convergence check at every corner and the
-crossings are in `doc/design_notes.rst` and `doc/crossings.rst`. One crossing misses a row:
-the wake bench at ff devices, 1.62 V and 85 C. It is listed in `signoff/pending` with the
-other parts not built yet.
+crossings are in `doc/design_notes.rst` and `doc/crossings.rst`. Every row is met at the
+crossings; the wake bench's miss at ff devices, 1.62 V and 85 C was mended in the clock gate
+of wur_aon (review case S3).
 
-The CI run took 59 minutes on 8 cores and 413 CPU-minutes, against the 45 minutes aimed
-for. Each of the 19 chain runs took 15 to 21 minutes beside the others, and the three wake
-runs started after them. The time is discussed in `doc/design_notes.rst`.
+The CI run took 34 minutes on 8 cores and 223 CPU-minutes (`/usr/bin/time`). The 19 chain
+runs (14 us at a 60 ps step) took 8.5 to 9.6 minutes each, eight at a time in three waves
+beside wur_det's three detconv runs (12 to 13 minutes each), and the three wake runs, 14.5 to
+15 minutes each, started with the third wave and ended the run. The time is discussed in
+`doc/design_notes.rst`.
 
 ## Set-up
 
