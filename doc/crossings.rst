@@ -36,15 +36,16 @@ The three crossings were run by ``make crossings`` on the circuits of commit b3e
 wur_det and wur_bbamp simulated from their merged extractions and every other block from
 its schematic. The run took 37 minutes on 4 of 8 cores (129 CPU-minutes) beside other work.
 The wake run at ff_hot_lowv failed there, and the clock gate was changed (commit 723d984,
-see below). The wake and pd rows were then run again at the three crossings on commit
-bbe09e1 (``signoff sim crossings/ellwakerx_crossings.toml wake`` and ``pd`` with
-``--corner ff_hot_lowv,ss_rc_low,ff_rc_high``), and their columns below come from those
-runs. The other rows were not run again: the change holds the clock gate's enable static in
+see below). The wake and pd rows were then run again at the three crossings
+(``signoff sim crossings/ellwakerx_crossings.toml wake`` and ``pd`` with
+``--corner ff_hot_lowv,ss_rc_low,ff_rc_high``): pd on commit bbe09e1, and wake on commit
+19c6e61, the circuits and bench of the CI run named in the README. Their columns below come
+from those runs. The other rows were not run again: the change holds the clock gate's enable static in
 the listening state, and the chain bench has since been cut from 30 to 14 us (refitted over
 the new window, the CI run of 28194b6's waveforms moved by at most 0.3%) and runs at 60 ps
 instead of 40 (at most 0.07 dB apart in the convergence runs). The ss_cold column is from
-the CI run of commit 28194b6 for the listening rows and from the run of bbe09e1's wake bench
-at ss_cold (``signoff sim signoff/ellwakerx.toml wake pd``) for the wake rows. pd runs at
+the CI run of commit 28194b6 for the listening rows and from the CI run of commit 19c6e61 for
+the wake rows. pd runs at
 ff_hot in the sign-off and was not run at ss_cold, where leakage is lowest.
 
 .. list-table::
@@ -89,20 +90,20 @@ ff_hot in the sign-off and was not run at ss_cold, where leakage is lowest.
    * - enable to ready, us (wake)
      - at most 100
      - 58.5
-     - 57.5
+     - 58.5
      - 57.5
      - 58.5
    * - fs_bias held from the clear, us (wake)
      - at least 30
      - 31.0
-     - 30.8
+     - 31.7
      - 30.6
      - 31.3
    * - output baseline from ready, uV (wake)
      - at most 50
      - 0.42
      - 0.024
-     - 0.016
+     - 0.015
      - 0.31
    * - listening supply current, uA (wake)
      - at most 18 at tt
@@ -135,7 +136,12 @@ and fs_bb high, while the bench's 20 ns largest step let ngspice resolve both fl
 low. A clock edge on the release of an asynchronous set is a recovery violation in silicon
 as well, so the fix is in the circuit: the clock gate's enable now lags the clear's release
 by 43 ns at this corner (75 ns at ss_cold), through an RC and a Schmitt inverter in wur_aon.
-Rerun on commit bbe09e1, ready rises 57.5 us after en with fs_bias held 30.8 us from the
-release, and the baseline is 0.024 uV from final. The case is kept as the row
+Rerun on commit 19c6e61, ready rises 58.5 us after en with fs_bias held 31.7 us from the
+release, and the baseline is 0.024 uV from final. Runs on commits 723d984 and bbe09e1 gave 57.5 us
+and 30.8 us. At this corner the delayed enable rises while clk is high, so the gate makes an
+edge 43 ns after the release, between the bench's clock-edge points; whether the
+synchroniser's first flip-flop takes that edge differs from run to run, and the sequence
+runs whole either way, one cycle apart. A latch in the clock gate would make every first edge
+a clock edge; it is not built. The case is kept as the row
 ``wake_fast_settle_held`` of the macro's configuration, which the crossings configuration
 includes.
