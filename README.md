@@ -57,17 +57,17 @@ and `signoff/wur_bbamp.toml`. In them wur_det and wur_bbamp are simulated from t
 layouts (Magic extractions with parallel units merged, by `layout/extract.py`; wur_bbamp's own
 configuration uses the sign-off's full extraction), and every other block from its
 schematic with estimated wire loads. The schematic figures beside them come from
-`signoff sim` with `--schematic` on the same circuits (benches at each corner, no mismatch
-samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
+`signoff sim` with `--schematic` on the same circuits and benches (commit 19c6e61)
+(benches at each corner, no mismatch samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
 high) and ff_hot (1.98 V, 85 C, low).
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 319.7 | 346.9 | 183.6 |
-| | | | schematic | 415.9 | 456.5 | 234.2 |
+| | | | schematic | 415.1 | 453.4 | 235.3 |
 | sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 287.4 | 307.1 | 167.3 |
 | output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 160.3 |  |  |
-| | | | schematic | 208.6 |  |  |
+| | | | schematic | 208.2 |  |  |
 | S11 at 868 MHz (dB) | s11 | at most -6 (-10 at tt, stretch) | extracted | -15.4 | -7.16 | -7.33 |
 | | | | schematic | -15.5 | -7.19 | -7.34 |
 | output noise, 117 to 133 kHz, from .noise (uVrms) | noise | at most 75 | extracted | 68.6 |  |  |
@@ -83,15 +83,15 @@ high) and ff_hot (1.98 V, 85 C, low).
 | enable to ready (us) | wake | at most 100 | extracted | 58.5 | 58.5 | 57.5 |
 | | | | schematic | 58.5 | 58.5 | 57.5 |
 | output baseline from ready, largest distance from final (uV) | wake | at most 50 | extracted | 0.0652 | 0.417 | 0.0319 |
-| | | | schematic | 0.0176 | 0.21 | 0.0205 |
+| | | | schematic | 0.0177 | 0.21 | 0.0207 |
 | RF amplifier current from ready, largest distance from final (%) | wake | at most 5 | extracted | 7.9e-05 | 4.8e-05 | 8.8e-05 |
-| | | | schematic | 8e-05 | 4.8e-05 | 8.6e-05 |
+| | | | schematic | 8e-05 | 4.9e-05 | 8.8e-05 |
 | lna_out level from ready, largest distance from final (%) | wake | at most 5 | extracted | 2.1e-05 | 1.1e-05 | 3.5e-05 |
 | | | | schematic | 2.4e-05 | 1.3e-05 | 4e-05 |
 | supply current when listening, bench reference excluded (uA) | wake | at most 18 | extracted | 17.3 |  |  |
 | | | | schematic | 17.3 |  |  |
 | supply current in power-down, clock running (nA) | pd | at most 100 | extracted |  |  | 41.8 |
-| | | | schematic |  |  | 41.7 |
+| | | | schematic |  |  | 41.8 |
 
 The project adds rows of its own, all met in the same run: the switched rail is at 0.999 of vdd
 or more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us or
