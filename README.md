@@ -57,8 +57,8 @@ and `signoff/wur_bbamp.toml`. In them wur_det and wur_bbamp are simulated from t
 layouts (Magic extractions with parallel units merged, by `layout/extract.py`; wur_bbamp's own
 configuration uses the sign-off's full extraction), and every other block from its
 schematic with estimated wire loads. The schematic figures beside them come from
-`signoff sim` with `--schematic` on the same circuits and benches (commit 19c6e61)
-(benches at each corner, no mismatch samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
+`signoff sim` with `--schematic` on the same circuits and benches (commit 19c6e61; benches
+at each corner, no mismatch samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
 high) and ff_hot (1.98 V, 85 C, low).
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
