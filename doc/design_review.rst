@@ -175,7 +175,8 @@ documents.
        convergence check at tt alone cannot see the error at ff_hot.
      - serious
      - ``make converge`` runs tt, ss_cold and ff_hot, each against half the step and reltol
-       1e-5. The step stays at 40 ps.
+       1e-5. 40, 50 and 60 ps all pass on the extracted core; the chain runs at 60 ps, the
+       coarsest run (70 ps was not).
      - ``make converge``, recorded in the design notes
    * - R13
      - An extraction with every current-source unit and dummy as its own device triples the
