@@ -140,7 +140,8 @@ crossings run.
      - The gate's enable is en AND rail_good through an RC of about 45 ns and a Schmitt
        inverter, so the first edge comes 43 ns or more after the release.
      - ``wake`` at every corner and at the crossings (``make crossings``): row
-       ``wake_fast_settle_held`` (fs_bias held at least 30 us from the release)
+       ``wake_fast_settle_held`` (fs_bias held at least 30 us from the release) and
+       ``wake_clock_gate_lag`` (the gate's enable at least 20 ns after the release)
 
 Review of the drawn core
 ------------------------
