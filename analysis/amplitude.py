@@ -43,6 +43,9 @@ def fit(time, value, start=None, window=WINDOW_S, frequency=KEYING_HZ, reference
     if window <= 0 or frequency <= 0:
         raise AmplitudeError("window and frequency must be positive")
     stop = time[-1]
+    if start is not None and start + window > stop + 1e-15:
+        raise AmplitudeError(f"the waveform ends at {stop * 1e6:.3f} us, before the window's end at "
+                             f"{(start + window) * 1e6:.3f} us")
     if start is None:
         start = stop - window
     if start < time[0] - 1e-15 or start + window > stop + 1e-15:

@@ -65,6 +65,12 @@ def test_garbled_input_fails(name, words):
     assert "vout_uvp" not in result.stdout
 
 
+def test_a_run_that_ends_early_fails_with_a_fixed_start():
+    # the chain's post fixes the window at 4 to 14 us, so a waveform cut short cannot pass
+    with pytest.raises(amplitude.AmplitudeError, match="before the window's end at 14.000 us"):
+        fitted("short_window.txt", start=4e-6)
+
+
 def test_command_prints_the_figure():
     result = subprocess.run(
         [sys.executable, str(ROOT / "analysis" / "amplitude.py"), str(CASES / "known_100uvp_30deg.txt")],
