@@ -97,7 +97,9 @@ The project adds rows of its own, all met in the same run: the switched rail is 
 or more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us or
 more from the clear's release (at least 30, the sequencer's count), fs_bias and fs_bb stay
 below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly resistor
-makes noise in the noise bench. The planted faults (a shared n-well under the follower row
+makes noise in the noise bench. The row added after that run, the clock gate's enable at
+least 20 ns after the clear's release, read 44.3, 60.1 and 36.3 ns at tt, ss_cold and ff_hot
+in the CI run of commit 3bc88b1 (35 minutes, exit 0). The planted faults (a shared n-well under the follower row
 in wur_det's layout script, and a series capacitor in the match drawn a tenth of its width)
 are caught by LVS and by the S11 row.
 
