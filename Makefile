@@ -7,12 +7,13 @@ export TMPDIR := /tmp
 SEQ := build/seq
 LAYOUT := build/layout
 MERGED := build/merged
+MODEL := build/model
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all seq layout pictures test chain signoff converge crossings mismatch clean
+.PHONY: all seq layout model pictures test chain signoff converge crossings mismatch seqbench seqflow modelfit transfer pattern clean
 
-all: seq layout
+all: seq layout model
 
 seq: $(SEQ)/wur_seq.spice $(SEQ)/wur_seq_listening.spice
 
@@ -30,6 +31,12 @@ $(SEQ)/wur_seq_generic.json: rtl/wur_seq.sv synth/wur_seq_generic.ys
 
 $(SEQ)/wur_seq_listening.spice: $(SEQ)/wur_seq_generic.json synth/seq_xspice.py
 	$(PYTHON) synth/seq_xspice.py $< $@
+
+model: $(MODEL)/ellwakerx_env.osdi
+
+$(MODEL)/ellwakerx_env.osdi: model/ellwakerx_env.va
+	mkdir -p $(MODEL)
+	openvaf $< -o $@
 
 layout: $(LAYOUT)/wur_det.gds $(LAYOUT)/wur_bbamp.gds $(MERGED)/wur_det.spice $(MERGED)/wur_bbamp.spice
 
@@ -64,6 +71,28 @@ crossings: seq layout
 mismatch: seq layout
 	$(SIGNOFF) sim mismatch/ellwakerx_mismatch.toml chain loop --corner ff_hot --samples 30 -j $(JOBS) \
 		--out build/mismatch
+
+MODELFIT := build/modelfit/spec/modelfit
+
+$(MODELFIT)/tt/model_parameters.txt: $(MODEL)/ellwakerx_env.osdi model/bench.py model/fit.py \
+		benches/frontend.inc benches/bandpass.inc $(wildcard spice/*.spice) | seq layout
+	$(SIGNOFF) sim model/ellwakerx_model.toml modelfit --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+		--out build/modelfit
+
+modelfit: $(MODELFIT)/tt/model_parameters.txt
+
+transfer: modelfit
+	$(PYTHON) model/records.py transfer $(MODELFIT) --out $(MODEL)/transfer.txt
+
+pattern: modelfit
+	$(PYTHON) model/records.py pattern $(MODELFIT) --out $(MODEL)/pattern.txt
+
+seqbench:
+	mkdir -p build/seqbench
+	$(PYTHON) benches/seqbench.py build/seqbench
+
+seqflow:
+	$(PYTHON) flow/seqflow.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,47 @@
+* band-pass stage at the listening operating point, driven at det_p
+* a current into det_p moves det_p through the detector's own output impedance, so v(out) / v(det_p)
+* is the stage with the real replica source inside r1, and v(det_p) per ampere is the detector's
+* low-pass
+.include ../spice/ellwakerx.spice
+.include listening.inc
+
+vdd vdd 0 {vdd}
+vref refrail 0 {vdd}
+iref refrail iref 1u
+dclamp iref refrail dcomp
+.model dcomp d(is=1e-14)
+
+ven en 0 {vdd}
+vclk clk 0 0
+rsrc rf_in 0 50
+
+xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
+iprobe 0 xdut.xcore.det_p dc 0 ac 1
+
+* correlator load
+rload out 0 2meg
+cload out 0 10p
+
+.control
+op
+let fs_max = abs(v(xdut.xcore.fs_bias))
+if abs(v(xdut.xcore.fs_bb)) > fs_max
+  let fs_max = abs(v(xdut.xcore.fs_bb))
+end
+let ready_frac = v(ready) / v(vdd)
+let out_dc = v(out)
+echo "seq_fs_max_v = $&fs_max"
+echo "seq_ready_min_frac = $&ready_frac"
+echo "out_dc_v = $&out_dc"
+
+ac dec 40 1k 30meg
+let gain = v(out) / v(xdut.xcore.det_p)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+let det_z = mag(v(xdut.xcore.det_p))
+let gain_mag = mag(gain)
+meas ac bp_gain_125k find gain_mag at=125e3
+set wr_singlescale
+set wr_vecnames
+wrdata bandpass_ac.txt gain_re gain_im det_z
+.endc

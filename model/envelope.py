@@ -1,0 +1,86 @@
+"""Runs the envelope model in ngspice on a given envelope and reads its output."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "ellwakerx_env.osdi"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+PARAMETERS = ("k_conv", "p_comp", "f_det", "r1", "r2", "c1", "f_loop", "q_loop", "v_out")
+
+
+class ModelError(Exception):
+    pass
+
+
+def read_parameters(path):
+    """The parameter file that model/bench.py writes: a name and a value a line."""
+    values = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in PARAMETERS:
+            raise ModelError(f"{path}:{number}: not a parameter line: {line!r}")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def model_card(parameters):
+    values = " ".join(f"{name}={parameters[name]:.9g}" for name in PARAMETERS)
+    return f".model envelope ellwakerx_env ({values})"
+
+
+def simulate(folder, name, parameters, source, stop, step):
+    """Runs the model with `source` (an ngspice line driving node env) into the correlator
+    load and returns time and v(out)."""
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing (make model)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    lines = [
+        f"ellwakerx envelope model, {name}",
+        ".control", f"pre_osdi {OSDI}", ".endc",
+        model_card(parameters),
+        source,
+        "nmodel env out 0 envelope",
+        "rload out 0 2meg",
+        "cload out 0 10p",
+        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        ".control", "run", f"wrdata {name}_out.txt v(out)", ".endc",
+        ".end", "",
+    ]
+    (folder / f"{name}.sp").write_text("\n".join(lines))
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or "rror" in text:
+        raise ModelError(f"{name}: ngspice failed (see {log})")
+    try:
+        data = np.loadtxt(folder / f"{name}_out.txt")
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{name}: no waveform ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data[-1, 0] < stop * 0.999:
+        raise ModelError(f"{name}: the waveform ends short of {stop:.3g} s")
+    return data[:, 0], data[:, 1]
