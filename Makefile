@@ -11,7 +11,7 @@ MODEL := build/model
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all seq layout model pictures test chain signoff converge crossings mismatch seqbench seqflow modelfit transfer pattern clean
+.PHONY: all seq layout model pictures test chain signoff converge crossings mismatch seqbench seqflow modelfit transfer pattern datasheet clean
 
 all: seq layout model
 
@@ -86,6 +86,21 @@ transfer: modelfit
 
 pattern: modelfit
 	$(PYTHON) model/records.py pattern $(MODELFIT) --out $(MODEL)/pattern.txt
+
+DATASHEET := datasheet/ellwakerx_datasheet.toml
+DATASHEET_JOBS ?= 3
+
+datasheet: seq layout transfer
+	$(SIGNOFF) sim $(DATASHEET) s11_sweep --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
+		--out build/datasheet/s11_sweep
+	$(SIGNOFF) sim $(DATASHEET) noise_density --corner tt --samples 0 -j 1 --out build/datasheet/noise_density
+	$(SIGNOFF) sim $(DATASHEET) chain --corner tt --samples 0 -j 1 --out build/datasheet/chain
+	$(SIGNOFF) sim $(DATASHEET) wake_trace --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
+		--out build/datasheet/wake_trace
+	$(SIGNOFF) sim $(DATASHEET) wake --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
+		--out build/datasheet/wake
+	$(PYTHON) analysis/datasheet_plots.py --runs build/datasheet --out doc/pictures \
+		--transfer $(MODEL)/transfer.txt
 
 seqbench:
 	mkdir -p build/seqbench

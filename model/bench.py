@@ -38,19 +38,27 @@ class BenchError(Exception):
     pass
 
 
-def run_deck(folder, name, lines):
-    """Writes NAME.sp in folder, runs ngspice on it and returns the figures it printed."""
+def start_deck(folder, name, lines):
+    """Writes NAME.sp in folder and starts ngspice on it."""
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
+    handle = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                               stderr=subprocess.STDOUT)
+    return name, process, handle
+
+
+def finish_deck(folder, run):
+    """Waits for a run of start_deck and returns the figures that it printed."""
+    name, process, handle = run
+    status = process.wait()
+    handle.close()
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     if status != 0:
         raise BenchError(f"{name}: ngspice exited with {status} (see {log})")
     for line in text.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "error_db" not in line:
+        if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
     figures = {}
     for line in text.splitlines():
@@ -61,6 +69,10 @@ def run_deck(folder, name, lines):
             except ValueError:
                 pass
     return figures
+
+
+def run_deck(folder, name, lines):
+    return finish_deck(folder, start_deck(folder, name, lines))
 
 
 def need(figures, names, deck):
@@ -114,10 +126,14 @@ def run_model(folder, parameters):
     return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0]
 
 
-def run_chain(folder, header, netlist):
-    figures = run_deck(folder, "chain", transistor_deck(
+def start_chain(folder, header, netlist):
+    return start_deck(folder, "chain", transistor_deck(
         "ellwakerx chain, -55 dbm ook at 868 mhz", header, netlist, "benches/chain.inc",
         params=[".param prf_dbm=-55"]))
+
+
+def finish_chain(folder, run):
+    figures = finish_deck(folder, run)
     check_listening(figures, "chain")
     time, value = amplitude.read_waveform(folder / "chain_out.txt")
     return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0]
@@ -144,13 +160,18 @@ def main(argv=None):
         return 1
     (folder / ".spiceinit").write_text(envelope.SPICEINIT)
 
+    # the chain runs beside the fit, so that the bench takes about as long as the chain
+    chain = None if args.fit_only else start_chain(folder, header, netlist)
     try:
         parameters, extra = fit_corner(folder, header, netlist)
         write_parameters(folder / "model_parameters.txt", parameters)
         model_v = run_model(folder, parameters)
-        chain_v = None if args.fit_only else run_chain(folder, header, netlist)
+        chain_v = None if chain is None else finish_chain(folder, chain)
     except (BenchError, fit.FitError, amplitude.AmplitudeError, envelope.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
+        if chain is not None and chain[1].poll() is None:
+            chain[1].kill()
+            chain[1].wait()
         return 1
 
     for power, drop in zip(POWERS_DBM, extra["drops"]):
