@@ -25,7 +25,9 @@ Plan review
      - serious
      - The replica runs at twice the detector's current and width. Its output resistance is
        counted as part of R1 and of the feedback factor at -20 and 85 C.
-     - ``loop`` at every corner (row ``loop_phase_margin``); ``chain`` at every corner
+     - ``loop`` at every corner (row ``loop_phase_margin``); ``chain`` at every corner;
+       ``bandpass``, the band-pass gain at 125 kHz driven at det_p with the replica as the
+       source of R1, at every corner (row ``bandpass_gain``, at least 6.5)
    * - R2
      - The RF amplifier is diode-connected at baseband through Rf, so its flicker noise and
        Rf's thermal noise reached det_p one for one (about 134 uVrms at the output).
@@ -42,7 +44,9 @@ Plan review
        AND rail_good, and the rising edge of rail_good is delayed by about 1 us. The clock
        gate takes it a further 43 to 75 ns later (S3).
      - ``wake`` at every corner prints the rail voltage and the counter at the clear's release
-       (rows ``wake_rail_at_clear`` and ``wake_count_at_clear``)
+       (rows ``wake_rail_at_clear`` and ``wake_count_at_clear``); ``seqbench`` starts the RTL
+       from unknown and from seeded random registers with rail_good low (row
+       ``logic_reset``)
    * - R4
      - Releasing fast-settle shortly before ready leaves the band-pass recovering, and switch
        charge injection on a 1 pF node shows as about 1 mV at the output.
@@ -70,9 +74,10 @@ Plan review
      - A model built from linear amplifier gain and a detector coefficient misses the
        amplifier's own rectification.
      - serious
-     - The model takes the front end's conversion from one bench of match, amplifier and
-       detector together.
-     - not built yet (listed in ``signoff/pending``)
+     - The model takes the front end's conversion from one bench of the whole listening
+       macro (match, amplifier and detector together, with their loads) at five powers.
+     - ``model`` at every corner (row ``model_agreement``, within 1.5 dB of the transistor
+       chain)
    * - R8
      - The chain bench costs 4 to 6 minutes a run, and the sequencer's cells could multiply
        it.
@@ -177,7 +182,7 @@ documents.
      - serious
      - ``make converge`` runs tt, ss_cold and ff_hot, each against half the step and reltol
        1e-5. 40, 50 and 60 ps all pass on the extracted core; the chain runs at 60 ps, the
-       coarsest run (70 ps was not).
+       coarsest run (70 ps was not). The model's front-end bench runs at the same 60 ps.
      - ``make converge``, recorded in the design notes
    * - R13
      - An extraction with every current-source unit and dummy as its own device triples the
@@ -185,8 +190,9 @@ documents.
      - serious
      - The models configuration simulates Magic extractions with parallel units merged
        (``layout/extract.py``, the cells' ``extracted`` key). Shorted dummies are dropped from
-       it, as LVS drops them.
-     - timed runs and CI time in the design notes
+       it, as LVS drops them. The model bench runs its chain beside its fit. The model fault
+       (R2 a decade short) is aimed at the AC band-pass bench, not at the chain.
+     - timed runs and CI time in the design notes; the fault's row ``bandpass_gain``
    * - R14
      - The loop bench opened the band-pass inside wur_bbamp through its inner subcircuits,
        which the sign-off does not replace, so it would keep simulating the schematic

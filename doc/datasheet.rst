@@ -1,0 +1,771 @@
+ellwakerx datasheet
+===================
+
+ellwakerx is an 868 MHz on-off-keyed wake-up receiver macro for SKY130 with 1.8 V devices.
+A -55 dBm packet keyed on a 125 kHz subcarrier enters a 50 Ohm pin and leaves as at least
+113 uVp of 125 kHz baseband for the chip's pattern correlator, which loads the output with
+2 MOhm in parallel with 10 pF. The macro runs from 1.62 to 1.98 V over -20 to 85 C, draws
+under 18 uA when listening and under 100 nA in power-down, and is ready less than 100 us
+after its enable rises. The 1 uA reference current and the 1 MHz clock come from the chip.
+
+Block diagram
+-------------
+
+::
+
+             56 nH (Q 10)                                wur_det                      wur_bbamp
+   rf_in --[ wur_match ]-- lna_in --[ wur_lna ]-- lna_out --Cc--+-- detector --- det_p ----(+)\
+             series C,         current reuse,                    Rg                             >-- out
+             tank to DC block  Rf self-bias           vb -------+-- replica ---- det_n --R1-C1--(-)/
+                                                                                     R2 from out
+   iref --[ wur_bias ]-- nb, pb, vb to every block, power-down and fast-settle switches
+   en ----+-- wur_aon: pd, header, rail_good, clock gate, isolation ------------> every block
+   clk ---+-- wur_seq on the switched rail ---------------------------------------> fs_bias, fs_bb, ready
+
+The match (wur_match) tunes the amplifier's input with a series MIM capacitor and a 56 nH
+inductor outside the drawn core, whose loss is modelled as Q 10 at 868 MHz. A 20 pF capacitor
+under the inductor blocks DC, so lna_in keeps the bias that the amplifier sets. The RF
+amplifier (wur_lna) is a current-reuse pair of NMOS and PMOS common-source devices sharing
+6 uA, self-biased through 160 kOhm of feedback.
+
+The detector (wur_det) takes lna_out through Cc and Rg, a 40 MHz high-pass, onto a
+weak-inversion PMOS follower, and a replica follower on the same bias gives the reference
+det_n. The band-pass amplifier (wur_bbamp) is a two-stage Miller op-amp in a non-inverting
+band-pass with a gain of about ten, whose low corner is set by C1 (68 pF). The bias tree
+(wur_bias) mirrors the reference into the lines nb, pb and vb. The always-on control
+(wur_aon) and the sequencer (wur_seq, sky130_fd_sc_hd cells on the switched rail vdd_seq) run
+the power-down and wake-up described below.
+
+wur_det and wur_bbamp are drawn by klayout.db scripts and every bench simulates them from
+their extracted layouts. The match, the RF amplifier, the bias tree and the always-on
+control are schematics with estimated wire loads, and so are the routes between blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wur_det, 101 by 34 um
+     - wur_bbamp, 191 by 237 um
+   * - .. image:: pictures/wur_det.png
+          :width: 320px
+          :alt: wur_det layout
+     - .. image:: pictures/wur_bbamp.png
+          :width: 240px
+          :alt: wur_bbamp layout
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - rf_in
+     - input
+     - 868 MHz from a 50 Ohm source, no DC path to the amplifier
+   * - out
+     - output
+     - 125 kHz baseband to the correlator, DC level near det_p when listening
+   * - en
+     - input
+     - enable, active high, low for power-down
+   * - clk
+     - input
+     - 1 MHz clock, may run in power-down
+   * - iref
+     - input
+     - 1 uA sunk into the macro, opened in power-down, not counted in the supply current
+   * - ready
+     - output
+     - high once the output baseline has settled, low whenever en is low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typical
+     - max
+     - unit
+   * - supply (vdd)
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - reference current into iref
+     -
+     - 1
+     -
+     - uA
+   * - clock on clk, 50% duty cycle
+     -
+     - 1
+     -
+     - MHz
+   * - carrier at rf_in
+     -
+     - 868
+     -
+     - MHz
+   * - keying subcarrier
+     -
+     - 125
+     -
+     - kHz
+   * - source resistance at rf_in
+     -
+     - 50
+     -
+     - Ohm
+   * - load on out
+     -
+     - 2 MOhm in parallel with 10 pF
+     -
+     -
+
+The benches drive clk with 10 ns edges through 500 Ohm and en through 1 kOhm. Figures are
+simulated at the three corners below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -20
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+The three further crossings that the specification's ranges allow are recorded in the
+Crossings record.
+
+Electrical characteristics
+--------------------------
+
+Each figure is given with its source and its run. An extracted figure simulates wur_det and
+wur_bbamp from their merged extractions and every other block from its schematic. A
+schematic figure simulates every block from its schematic. A figure is given at the corners
+where its bench runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what was run
+   * - CI 19c6e61
+     - ``.ci/run`` in a clean clone of commit 19c6e61, the sign-off of the macro and of each
+       drawn block (wur_bbamp's own configuration extracts the cell in full)
+   * - record 19c6e61
+     - ``signoff sim --schematic`` on the circuits and benches of commit 19c6e61, each bench
+       at each corner, no mismatch samples
+   * - datasheet 4bf5bbc
+     - the ``signoff sim`` runs of ``make datasheet`` on commit 4bf5bbc, whose circuits are
+       those of 19c6e61, extracted
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 9 9 9 15
+
+   * - parameter (bench)
+     - limit
+     - source
+     - tt
+     - ss_cold
+     - ff_hot
+     - run
+   * - 125 kHz output at -55 dBm, uVp (chain)
+     - at least 113
+     - extracted
+     - 319.7
+     - 346.9
+     - 183.6
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 415.1
+     - 453.4
+     - 235.3
+     - record 19c6e61
+   * - lowest of 5 mismatch samples at -55 dBm, uVp (chain)
+     - at least 113
+     - extracted
+     - 287.4
+     - 307.1
+     - 167.3
+     - CI 19c6e61
+   * - output at -58 dBm, uVp (chain58, stretch)
+     - at least 113
+     - extracted
+     - 160.3
+     -
+     -
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 208.2
+     -
+     -
+     - record 19c6e61
+   * - S11 at 868 MHz, dB (s11)
+     - at most -6 (-10 at tt, stretch)
+     - extracted
+     - -15.4
+     - -7.16
+     - -7.33
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - -15.5
+     - -7.19
+     - -7.34
+     - record 19c6e61
+   * - output noise from 117 to 133 kHz, uVrms (noise)
+     - at most 75
+     - extracted
+     - 68.6
+     -
+     -
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 68.6
+     -
+     -
+     - record 19c6e61
+   * - band-pass loop phase margin, deg (loop)
+     - at least 55
+     - extracted
+     - 67.1
+     - 74.8
+     - 60.9
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 68.5
+     - 76.3
+     - 62.5
+     - record 19c6e61
+   * - band-pass loop phase margin of wur_bbamp alone, deg (bbloop)
+     - at least 55
+     - extracted
+     - 67.4
+     - 75.2
+     - 61.2
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 68.5
+     - 76.3
+     - 62.5
+     - record 19c6e61
+   * - RF amplifier loop phase margin, deg (rfloop)
+     - at least 45
+     - extracted
+     - 86.7
+     - 85.9
+     - 87.3
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 87.0
+     - 86.2
+     - 87.6
+     - record 19c6e61
+   * - front-end conversion, drop of det_p - det_n at -55 dBm CW, uV (detconv)
+     - at least 20
+     - extracted
+     - 53.4
+     - 59.1
+     - 30.5
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 69.2
+     - 77.0
+     - 39.2
+     - record 19c6e61
+   * - supply current when listening, bench reference excluded, uA (wake)
+     - at most 18
+     - extracted
+     - 17.3
+     -
+     -
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 17.3
+     -
+     -
+     - record 19c6e61
+   * - supply current in power-down, clock running, nA (pd)
+     - at most 100
+     - extracted
+     -
+     -
+     - 41.8
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     -
+     -
+     - 41.8
+     - record 19c6e61
+   * - output baseline from ready, largest distance from final, uV (wake)
+     - at most 50
+     - extracted
+     - 0.0652
+     - 0.417
+     - 0.0319
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 0.0177
+     - 0.21
+     - 0.0207
+     - record 19c6e61
+   * - RF amplifier current from ready, largest distance from final, % (wake)
+     - at most 5
+     - extracted
+     - 7.9e-05
+     - 4.8e-05
+     - 8.8e-05
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 8e-05
+     - 4.9e-05
+     - 8.8e-05
+     - record 19c6e61
+   * - lna_out level from ready, largest distance from final, % (wake)
+     - at most 5
+     - extracted
+     - 2.1e-05
+     - 1.1e-05
+     - 3.5e-05
+     - CI 19c6e61
+   * -
+     -
+     - schematic
+     - 2.4e-05
+     - 1.3e-05
+     - 4e-05
+     - record 19c6e61
+   * - envelope model against the transistor chain at -55 dBm, dB (model)
+     - within 1.5
+     - model
+     -
+     -
+     -
+     - not run yet
+
+In the same runs fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every
+listening bench. The wake-up times are given under Power-down and wake-up. The chain's output
+at ff_hot over 30 mismatch samples and the convergence of the chain figure are recorded in
+the Design notes (sections Mismatch record and Convergence of the chain figure).
+
+.. figure:: pictures/output_55dbm.png
+   :alt: output waveform at -55 dBm
+
+   Output at -55 dBm, tt, extracted (chain, datasheet 4bf5bbc). The keying starts at 2 us and
+   the amplitude is fitted from 4 to 14 us.
+
+.. figure:: pictures/s11.png
+   :alt: S11 against frequency
+
+   Input reflection from 700 to 1050 MHz at the three corners, extracted (s11_sweep,
+   datasheet 4bf5bbc).
+
+.. figure:: pictures/noise_density.png
+   :alt: output noise density
+
+   Output noise density with rf_in terminated in 50 Ohm, tt, extracted (noise_density,
+   datasheet 4bf5bbc). The band of the noise row is shaded.
+
+Power-down and wake-up
+----------------------
+
+en low holds the macro in power-down. To wake it, raise en and wait for ready. The output
+carries the received baseband from ready onwards, with its baseline settled. Lowering en
+returns the macro to power-down at once, from any phase.
+
+In power-down, pd is high and the always-on control holds every other block off:
+
+- The bias tree opens iref and clamps nb to vss, pb to vdd and vb to vss, so every mirror is
+  off.
+- The header of the switched rail is off, so vdd_seq is unpowered and collapses.
+- The clock gate is closed and holds the sequencer's clock low.
+- The isolation stage drives fs_bias and fs_bb high and ready low, whatever the unpowered
+  sequencer's outputs do.
+- out rests near vss (0.08 to 0.24 mV at the start of the wake bench, datasheet 4bf5bbc).
+
+The clock may keep running in power-down.
+
+When en rises, the macro wakes in this order:
+
+1. pd falls. The header raises vdd_seq within a few nanoseconds, the bias tree takes the
+   reference and charges the mirror gates, fs_bias shorts the resistor of the vb filter, and
+   fs_bb holds the band-pass by shorting R1.
+2. The rail sense sees vdd_seq at full level and raises rail_good through an RC delay and a
+   Schmitt inverter. en AND rail_good releases the sequencer's clear and the isolation
+   together. The sequencer leaves its clear with fs_bias and fs_bb high and ready low, the
+   levels that the isolation held.
+3. The clock gate opens behind a second RC delay, so no clock edge meets the release of the
+   flip-flops' set and reset.
+4. After two cycles of its reset synchroniser the sequencer counts 30 clock cycles and
+   lowers fs_bias, 6 more and lowers fs_bb, and 20 more and raises ready.
+
+Each time below is taken where a signal crosses half of vdd (the switched rail at 0.9 of
+vdd), from en's crossing unless the table names the clear's release. The times come from the
+wake bench and from its copy that writes out the rail and the sequencer's outputs
+(``datasheet/wake_trace.sp``, bench wake_trace), run with wur_det and wur_bbamp extracted
+(datasheet 4bf5bbc). The copy prints the same figures as the wake bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - min
+     - max
+   * - vdd_seq at 0.9 of vdd, from en (ns)
+     - wake_trace
+     - 1.39
+     - 3.05
+     - 0.61
+     - 0.61
+     - 3.05
+   * - clear released (rail_good), from en (us)
+     - wake_trace
+     - 0.99
+     - 1.47
+     - 0.71
+     - 0.71
+     - 1.47
+   * - clock gate open, from the clear's release (ns)
+     - wake
+     - 48.9
+     - 60.1
+     - 38.9
+     - 38.9
+     - 60.1
+   * - fs_bias falls, from the clear's release (us)
+     - wake
+     - 31.49
+     - 31.01
+     - 30.78
+     - 30.78
+     - 31.49
+   * - fs_bias falls, from en (us)
+     - wake_trace
+     - 32.49
+     - 32.49
+     - 31.49
+     - 31.49
+     - 32.49
+   * - fs_bb falls, from en (us)
+     - wake_trace
+     - 38.49
+     - 38.49
+     - 37.49
+     - 37.49
+     - 38.49
+   * - ready rises, from en (us)
+     - wake
+     - 58.49
+     - 58.49
+     - 57.49
+     - 57.49
+     - 58.49
+
+The specification's limit is 100 us from en to ready. The project's own rows hold fs_bias
+for at least 30 us from the clear's release and the clock gate's enable at least 20 ns after
+it. The sequence counts whole clock cycles from the first clock edge after the gate
+opens, so the time to ready moves by one cycle with the clear's place in the clock period
+(57.5 us at ff_hot against 58.5 us at tt and ss_cold in this bench).
+
+What en low does depends on the phase that it meets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - effect of en falling
+   * - before the clear's release (rail_good low)
+     - pd rises and turns the header and the bias tree off. The clear stays asserted.
+   * - fast-settle (fs_bias high), band-pass hold (fs_bb high) or guard (ready low)
+     - en AND rail_good falls at once. The clear sets fs_bias and fs_bb and resets the
+       counter, and the isolation drives fs_bias and fs_bb high. pd turns the header and the
+       bias tree off.
+   * - listening (ready high)
+     - The isolation lowers ready at once and drives fs_bias and fs_bb high. pd turns the
+       header and the bias tree off.
+
+In every phase the clock gate closes behind its RC delay after en falls, while the clear
+already holds the flip-flops. en also sits in the rail sense, so rail_good falls one
+rail-sense delay after en whether or not the rail has collapsed, and the next rise of en runs
+the whole sequence again. Hold en low for at least 2 us, longer than the rail-sense delay
+(0.7 to 1.5 us) and the clock gate's delay. Shorter low pulses were not simulated.
+
+.. figure:: pictures/wake.png
+   :alt: wake-up waveform
+
+   Wake-up at tt with no RF input, extracted (wake_trace, datasheet 4bf5bbc), the first
+   100 us of the 200 us run. en rises at 5 us. Each logic line is drawn from vss to vdd.
+
+Envelope model
+--------------
+
+``model/ellwakerx_env.va`` is a Verilog-A model of the listening macro that works on the
+carrier's envelope, so a run takes seconds where the transistor chain takes minutes. It is
+compiled by OpenVAF (``make model``, into ``build/model/ellwakerx_env.osdi``) and has three
+terminals:
+
+.. list-table::
+   :header-rows: 1
+
+   * - terminal
+     - description
+   * - env
+     - input, the carrier's amplitude in volts at the open terminals of a 50 Ohm source
+       (1.125 mV for -55 dBm available). It draws no current.
+   * - out
+     - output, through 100 Ohm, into the correlator's load, which the netlist must supply
+   * - vss
+     - reference
+
+Its equations, in signal order, are the front end's square law with compression
+(drop = k_conv P / (1 + P / p_comp), where P = env^2 / 400 Ohm is the available power), the
+detector's first-order low-pass at f_det, the band-pass stage (c1 charging through r1 from
+the inverting input, and a gain of 1 + r2 / r1 at mid-band), the loop's second-order high
+corner (f_loop, q_loop) and the output level v_out, from which out falls with the detected
+carrier. r1 includes the replica's output resistance, and c1 is held at the drawn 68 pF while
+r1 and r2 carry the corner's capacitance.
+
+The parameters are fitted at each corner from two transistor benches of the listening macro
+(``model/bench.py``): five carrier bursts from -61 to -37 dBm at the chain's time step give
+k_conv and p_comp, and an AC bench driven at det_p gives f_det and the band-pass. The
+sign-off's bench ``model`` then runs the model and the transistor chain with the same
+keying at -55 dBm and prints the difference of their 125 kHz amplitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - k_conv
+     - V/W
+     - 16865
+     - 19069
+     - 9496.7
+   * - p_comp
+     - W
+     - 3.117e-6
+     - 2.648e-6
+     - 6.291e-6
+   * - f_det
+     - Hz
+     - 1.982e6
+     - 1.676e6
+     - 2.316e6
+   * - r1
+     - Ohm
+     - 44361
+     - 56152
+     - 35001
+   * - r2
+     - Ohm
+     - 419772
+     - 507000
+     - 339801
+   * - c1
+     - F
+     - 68e-12
+     - 68e-12
+     - 68e-12
+   * - f_loop
+     - Hz
+     - 8.457e5
+     - 1.438e6
+     - 6.342e5
+   * - q_loop
+     -
+     - 0.4286
+     - 0.2837
+     - 0.5216
+   * - v_out
+     - V
+     - 0.8282
+     - 1.0505
+     - 0.5875
+
+The parameters come from ``make modelfit`` on commit a6133bf (wur_det and wur_bbamp
+extracted), which writes them to ``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``.
+In ngspice the model is used as follows::
+
+   .control
+   pre_osdi build/model/ellwakerx_env.osdi
+   .endc
+   .model envelope ellwakerx_env (k_conv=16865 p_comp=3.117e-6 f_det=1.982e6 r1=44361
+   + r2=419772 c1=68e-12 f_loop=8.457e5 q_loop=0.4286 v_out=0.8282)
+   nwakeup env out 0 envelope
+   rload out 0 2meg
+   cload out 0 10p
+
+The model holds only the listening state. It has no noise, no carrier, no input match and no
+power-down or wake-up, and its output has no swing limit. Its conversion is fitted up to
+-37 dBm, so it extrapolates above that power.
+
+.. figure:: pictures/transfer.png
+   :alt: output amplitude against input power
+
+   125 kHz output amplitude against available power at rf_in on the model, at the three
+   corners' parameters (``make transfer`` on commit a6133bf). Above -37 dBm the model
+   extrapolates its fitted compression.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (dBm)
+     - tt (uVp)
+     - ss_cold (uVp)
+     - ff_hot (uVp)
+   * - -70
+     - 10.05
+     - 11.16
+     - 5.573
+   * - -60
+     - 100.5
+     - 111.6
+     - 55.72
+   * - -58
+     - 159.2
+     - 176.8
+     - 88.31
+   * - -56
+     - 252.2
+     - 280.1
+     - 139.9
+   * - -50
+     - 1002
+     - 1112
+     - 556.4
+   * - -40
+     - 9737
+     - 10757
+     - 5486
+   * - -30
+     - 76128
+     - 81083
+     - 48103
+
+``make transfer`` writes every point from -70 to -30 dBm in 2 dB steps to
+``build/model/transfer.txt``. The model gives 113 uVp at about -59.5 dBm at tt, -60.0 dBm at
+ss_cold and -56.9 dBm at ff_hot (interpolated in dB between the record's points).
+
+Pattern result at 4 kbps
+------------------------
+
+``make pattern`` sends a wake-up pattern through the model at each corner's parameters. The
+pattern is 32 bits at 4 kbps, an 8-bit preamble (10101010) and a 24-bit word
+(110100111000101101100101), Manchester coded as a keyed chip then a quiet chip for a 1. Each
+keyed chip is 125 us of carrier keyed by the 125 kHz subcarrier with 50 ns edges. A plain
+stand-in for the correlator takes the 125 kHz amplitude of each chip from I and Q over its
+middle 100 us and decides each bit by the larger of its two chips. The model is silent, so
+white noise of 542 nV/rtHz, the output noise of the noise bench at tt (68.63 uVrms from 117 to
+133 kHz), is added to its output from a fixed seed at every corner. The smallest bit amplitude
+is taken from the noiseless output.
+
+The record starts at -55 dBm and steps down by 1 dB until the first bit error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - smallest bit at -55 dBm (uVp)
+     - bit errors at -55 dBm
+     - weakest power with no bit error (dBm)
+     - smallest bit there (uVp)
+   * - tt
+     - 314.0
+     - 0
+     - -57
+     - 198.2
+   * - ss_cold
+     - 349.4
+     - 0
+     - -58
+     - 175.2
+   * - ff_hot
+     - 174.2
+     - 0
+     - -55
+     - 174.2
+
+Every corner decodes the pattern without error at -55 dBm. At ff_hot the first error comes at
+-56 dBm, so the stand-in decodes only to the specification's own power there. The stand-in
+decides each bit on its own two chips, whereas a correlator matched to the whole pattern
+gains from all of them, and the noise is the tt figure at every corner. The result is therefore a record of the
+model's output through a simple decoder, and not the macro's sensitivity. The record was made
+by ``make pattern`` on commit a6133bf and is written to ``build/model/pattern.txt``.
+
+Plots
+-----
+
+The plots are drawn from the runs of ``make datasheet``, which runs ``make transfer`` and the
+configuration ``datasheet/ellwakerx_datasheet.toml`` (the macro's sign-off configuration plus
+the benches s11_sweep, noise_density and wake_trace) with ``signoff sim`` into
+``build/datasheet``, and then draws every plot into ``doc/pictures``::
+
+   make datasheet
+
+The plot step alone is::
+
+   python3 analysis/datasheet_plots.py --runs build/datasheet --out doc/pictures --transfer build/model/transfer.txt
+
+It needs matplotlib, stops with an error when a run, a figure or the named transfer file is
+missing, and prints the wake-up times over the three corners. Without ``--transfer`` the
+transfer plot is not drawn. The layout pictures are made by ``make pictures``.
