@@ -184,6 +184,9 @@ where its bench runs.
    * - record 19c6e61
      - ``signoff sim --schematic`` on the circuits and benches of commit 19c6e61, each bench
        at each corner, no mismatch samples
+   * - CI 15fbbe9
+     - ``.ci/run`` in a clean clone of commit 15fbbe9, the same circuits with the envelope
+       model's bench and the band-pass gain bench added
    * - datasheet 4bf5bbc
      - the ``signoff sim`` runs of ``make datasheet`` on commit 4bf5bbc, whose circuits are
        those of 19c6e61, extracted
@@ -388,13 +391,20 @@ where its bench runs.
      - 1.3e-05
      - 4e-05
      - record 19c6e61
-   * - envelope model against the transistor chain at -55 dBm, dB (model)
+   * - band-pass gain at 125 kHz, replica as the source of R1 (bandpass)
+     - at least 6.5 (project row)
+     - extracted
+     - 9.25
+     - 9.16
+     - 9.08
+     - CI 15fbbe9
+   * - envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB (model)
      - within 1.5
-     - model
-     -
-     -
-     -
-     - not run yet
+     - model against extracted
+     - -0.061
+     - +0.142
+     - -0.358
+     - CI 15fbbe9
 
 In the same runs fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every
 listening bench. The wake-up times are given under Power-down and wake-up. The chain's output
@@ -586,7 +596,9 @@ The parameters are fitted at each corner from two transistor benches of the list
 (``model/bench.py``): five carrier bursts from -61 to -37 dBm at the chain's time step give
 k_conv and p_comp, and an AC bench driven at det_p gives f_det and the band-pass. The
 sign-off's bench ``model`` then runs the model and the transistor chain with the same
-keying at -55 dBm and prints the difference of their 125 kHz amplitudes.
+keying at -55 dBm and prints the difference of their 125 kHz amplitudes. In the CI run of
+commit 15fbbe9 the model gave 317.4, 352.6 and 176.2 uVp at tt, ss_cold and ff_hot against
+the extracted chain's 319.7, 346.9 and 183.6 uVp, which is -0.06, +0.14 and -0.36 dB.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,78 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+HERE = Path(__file__).parent
+sys.path.insert(0, str(HERE.parent / "model"))
+sys.path.insert(0, str(HERE.parent / "analysis"))
+
+import envelope  # noqa: E402
+import records  # noqa: E402
+
+CASES = HERE / "cases"
+
+
+# manchester chips and the correlator stand-in
+
+def test_chips_of_one_and_zero():
+    assert records.chips("10") == "1001"
+    assert records.chips("0") == "01"
+
+
+def test_decode_takes_the_larger_chip_in_either_order():
+    assert records.decode(np.array([3.0, 1.0, 1.0, 3.0])) == "10"
+    assert records.decode(np.array([1.0, 3.0, 3.0, 1.0])) == "01"
+
+
+def keyed_output(bits, amplitude, step=20e-9):
+    """Out for a pattern whose keyed chips carry a 125 kHz sine of the given amplitude."""
+    stop = records.LEAD_S + len(bits) * records.BIT_S + 50e-6
+    time = np.arange(0.0, stop, step)
+    value = np.full_like(time, 0.8)
+    chip_s = records.BIT_S / 2
+    for index, chip in enumerate(records.chips(bits)):
+        if chip == "1":
+            start = records.LEAD_S + index * chip_s
+            inside = (time >= start) & (time < start + chip_s)
+            value[inside] += amplitude * np.sin(2 * math.pi * records.SUBCARRIER_HZ * time[inside] + 0.7)
+    return time, value
+
+
+def test_chip_amplitudes_known_answer():
+    time, value = keyed_output("10", 100e-6)
+    amplitudes = records.chip_amplitudes(time, value, "10")
+    assert amplitudes == pytest.approx([100e-6, 0.0, 0.0, 100e-6], abs=1e-6)
+
+
+def test_chip_amplitudes_tell_a_factor_of_two():
+    time, value = keyed_output("1", 100e-6)
+    one = records.chip_amplitudes(time, value, "1")[0]
+    time, value = keyed_output("1", 200e-6)
+    two = records.chip_amplitudes(time, value, "1")[0]
+    assert two / one == pytest.approx(2.0, rel=1e-3)
+
+
+def test_pattern_source_keys_only_the_first_chip_of_a_one():
+    text = records.pattern_source(1e-3, "1")
+    pairs = np.array(text[text.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    keyed = pairs[pairs[:, 1] > 0, 0]
+    assert keyed.min() >= records.LEAD_S
+    assert keyed.max() <= records.LEAD_S + records.BIT_S / 2
+
+
+# parameter files
+
+def test_read_parameters():
+    values = envelope.read_parameters(CASES / "model_parameters_tt.txt")
+    assert values["r2"] == pytest.approx(419772.207)
+    assert set(values) == set(envelope.PARAMETERS)
+
+
+@pytest.mark.parametrize("name", ["model_parameters_no_q.txt", "model_parameters_garbled.txt",
+                                  "model_parameters_unknown_name.txt", "model_parameters_missing.txt"])
+def test_read_parameters_rejects(name):
+    with pytest.raises(envelope.ModelError):
+        envelope.read_parameters(CASES / name)

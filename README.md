@@ -26,6 +26,14 @@ blocks.
 
 The pictures are made by `make pictures` (`layout/picture.py`) from the built layouts.
 
+A Verilog-A envelope model (`model/ellwakerx_env.va`, compiled by OpenVAF) reproduces the
+listening macro's output from the carrier's envelope. Its parameters are fitted at each
+corner from transistor benches of the whole listening macro, and the sign-off compares it
+with the transistor chain at -55 dBm. The sequencer has a self-checking Icarus testbench and a
+reset test, and goes through the stock OpenROAD flow on sky130hd. The datasheet
+(`doc/datasheet.rst`) gives the electrical characteristics, the power-down and wake-up
+procedure and the model.
+
 ```
           56 nH (Q 10)                                wur_det                      wur_bbamp
 rf_in --[ wur_match ]-- lna_in --[ wur_lna ]-- lna_out --Cc--+-- detector --- det_p ----(+)\
@@ -51,21 +59,25 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 
 ## Results
 
-The extracted figures below come from the CI run of commit 19c6e61 (2026-12-21): `.ci/run`
-in a clean clone, which runs `signoff run` on `signoff/ellwakerx.toml`, `signoff/wur_det.toml`
-and `signoff/wur_bbamp.toml`. In them wur_det and wur_bbamp are simulated from their extracted
-layouts (Magic extractions with parallel units merged, by `layout/extract.py`; wur_bbamp's own
-configuration uses the sign-off's full extraction), and every other block from its
-schematic with estimated wire loads. The schematic figures beside them come from
-`signoff sim` with `--schematic` on the same circuits and benches (commit 19c6e61; benches
-at each corner, no mismatch samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
-high) and ff_hot (1.98 V, 85 C, low).
+The extracted figures below come from the CI run of commit 15fbbe9 (2026-12-21): `.ci/run`
+in a clean clone with an empty HOME, which runs `signoff run` on `signoff/ellwakerx.toml`,
+`signoff/wur_det.toml` and `signoff/wur_bbamp.toml`, and ended in SIGNOFF PASS on all three.
+In them wur_det and wur_bbamp are simulated from their extracted layouts (Magic extractions
+with parallel units merged, by `layout/extract.py`; wur_bbamp's own configuration uses the
+sign-off's full extraction), and every other block from its schematic with estimated wire
+loads. The schematic figures beside them come from `signoff sim` with `--schematic` on
+commit 19c6e61, whose circuits and benches are those of 15fbbe9 but for the clock gate's lag,
+which the wake bench measured only later (benches at each corner, no mismatch samples).
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
+ff_hot (1.98 V, 85 C, low). The model row compares the envelope model, fitted in the same run,
+with the extracted transistor chain; the sequencer's rows come from its RTL in Icarus and
+from the routed block.
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 319.7 | 346.9 | 183.6 |
 | | | | schematic | 415.1 | 453.4 | 235.3 |
-| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 287.4 | 307.1 | 167.3 |
+| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 287.3 | 307.2 | 167.3 |
 | output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 160.3 |  |  |
 | | | | schematic | 208.2 |  |  |
 | S11 at 868 MHz (dB) | s11 | at most -6 (-10 at tt, stretch) | extracted | -15.4 | -7.16 | -7.33 |
@@ -92,38 +104,50 @@ high) and ff_hot (1.98 V, 85 C, low).
 | | | | schematic | 17.3 |  |  |
 | supply current in power-down, clock running (nA) | pd | at most 100 | extracted |  |  | 41.8 |
 | | | | schematic |  |  | 41.8 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm (dB) | model | within 1.5 | model against extracted | -0.061 | +0.142 | -0.358 |
+| band-pass gain at 125 kHz, replica as the source of R1 (project row) | bandpass | at least 6.5 | extracted | 9.25 | 9.16 | 9.08 |
+| sequencer testbench failures | seqbench | 0 | RTL, Icarus | 0 |  |  |
+| unknown outputs after reset | seqbench | 0 | RTL, Icarus | 0 |  |  |
+| worst setup slack after routing, slow Liberty, 5% derate (ns) | seqflow | at least 0 | routed block | 19.43 |  |  |
+| worst hold slack after routing, fast Liberty, 5% derate (ns) | seqflow | at least 0 | routed block | 0.217 |  |  |
+| routing DRC violations and unrouted nets | seqflow | 0 | routed block | 0 |  |  |
 
 The project adds rows of its own, all met in the same run: the switched rail is at 0.999 of vdd
 or more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us or
-more from the clear's release (at least 30, the sequencer's count), fs_bias and fs_bb stay
-below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly resistor
-makes noise in the noise bench. The row added after that run, the clock gate's enable at
-least 20 ns after the clear's release, read 44.3, 60.1 and 36.3 ns at tt, ss_cold and ff_hot
-in the CI run of commit 3bc88b1 (35 minutes, exit 0). The planted faults (a shared n-well under the follower row
-in wur_det's layout script, and a series capacitor in the match drawn a tenth of its width)
-are caught by LVS and by the S11 row.
+more from the clear's release (at least 30, the sequencer's count), the clock gate's enable
+follows the clear's release by 44.3, 60.1 and 38.4 ns at tt, ss_cold and ff_hot (at least 20),
+fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every listening bench, and
+every poly resistor makes noise in the noise bench. The four planted faults are caught: a
+shared n-well under the follower row in wur_det's layout script by LVS, a series capacitor in
+the match drawn a tenth of its width by the S11 row, R2 of the band-pass a decade short in
+schematic and layout by the band-pass gain row, and fs_bb released with fs_bias in the RTL by
+the sequencer's testbench.
 
 The 30-sample mismatch record at ff_hot, the convergence check at every corner and the
 crossings are in `doc/design_notes.rst` and `doc/crossings.rst`. Every row is met at the
 crossings; the wake bench's miss at ff devices, 1.62 V and 85 C was mended in the clock gate
 of wur_aon (review case S3).
 
-The CI run took 34 minutes on 8 cores and 223 CPU-minutes (`/usr/bin/time`). The 19 chain
-runs (14 us at a 60 ps step) took 8.5 to 9.6 minutes each, eight at a time in three waves
-beside wur_det's three detconv runs (12 to 13 minutes each), and the three wake runs, 14.5 to
-15 minutes each, started with the third wave and ended the run. The time is discussed in
-`doc/design_notes.rst`.
+The CI run took 35 minutes on 8 cores and 259 CPU-minutes (`/usr/bin/time`). The 19 chain
+runs (14 us at a 60 ps step) run eight at a time in three waves of about 9.5 minutes, beside
+wur_det's three detconv runs. The third wave holds the three wake runs (about 15 minutes each)
+and the three model benches, each of which runs its chain beside its front-end and band-pass
+fit and takes about 10 minutes; the last of them ended the run. The sequencer's flow takes
+about 2.5 minutes. The time is discussed in `doc/design_notes.rst`.
 
 ## Set-up
 
-The tools are ngspice, Magic, Netgen, KLayout with its Python module, Yosys (with read_slang),
-Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+The tools are ngspice, OpenVAF, Magic, Netgen, KLayout with its Python module, Yosys (with
+read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts (`FLOW_HOME` names their
+`flow` folder), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+The datasheet's plot script also needs matplotlib.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the pending list.
 
-Build the sequencer's netlists, the two drawn blocks and their merged extractions:
+Build the sequencer's netlists, the two drawn blocks with their merged extractions, and the
+envelope model:
 
-    make seq layout
+    make seq layout model
 
 Run the chain at tt and print its 125 kHz amplitude (`vout_uvp`):
 
@@ -134,14 +158,19 @@ Run the tests of the measurement and extraction scripts:
     python3 -m pytest -q tests
 
 `make signoff` runs the macro's sign-off. `.ci/run` builds everything and runs the sign-off
-of every configuration in `signoff/`. Three longer records are make targets outside CI, each
-written up in `doc/` with the run that made it:
+of every configuration in `signoff/`. `make seqbench` and `make seqflow` run the sequencer's
+Icarus benches and its OpenROAD flow by themselves. The longer records are make targets
+outside CI, each written up in `doc/` with the run that made it:
 
 | target | what it runs |
 |---|---|
 | `make converge` | the chain at tt, ss_cold and ff_hot against half the time step and reltol ten times tighter; fails if the amplitude moves by 0.3 dB or more |
 | `make crossings` | s11, rfloop, loop, wake, pd, detconv and chain at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`); the slow and cold crossing is ss_cold, which the sign-off runs |
 | `make mismatch` | the chain and the loop bench at ff_hot with 30 fixed-seed mismatch samples (`mismatch/ellwakerx_mismatch.toml`) |
+| `make modelfit` | the envelope model's fit at tt, ss_cold and ff_hot without the chain (`model/ellwakerx_model.toml`), into `build/modelfit` |
+| `make transfer` | the model's 125 kHz output from -70 to -30 dBm at each corner's parameters, into `build/model/transfer.txt` |
+| `make pattern` | a 4 kbps Manchester wake-up pattern on the model at each corner's parameters, with a plain correlator stand-in, into `build/model/pattern.txt` |
+| `make datasheet` | the datasheet's runs (`datasheet/ellwakerx_datasheet.toml`) and its plots in `doc/pictures` |
 
 ## Layout of the repository
 
@@ -149,16 +178,19 @@ written up in `doc/` with the run that made it:
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `ellwakerx.spice` |
 | `layout/` | the klayout.db scripts of wur_det and wur_bbamp, the merged extraction and the layout picture |
-| `rtl/` | the sequencer in SystemVerilog |
+| `rtl/` | the sequencer in SystemVerilog, and its Icarus testbenches in `rtl/tb/` |
+| `flow/` | the sequencer's OpenROAD flow configuration and the script that runs it |
+| `model/` | the Verilog-A envelope model, its fit, its command bench and the transfer and pattern records |
 | `synth/` | Yosys scripts and the scripts that turn their output into SPICE and XSPICE netlists |
 | `benches/` | ngspice decks, one a bench |
-| `analysis/` | amplitude fit, settling fit, noise listing and convergence check |
+| `analysis/` | amplitude fit, settling fit, noise listing, convergence check and the datasheet's plots |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (the macro, and each drawn block), the specification's limits and the pending list |
-| `crossings/`, `mismatch/` | configurations of the records outside CI, which include the macro's |
-| `doc/` | design review, design notes, crossings record and layout pictures |
+| `crossings/`, `mismatch/`, `datasheet/` | configurations of the records outside CI, which include the macro's |
+| `doc/` | datasheet, design review, design notes, crossings record and pictures |
 
-The listening benches (chain, chain58, s11, noise, loop, rfloop, detconv, bbloop) replace the sequencer's
+The listening benches (chain, chain58, s11, noise, loop, rfloop, detconv, bbloop, bandpass and
+the model's transistor decks) replace the sequencer's
 standard cells by an event-driven XSPICE model of the same RTL with its flip-flops preset to the
 listening state (`build/seq/wur_seq_listening.spice`, made by `make seq`). The wake and
 power-down benches simulate the synthesised standard cells.
