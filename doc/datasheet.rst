@@ -555,7 +555,8 @@ In every phase the clock gate closes behind its RC delay after en falls, while t
 already holds the flip-flops. en also sits in the rail sense, so rail_good falls one
 rail-sense delay after en whether or not the rail has collapsed, and the next rise of en runs
 the whole sequence again. Hold en low for at least 2 us, longer than the rail-sense delay
-(0.7 to 1.5 us) and the clock gate's delay. Shorter low pulses were not simulated.
+(0.7 to 1.5 us on the rising edge at the three corners) and the clock gate's delay. The
+falling delays were not measured, and shorter low pulses were not simulated.
 
 .. figure:: pictures/wake.png
    :alt: wake-up waveform

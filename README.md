@@ -133,7 +133,10 @@ runs (14 us at a 60 ps step) run eight at a time in three waves of about 9.5 min
 wur_det's three detconv runs. The third wave holds the three wake runs (about 15 minutes each)
 and the three model benches, each of which runs its chain beside its front-end and band-pass
 fit and takes about 10 minutes; the last of them ended the run. The sequencer's flow takes
-about 2.5 minutes. The time is discussed in `doc/design_notes.rst`.
+about 2.5 minutes. The time is discussed in `doc/design_notes.rst`. A second CI run, of
+commit 392122d (documents and tests added since 15fbbe9), also ended in SIGNOFF PASS on all
+three configurations, in 35 minutes and 251 CPU-minutes, with the same figures but for the
+model row (-0.070 dB at tt) and the clock gate's lag (44.1, 60.1 and 36.1 ns).
 
 ## Set-up
 
