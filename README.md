@@ -135,8 +135,11 @@ and the three model benches, each of which runs its chain beside its front-end a
 fit and takes about 10 minutes; the last of them ended the run. The sequencer's flow takes
 about 2.5 minutes. The time is discussed in `doc/design_notes.rst`. A second CI run, of
 commit 392122d (documents and tests added since 15fbbe9), also ended in SIGNOFF PASS on all
-three configurations, in 35 minutes and 251 CPU-minutes, with the same figures but for the
-model row (-0.070 dB at tt) and the clock gate's lag (44.1, 60.1 and 36.1 ns).
+three configurations, in 35 minutes and 251 CPU-minutes. Its figures match these to the
+digits shown but for the model row at tt (-0.070 dB), the lowest ss_cold sample (307.1 uVp),
+the RF amplifier current's distance at ff_hot (9.3e-05%) and the clock gate's lag (44.1, 60.1
+and 36.1 ns). The circuits and decks of the two runs are the same; the cause of these small
+differences was not traced.
 
 ## Set-up
 
