@@ -84,20 +84,21 @@ modelfit: $(MODELFIT)/tt/model_parameters.txt
 transfer: modelfit
 	$(PYTHON) model/records.py transfer $(MODELFIT) --out $(MODEL)/transfer.txt
 
-pattern: modelfit
-	$(PYTHON) model/records.py pattern $(MODELFIT) --out $(MODEL)/pattern.txt
+MODELNOISE := build/modelnoise/spec/noise
 
-DATASHEET := datasheet/ellwakerx_datasheet.toml
+$(MODELNOISE)/tt/noise_density.txt: benches/noise.sp $(wildcard spice/*.spice) | seq layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/modelnoise
+
+pattern: modelfit $(MODELNOISE)/tt/noise_density.txt
+	$(PYTHON) model/records.py pattern $(MODELFIT) --noise $(MODELNOISE) --out $(MODEL)/pattern.txt
+
 DATASHEET_JOBS ?= 3
 
 datasheet: seq layout transfer
-	$(SIGNOFF) sim $(DATASHEET) s11_sweep --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
-		--out build/datasheet/s11_sweep
-	$(SIGNOFF) sim $(DATASHEET) noise_density --corner tt --samples 0 -j 1 --out build/datasheet/noise_density
-	$(SIGNOFF) sim $(DATASHEET) chain --corner tt --samples 0 -j 1 --out build/datasheet/chain
-	$(SIGNOFF) sim $(DATASHEET) wake_trace --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
-		--out build/datasheet/wake_trace
-	$(SIGNOFF) sim $(DATASHEET) wake --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
+	$(SIGNOFF) sim $(CONFIG) s11 --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
+		--out build/datasheet/s11
+	$(SIGNOFF) sim $(CONFIG) noise chain --corner tt --samples 0 -j 2 --out build/datasheet/tt
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
 		--out build/datasheet/wake
 	$(PYTHON) analysis/datasheet_plots.py --runs build/datasheet --out doc/pictures \
 		--transfer $(MODEL)/transfer.txt

@@ -25,21 +25,17 @@ WAKE_SHOWN_US = 100
 
 # bench, printed figure, scale and unit of the wake-up table
 WAKE_FIGURES = (
-    ("wake_trace", "rail_rise_us", 1e3, "ns"),
+    ("wake", "rail_rise_us", 1e3, "ns"),
     ("wake", "clock_gate_lag_ns", 1, "ns"),
-    ("wake_trace", "clear_us", 1, "us"),
+    ("wake", "clear_us", 1, "us"),
     ("wake", "fs_bias_held_us", 1, "us"),
-    ("wake_trace", "fs_bias_fall_us", 1, "us"),
-    ("wake_trace", "fs_bb_fall_us", 1, "us"),
+    ("wake", "fs_bias_fall_us", 1, "us"),
+    ("wake", "fs_bb_fall_us", 1, "us"),
     ("wake", "t_ready_us", 1, "us"),
-    ("wake_trace", "t_ready_us", 1, "us"),
     ("wake", "rail_at_clear_frac", 1, ""),
     ("wake", "count_at_clear", 1, ""),
     ("wake", "idd_active_ua", 1, "uA"),
 )
-
-SHARED_WAKE_FIGURES = ("t_ready_us", "rail_at_clear_frac", "count_at_clear", "clock_gate_lag_ns",
-                       "fs_bias_held_us", "idd_active_ua")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -61,7 +57,8 @@ def run_folder(runs, bench, corner):
 
 def printed_figure(folder, name):
     """A figure that the deck or its post printed as 'name = number', exactly once."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$")
+    # a measure prints its interval after the value
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})(?:\s+\S+=.*)?\s*$")
     values = []
     for log in ("run.log", "post.log"):
         path = folder / log
@@ -133,7 +130,7 @@ def plot_output(runs, out):
 def plot_s11(runs, out):
     figure, axes = new_figure()
     for corner in CORNERS:
-        folder = run_folder(runs, "s11_sweep", corner)
+        folder = run_folder(runs, "s11", corner)
         at_868 = printed_figure(folder, "s11_db")
         frequency, (s11,) = vectors(folder / "s11_sweep.txt", 1)
         axes.plot(frequency / 1e6, s11, color=CORNER_COLOURS[corner],
@@ -151,7 +148,7 @@ def plot_s11(runs, out):
 
 
 def plot_noise(runs, out):
-    folder = run_folder(runs, "noise_density", "tt")
+    folder = run_folder(runs, "noise", "tt")
     total = printed_figure(folder, "vn_out_uvrms")
     frequency, (density,) = vectors(folder / "noise_density.txt", 1)
 
@@ -169,7 +166,7 @@ def plot_noise(runs, out):
 
 
 def plot_wake(runs, out):
-    folder = run_folder(runs, "wake_trace", "tt")
+    folder = run_folder(runs, "wake", "tt")
     time, lines = vectors(folder / "wake_trace.txt", 7)
     en, rail, rail_good, fs_bias, fs_bb, ready, level = lines
     supply = np.max(en)
@@ -246,19 +243,6 @@ def plot_transfer(path, out):
     save(figure, out / "transfer.png")
 
 
-def check_wake_copy(runs):
-    """The traced copy of the wake bench must print what the wake bench prints."""
-    for corner in CORNERS:
-        bench = run_folder(runs, "wake", corner)
-        copy = run_folder(runs, "wake_trace", corner)
-        for name in SHARED_WAKE_FIGURES:
-            expected = printed_figure(bench, name)
-            found = printed_figure(copy, name)
-            if abs(found - expected) > 1e-3 * max(abs(expected), 1e-9):
-                raise PlotError(f"wake_trace at {corner} prints {name} = {found:g} against the wake "
-                                f"bench's {expected:g}, so the copy no longer matches benches/wake.sp")
-
-
 def wake_table(runs):
     """Each wake figure at the three corners, with its least and greatest."""
     print(f"{'figure':34} {'unit':>4} " + " ".join(f"{corner:>9}" for corner in CORNERS)
@@ -286,7 +270,6 @@ def main(argv=None):
             raise PlotError(f"{args.out}: no such folder")
         if args.transfer is not None and not args.transfer.is_file():
             raise PlotError(f"{args.transfer}: transfer data not found")
-        check_wake_copy(args.runs)
         plot_output(args.runs, args.out)
         plot_s11(args.runs, args.out)
         plot_noise(args.runs, args.out)

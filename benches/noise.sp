@@ -37,5 +37,10 @@ setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_out_uvrms = $&vn"
 print all > noise_contrib.txt
+
+* density for the datasheet
+noise v(out) vnin dec 20 1k 10meg
+setplot noise3
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

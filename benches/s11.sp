@@ -30,9 +30,11 @@ let ready_frac = v(ready) / v(vdd)
 echo "seq_fs_max_v = $&fs_max"
 echo "seq_ready_min_frac = $&ready_frac"
 
-ac lin 1 868e6 868e6
+* 1 mhz steps from 700 to 1050 mhz, so 868 mhz is a point of the sweep
+ac lin 351 700e6 1050e6
 let gamma = 2 * v(rf_in) - 1
 let s11 = db(gamma)
-echo "s11_db = $&s11"
+meas ac s11_db find s11 at=868e6
+wrdata s11_sweep.txt s11
 .endc
 .end

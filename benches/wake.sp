@@ -130,5 +130,31 @@ echo "idd_active_ua = $&idd_active_ua"
 
 let lna_idd = @m.xdut.xcore.xlna.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
 wrdata wake_out.txt v(out) v(ready) v(xdut.xcore.lna_out) lna_idd
+
+* phase times from en, for the datasheet
+let rail_level = supply * 0.9
+let t_rail = -1
+meas tran t_rail when v(xdut.vdd_seq)=$&rail_level rise=1
+if t_rail > t_en & t_en > 0
+  let rail_rise_us = (t_rail - t_en) * 1e6
+  echo "rail_rise_us = $&rail_rise_us"
+else
+  echo "wake: the switched rail never reached 0.9 of vdd after en"
+end
+if t_clear > t_en & t_en > 0
+  let clear_us = (t_clear - t_en) * 1e6
+  echo "clear_us = $&clear_us"
+end
+if t_fs > t_en & t_en > 0
+  let fs_bias_fall_us = (t_fs - t_en) * 1e6
+  echo "fs_bias_fall_us = $&fs_bias_fall_us"
+end
+if t_fsbb > t_en & t_en > 0
+  let fs_bb_fall_us = (t_fsbb - t_en) * 1e6
+  echo "fs_bb_fall_us = $&fs_bb_fall_us"
+else
+  echo "wake: fs_bb never fell after en"
+end
+wrdata wake_trace.txt v(en) v(xdut.vdd_seq) v(xdut.rail_good) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(out)
 .endc
 .end

@@ -4,8 +4,6 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -31,48 +29,8 @@ KEYING_START_S = 2e-6
 FIT_START_S = 4e-6
 RUN_S = 14e-6
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-
-
 class BenchError(Exception):
     pass
-
-
-def start_deck(folder, name, lines):
-    """Writes NAME.sp in folder and starts ngspice on it."""
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines + [".end", ""]))
-    handle = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                               stderr=subprocess.STDOUT)
-    return name, process, handle
-
-
-def finish_deck(folder, run):
-    """Waits for a run of start_deck and returns the figures that it printed."""
-    name, process, handle = run
-    status = process.wait()
-    handle.close()
-    log = folder / f"{name}.log"
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status} (see {log})")
-    for line in text.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise BenchError(f"{name}: {line.strip()} (see {log})")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
-
-
-def run_deck(folder, name, lines):
-    return finish_deck(folder, start_deck(folder, name, lines))
 
 
 def need(figures, names, deck):
@@ -98,14 +56,14 @@ def transistor_deck(title, header, netlist, body, params=()):
 
 def fit_corner(folder, header, netlist):
     """Runs the front-end and band-pass benches and returns the model's parameters."""
-    front = run_deck(folder, "frontend", transistor_deck(
+    front = envelope.run_deck(folder, "frontend", transistor_deck(
         "ellwakerx front-end conversion", header, netlist, "benches/frontend.inc"))
     check_listening(front, "frontend")
     names = [f"drop_uv_m{-power}" for power in POWERS_DBM]
     drops = np.array(need(front, names, "frontend")) * 1e-6
     k_conv, p_comp = fit.fit_conversion(fit.available_power(POWERS_DBM), drops)
 
-    band = run_deck(folder, "bandpass", transistor_deck(
+    band = envelope.run_deck(folder, "bandpass", transistor_deck(
         "ellwakerx band-pass stage", header, netlist, "benches/bandpass.inc"))
     check_listening(band, "bandpass")
     (v_out,) = need(band, ["out_dc_v"], "bandpass")
@@ -127,13 +85,13 @@ def run_model(folder, parameters):
 
 
 def start_chain(folder, header, netlist):
-    return start_deck(folder, "chain", transistor_deck(
+    return envelope.start_deck(folder, "chain", transistor_deck(
         "ellwakerx chain, -55 dbm ook at 868 mhz", header, netlist, "benches/chain.inc",
         params=[".param prf_dbm=-55"]))
 
 
 def finish_chain(folder, run):
-    figures = finish_deck(folder, run)
+    figures = envelope.finish_deck(folder, run)
     check_listening(figures, "chain")
     time, value = amplitude.read_waveform(folder / "chain_out.txt")
     return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0]

@@ -1,5 +1,6 @@
 """Runs the envelope model in ngspice on a given envelope and reads its output."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -14,11 +15,51 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
 PARAMETERS = ("k_conv", "p_comp", "f_det", "r1", "r2", "c1", "f_loop", "q_loop", "v_out")
 
 
 class ModelError(Exception):
     pass
+
+
+def start_deck(folder, name, lines):
+    """Writes NAME.sp in folder and starts ngspice on it."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(lines + [".end", ""]))
+    handle = open(Path(folder) / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                               stderr=subprocess.STDOUT)
+    return name, process, handle
+
+
+def finish_deck(folder, run):
+    """Waits for a run of start_deck, fails on any ngspice error, and returns the figures
+    printed as 'name = value'."""
+    name, process, handle = run
+    status = process.wait()
+    handle.close()
+    log = Path(folder) / f"{name}.log"
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise ModelError(f"{name}: ngspice exited with {status} (see {log})")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise ModelError(f"{name}: {line.strip()} (see {log})")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def run_deck(folder, name, lines):
+    return finish_deck(folder, start_deck(folder, name, lines))
 
 
 def read_parameters(path):
@@ -67,16 +108,8 @@ def simulate(folder, name, parameters, source, stop, step):
         "cload out 0 10p",
         f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         ".control", "run", f"wrdata {name}_out.txt v(out)", ".endc",
-        ".end", "",
     ]
-    (folder / f"{name}.sp").write_text("\n".join(lines))
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0 or "rror" in text:
-        raise ModelError(f"{name}: ngspice failed (see {log})")
+    run_deck(folder, name, lines)
     try:
         data = np.loadtxt(folder / f"{name}_out.txt")
     except (OSError, ValueError) as error:

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "analysis"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import amplitude  # noqa: E402
+import waveform  # noqa: E402
 import envelope  # noqa: E402
 import fit  # noqa: E402
 
@@ -33,9 +34,8 @@ WORD = "110100111000101101100101"
 LEAD_S = 200e-6
 PATTERN_STEP_S = 20e-9
 
-# output noise of the noise bench at tt (68.63 uVrms from 117 to 133 kHz), taken as white at
-# the output, with a fixed seed. the model itself is silent
-NOISE_V_PER_RTHZ = 68.63e-6 / math.sqrt(16e3)
+# the model is silent, so the output noise density of the noise bench at the same corner is
+# added to its output, drawn from a fixed seed
 NOISE_SEED = 7
 SEARCH_FLOOR_DBM = -80
 
@@ -109,13 +109,29 @@ def decode(amplitudes):
                    for k in range(len(amplitudes) // 2))
 
 
-def noise(time, seed):
-    grid = np.arange(time[0], time[-1], PATTERN_STEP_S)
-    sigma = NOISE_V_PER_RTHZ * math.sqrt(1 / (2 * PATTERN_STEP_S))
-    return grid, np.random.default_rng(seed).normal(0.0, sigma, grid.size)
+def read_density(path):
+    """Frequency and output noise density (V/rtHz) that the noise bench writes."""
+    try:
+        data = waveform.read_columns(path, 2, least=20)
+    except waveform.WaveformError as error:
+        raise RecordError(str(error)) from None
+    if np.any(data[:, 1] <= 0):
+        raise RecordError(f"{path}: a density is not positive")
+    return data[:, 0], data[:, 1]
 
 
-def pattern_run(parameters, folder, power):
+def shaped_noise(count, step, frequency, density, seed):
+    """Gaussian noise of `count` samples at `step` whose one-sided density follows the given
+    curve, interpolated in log frequency and held at its ends."""
+    rng = np.random.default_rng(seed)
+    spectrum = np.fft.rfft(rng.normal(0.0, 1.0, count))
+    bins = np.fft.rfftfreq(count, step)
+    shape = np.interp(np.log(np.maximum(bins, frequency[0])), np.log(frequency), density)
+    # unit white noise has a one-sided density of sqrt(2 step), so each bin is scaled to the curve
+    return np.fft.irfft(spectrum * shape / math.sqrt(2 * step), count)
+
+
+def pattern_run(parameters, folder, power, noise_density):
     bits = PREAMBLE + WORD
     vpk = float(fit.source_amplitude(power))
     stop = LEAD_S + len(bits) * BIT_S + 50e-6
@@ -124,20 +140,21 @@ def pattern_run(parameters, folder, power):
     clean = chip_amplitudes(time, value, bits)
     on_chips = np.array([clean[2 * k + (0 if bit == "1" else 1)] for k, bit in enumerate(bits)])
 
-    grid, extra = noise(time, NOISE_SEED)
+    grid = np.arange(time[0], time[-1], PATTERN_STEP_S)
+    extra = shaped_noise(grid.size, PATTERN_STEP_S, *noise_density, NOISE_SEED)
     noisy = np.interp(grid, time, value) + extra
     received = decode(chip_amplitudes(grid, noisy, bits))
     errors = sum(a != b for a, b in zip(received, bits))
     return on_chips.min(), errors
 
 
-def pattern(parameters, folder):
-    at_55 = pattern_run(parameters, folder, -55)
+def pattern(parameters, folder, noise_density):
+    at_55 = pattern_run(parameters, folder, -55, noise_density)
     weakest = None if at_55[1] else (-55, *at_55)
     for power in range(-56, SEARCH_FLOOR_DBM - 1, -1):
         if weakest is None:
             break
-        smallest, errors = pattern_run(parameters, folder, power)
+        smallest, errors = pattern_run(parameters, folder, power, noise_density)
         if errors:
             break
         weakest = (power, smallest, errors)
@@ -152,6 +169,7 @@ def main(argv=None):
     parser.add_argument("fit_folder", help="the modelfit runs, one folder per corner")
     parser.add_argument("--out", required=True, help="text file of the record")
     parser.add_argument("--work", default="build/model/records", help="folder for the model runs")
+    parser.add_argument("--noise", help="the noise bench's runs, one folder per corner (pattern only)")
     args = parser.parse_args(argv)
 
     try:
@@ -166,8 +184,11 @@ def main(argv=None):
         else:
             lines.append("# corner at_m55_smallest_bit_uvp at_m55_bit_errors weakest_decoding_dbm "
                          "weakest_smallest_bit_uvp weakest_bit_errors")
+            if args.noise is None:
+                raise RecordError("the pattern needs the noise bench's runs (--noise)")
             for corner in CORNERS:
-                at_55, weakest = pattern(parameters[corner], Path(args.work) / corner)
+                density = read_density(Path(args.noise) / corner / "noise_density.txt")
+                at_55, weakest = pattern(parameters[corner], Path(args.work) / corner, density)
                 if weakest is None:
                     lines.append(f"{corner} {at_55[0] * 1e6:.5g} {at_55[1]} none none none")
                 else:

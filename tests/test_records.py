@@ -76,3 +76,38 @@ def test_read_parameters():
 def test_read_parameters_rejects(name):
     with pytest.raises(envelope.ModelError):
         envelope.read_parameters(CASES / name)
+
+
+# noise added to the pattern
+
+def test_shaped_noise_of_a_flat_density():
+    frequency, density = records.read_density(CASES / "noise_density_flat.txt")
+    step = 20e-9
+    noise = records.shaped_noise(200_000, step, frequency, density, seed=3)
+    # 500 nV/rtHz over the 25 MHz up to half the sample rate
+    assert np.std(noise) == pytest.approx(500e-9 * math.sqrt(1 / (2 * step)), rel=0.02)
+
+
+def test_shaped_noise_tells_a_factor_of_two():
+    frequency, density = records.read_density(CASES / "noise_density_flat.txt")
+    one = records.shaped_noise(100_000, 20e-9, frequency, density, seed=3)
+    two = records.shaped_noise(100_000, 20e-9, frequency, 2 * density, seed=3)
+    assert np.std(two) / np.std(one) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_shaped_noise_follows_the_curve():
+    frequency = np.array([1e3, 1e5, 1e6, 1e7])
+    density = np.array([1e-6, 1e-6, 1e-9, 1e-9])
+    noise = records.shaped_noise(2 ** 18, 20e-9, frequency, density, seed=5)
+    spectrum = np.abs(np.fft.rfft(noise)) ** 2
+    bins = np.fft.rfftfreq(noise.size, 20e-9)
+    low = spectrum[(bins > 2e3) & (bins < 5e4)].mean()
+    high = spectrum[(bins > 2e6) & (bins < 9e6)].mean()
+    assert low / high == pytest.approx(1e6, rel=0.1)
+
+
+@pytest.mark.parametrize("name", ["noise_density_negative.txt", "noise_density_missing.txt",
+                                  "bandpass_known.txt"])
+def test_read_density_rejects(name):
+    with pytest.raises(records.RecordError):
+        records.read_density(CASES / name)

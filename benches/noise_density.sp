@@ -1,44 +1,0 @@
-ellwakerx output noise density, rf input terminated in 50 ohm
-.include ../spice/ellwakerx.spice
-.include listening.inc
-
-* klu gives wrong .noise results here
-.option sparse
-
-vdd vdd 0 {vdd}
-vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
-
-ven en 0 {vdd}
-vclk clk 0 0
-
-vnin rf_src 0 dc 0 ac 1
-rsrc rf_src rf_in 50
-
-xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
-
-rload out 0 2meg
-cload out 0 10p
-
-.control
-op
-let fs_max = abs(v(xdut.xcore.fs_bias))
-if abs(v(xdut.xcore.fs_bb)) > fs_max
-  let fs_max = abs(v(xdut.xcore.fs_bb))
-end
-let ready_frac = v(ready) / v(vdd)
-echo "seq_fs_max_v = $&fs_max"
-echo "seq_ready_min_frac = $&ready_frac"
-
-noise v(out) vnin dec 20 1k 10meg
-setplot noise1
-wrdata noise_density.txt onoise_spectrum
-
-* the band of the noise row, as a check against the noise bench
-noise v(out) vnin lin 161 117k 133k 1
-let vn = onoise_total * 1e6
-echo "vn_out_uvrms = $&vn"
-.endc
-.end
