@@ -187,8 +187,10 @@ where its bench runs.
    * - CI 15fbbe9
      - ``.ci/run`` in a clean clone of commit 15fbbe9, the same circuits with the envelope
        model's bench and the band-pass gain bench added
-   * - datasheet 4bf5bbc
-     - the ``signoff sim`` runs of ``make datasheet`` on commit 4bf5bbc, whose circuits are
+   * - pattern noise e01572b
+     - the noise bench at the three corners, run by ``make pattern`` on commit e01572b
+   * - datasheet e01572b
+     - the ``signoff sim`` runs of ``make datasheet`` on commit e01572b, whose circuits are
        those of 19c6e61, extracted
 
 .. list-table::
@@ -265,6 +267,13 @@ where its bench runs.
      -
      -
      - record 19c6e61
+   * - output noise from 117 to 133 kHz at every corner, uVrms (noise), for information
+     - at tt only
+     - extracted
+     - 68.6
+     - 61.5
+     - 75.6
+     - pattern noise e01572b
    * - band-pass loop phase margin, deg (loop)
      - at least 55
      - extracted
@@ -414,20 +423,20 @@ the Design notes (sections Mismatch record and Convergence of the chain figure).
 .. figure:: pictures/output_55dbm.png
    :alt: output waveform at -55 dBm
 
-   Output at -55 dBm, tt, extracted (chain, datasheet 4bf5bbc). The keying starts at 2 us and
+   Output at -55 dBm, tt, extracted (chain, datasheet e01572b). The keying starts at 2 us and
    the amplitude is fitted from 4 to 14 us.
 
 .. figure:: pictures/s11.png
    :alt: S11 against frequency
 
-   Input reflection from 700 to 1050 MHz at the three corners, extracted (s11_sweep,
-   datasheet 4bf5bbc).
+   Input reflection from 700 to 1050 MHz at the three corners, extracted (s11,
+   datasheet e01572b).
 
 .. figure:: pictures/noise_density.png
    :alt: output noise density
 
-   Output noise density with rf_in terminated in 50 Ohm, tt, extracted (noise_density,
-   datasheet 4bf5bbc). The band of the noise row is shaded.
+   Output noise density with rf_in terminated in 50 Ohm, tt, extracted (noise,
+   datasheet e01572b). The band of the noise row is shaded.
 
 Power-down and wake-up
 ----------------------
@@ -444,7 +453,7 @@ In power-down, pd is high and the always-on control holds every other block off:
 - The clock gate is closed and holds the sequencer's clock low.
 - The isolation stage drives fs_bias and fs_bb high and ready low, whatever the unpowered
   sequencer's outputs do.
-- out rests near vss (0.08 to 0.24 mV at the start of the wake bench, datasheet 4bf5bbc).
+- out rests near vss (0.07 to 0.24 mV at the start of the wake bench, datasheet e01572b).
 
 The clock may keep running in power-down.
 
@@ -464,9 +473,7 @@ When en rises, the macro wakes in this order:
 
 Each time below is taken where a signal crosses half of vdd (the switched rail at 0.9 of
 vdd), from en's crossing unless the table names the clear's release. The times come from the
-wake bench and from its copy that writes out the rail and the sequencer's outputs
-(``datasheet/wake_trace.sp``, bench wake_trace), run with wur_det and wur_bbamp extracted
-(datasheet 4bf5bbc). The copy prints the same figures as the wake bench at every corner.
+wake bench, run with wur_det and wur_bbamp extracted (datasheet e01572b).
 
 .. list-table::
    :header-rows: 1
@@ -479,14 +486,14 @@ wake bench and from its copy that writes out the rail and the sequencer's output
      - min
      - max
    * - vdd_seq at 0.9 of vdd, from en (ns)
-     - wake_trace
+     - wake
      - 1.39
      - 3.05
      - 0.61
      - 0.61
      - 3.05
    * - clear released (rail_good), from en (us)
-     - wake_trace
+     - wake
      - 0.99
      - 1.47
      - 0.71
@@ -507,14 +514,14 @@ wake bench and from its copy that writes out the rail and the sequencer's output
      - 30.78
      - 31.49
    * - fs_bias falls, from en (us)
-     - wake_trace
+     - wake
      - 32.49
      - 32.49
      - 31.49
      - 31.49
      - 32.49
    * - fs_bb falls, from en (us)
-     - wake_trace
+     - wake
      - 38.49
      - 38.49
      - 37.49
@@ -561,7 +568,7 @@ falling delays were not measured, and shorter low pulses were not simulated.
 .. figure:: pictures/wake.png
    :alt: wake-up waveform
 
-   Wake-up at tt with no RF input, extracted (wake_trace, datasheet 4bf5bbc), the first
+   Wake-up at tt with no RF input, extracted (wake, datasheet e01572b), the first
    100 us of the 200 us run. en rises at 5 us. Each logic line is drawn from vss to vdd.
 
 Envelope model
@@ -655,8 +662,8 @@ the extracted chain's 319.7, 346.9 and 183.6 uVp, which is -0.06, +0.14 and -0.3
      - 1.0505
      - 0.5875
 
-The parameters come from ``make modelfit`` on commit a6133bf (wur_det and wur_bbamp
-extracted), which writes them to ``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``.
+The parameters come from ``make modelfit`` on commit 1eafa84 (wur_det and wur_bbamp
+extracted; the run on commit a6133bf gave the same values), which writes them to ``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``.
 In ngspice the model is used as follows::
 
    .control
@@ -676,7 +683,7 @@ power-down or wake-up, and its output has no swing limit. Its conversion is fitt
    :alt: output amplitude against input power
 
    125 kHz output amplitude against available power at rf_in on the model, at the three
-   corners' parameters (``make transfer`` on commit a6133bf). Above -37 dBm the model
+   corners' parameters (``make transfer`` on commit e01572b). Above -37 dBm the model
    extrapolates its fitted compression.
 
 .. list-table::
@@ -728,9 +735,11 @@ pattern is 32 bits at 4 kbps, an 8-bit preamble (10101010) and a 24-bit word
 keyed chip is 125 us of carrier keyed by the 125 kHz subcarrier with 50 ns edges. A plain
 stand-in for the correlator takes the 125 kHz amplitude of each chip from I and Q over its
 middle 100 us and decides each bit by the larger of its two chips. The model is silent, so
-white noise of 542 nV/rtHz, the output noise of the noise bench at tt (68.63 uVrms from 117 to
-133 kHz), is added to its output from a fixed seed at every corner. The smallest bit amplitude
-is taken from the noiseless output.
+noise with the output noise density of the noise bench at the same corner is added to its
+output from a fixed seed. That density gives 68.6, 61.5 and 75.6 uVrms from 117 to 133 kHz
+at tt, ss_cold and ff_hot (the noise runs of ``make pattern`` on commit e01572b, extracted);
+the specification binds the noise at tt only. The smallest bit amplitude is taken from the
+noiseless output.
 
 The record starts at -55 dBm and steps down by 1 dB until the first bit error.
 
@@ -754,23 +763,25 @@ The record starts at -55 dBm and steps down by 1 dB until the first bit error.
      - 175.2
    * - ff_hot
      - 174.2
-     - 0
-     - -55
-     - 174.2
+     - 2
+     - none
+     -
 
-Every corner decodes the pattern without error at -55 dBm. At ff_hot the first error comes at
--56 dBm, so the stand-in decodes only to the specification's own power there. The stand-in
-decides each bit on its own two chips, whereas a correlator matched to the whole pattern
-gains from all of them, and the noise is the tt figure at every corner. The result is therefore a record of the
-model's output through a simple decoder, and not the macro's sensitivity. The record was made
-by ``make pattern`` on commit a6133bf and is written to ``build/model/pattern.txt``.
+At tt and ss_cold the pattern decodes without error at -55 dBm and down to -57 and -58 dBm.
+At ff_hot the stand-in makes 2 bit errors in 32 at -55 dBm, so it does not decode there. Its
+smallest bit is 174 uVp against 75.6 uVrms of noise from 117 to 133 kHz. The stand-in decides each bit on its own
+two chips, whereas a correlator matched to the whole pattern gains from all of them. The
+result is therefore a record of the model's output through a simple decoder, and not the
+macro's sensitivity, which the specification gives as the 125 kHz amplitude (met at every
+corner). The record was made by ``make pattern`` on commit e01572b and is written to
+``build/model/pattern.txt``. An earlier record with white noise at the tt density at every
+corner (commit a6133bf) decoded at ff_hot down to -55 dBm.
 
 Plots
 -----
 
 The plots are drawn from the runs of ``make datasheet``, which runs ``make transfer`` and the
-configuration ``datasheet/ellwakerx_datasheet.toml`` (the macro's sign-off configuration plus
-the benches s11_sweep, noise_density and wake_trace) with ``signoff sim`` into
+benches s11, noise, chain and wake of the sign-off configuration with ``signoff sim`` into
 ``build/datasheet``, and then draws every plot into ``doc/pictures``::
 
    make datasheet

@@ -175,8 +175,8 @@ outside CI, each written up in `doc/` with the run that made it:
 | `make mismatch` | the chain and the loop bench at ff_hot with 30 fixed-seed mismatch samples (`mismatch/ellwakerx_mismatch.toml`) |
 | `make modelfit` | the envelope model's fit at tt, ss_cold and ff_hot without the chain (`model/ellwakerx_model.toml`), into `build/modelfit` |
 | `make transfer` | the model's 125 kHz output from -70 to -30 dBm at each corner's parameters, into `build/model/transfer.txt` |
-| `make pattern` | a 4 kbps Manchester wake-up pattern on the model at each corner's parameters, with a plain correlator stand-in, into `build/model/pattern.txt` |
-| `make datasheet` | the datasheet's runs (`datasheet/ellwakerx_datasheet.toml`) and its plots in `doc/pictures` |
+| `make pattern` | a 4 kbps Manchester wake-up pattern on the model at each corner's parameters, with the noise bench's output noise at that corner and a plain correlator stand-in, into `build/model/pattern.txt` |
+| `make datasheet` | the s11, noise, chain and wake benches for the datasheet's plots, and the plots in `doc/pictures` |
 
 ## Layout of the repository
 
@@ -192,7 +192,7 @@ outside CI, each written up in `doc/` with the run that made it:
 | `analysis/` | amplitude fit, settling fit, noise listing, convergence check and the datasheet's plots |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (the macro, and each drawn block), the specification's limits and the pending list |
-| `crossings/`, `mismatch/`, `datasheet/` | configurations of the records outside CI, which include the macro's |
+| `crossings/`, `mismatch/` | configurations of the records outside CI, which include the macro's |
 | `doc/` | datasheet, design review, design notes, crossings record and pictures |
 
 The listening benches (chain, chain58, s11, noise, loop, rfloop, detconv, bbloop, bandpass and
