@@ -4,18 +4,18 @@
 * low-pass
 .include ../spice/ellwakerx.spice
 .include listening.inc
+.include board.inc
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 ven en 0 {vdd}
 vclk clk 0 0
-rsrc rf_in 0 50
+xboard 0 rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
 iprobe 0 xdut.xcore.det_p dc 0 ac 1
 
 * correlator load

@@ -1,15 +1,15 @@
 * receive chain at the power prf_dbm, set by the deck that includes this
 .include ../spice/ellwakerx.spice
 .include listening.inc
+.include board.inc
 
 .param vpk={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
 
 * supplies and the chip's reference
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 * control
 ven en_src 0 {vdd}
@@ -19,12 +19,12 @@ ren en_src en 1k
 vclk clk_src 0 pulse(0 {vdd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 500
 
-* 50 ohm source, carrier keyed by a 125 kHz square wave with 50 ns edges
+* carrier keyed by a 125 kHz square wave with 50 ns edges, behind the board's 50 ohm
 venv env 0 pulse(0 1 2u 50n 50n 3.95u 8u)
 brf rf_src 0 v = {vpk} * v(env) * sin(2 * pi * 868e6 * time)
-rsrc rf_src rf_in 50
+xboard rf_src rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
 
 * correlator load
 rload out 0 2meg
@@ -38,6 +38,8 @@ cload out 0 10p
 * 60 ps: the coarsest step run through make converge that moved the amplitude by less than
 * 0.3 dB at tt, ss_cold and ff_hot (design notes, convergence)
 .tran 60p 14u 0 60p
+
+.include trim.inc
 
 .control
 run

@@ -2,24 +2,24 @@ ellwakerx front-end conversion, det_p - det_n for a cw carrier at 868 MHz
 .include blocks.inc
 .include ../spice/ellwakerx.spice
 .include listening.inc
+.include board.inc
 
 .param prf_dbm=-55
 .param vpk={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 ven en 0 {vdd}
 vclk clk 0 0
 
 * carrier from the operating point on, behind 50 ohm
 brf rf_src 0 v = {vpk} * sin(2 * pi * 868e6 * time)
-rsrc rf_src rf_in 50
+xboard rf_src rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
 
 * correlator load
 rload out 0 2meg
@@ -29,6 +29,8 @@ cload out 0 10p
 * the band-pass pulls det_n while c1 recharges after the carrier starts (about 3 us), so the
 * shift is read over the last 2 us of 15 us
 .tran 40p 15u 0 40p
+
+.include trim.inc
 
 .control
 * the operating point's plot is gone after the transient, so its level is kept as text

@@ -7,6 +7,7 @@
 * pulled through r1 and c1 for several microseconds and can't serve as the reference here)
 .include ../spice/ellwakerx.spice
 .include listening.inc
+.include board.inc
 
 .param vpk1={sqrt(8*50*1e-3*pwr(10, -61/10))}
 .param vpk2={sqrt(8*50*1e-3*pwr(10, -55/10))}
@@ -16,9 +17,8 @@
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 ven en 0 {vdd}
 vclk clk 0 0
@@ -28,9 +28,9 @@ venv env 0 pwl(0 0 1u 0 1.05u {vpk1} 2.0u {vpk1} 2.05u 0 2.6u 0 2.65u {vpk2} 3.6
 + 4.2u 0 4.25u {vpk3} 5.2u {vpk3} 5.25u 0 5.8u 0 5.85u {vpk4} 6.8u {vpk4} 6.85u 0
 + 7.4u 0 7.45u {vpk5} 8.4u {vpk5} 8.45u 0 9.0u 0)
 brf rf_src 0 v = v(env) * sin(2 * pi * 868e6 * time)
-rsrc rf_src rf_in 50
+xboard rf_src rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
 
 * correlator load
 rload out 0 2meg
@@ -40,6 +40,8 @@ cload out 0 10p
 * the chain's step, because trapezoidal integration overstates an off-resonance carrier as
 * the step grows
 .tran 60p 9u 0 60p
+
+.include trim.inc
 
 .control
 run

@@ -1,24 +1,25 @@
 * band-pass loop gain with a tian probe between out and fb, included by the loop decks
 .include ../spice/ellwakerx.spice
 .include listening.inc
+.include board.inc
 
 * the macro with its band-pass opened between out and the top of the feedback resistor
-.subckt loop_dut vdd vss rf_in out fb en clk iref ready
-xcore vdd vss rf_in out fb en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias seq_fs_bb seq_ready ellwakerx_core
+.subckt loop_dut vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out fb en clk iref ready
+xcore vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out fb en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias
++ seq_fs_bb seq_ready ellwakerx_core
 xseq clk_seq en rail_good seq_fs_bias seq_fs_bb seq_ready vdd_seq vss wur_seq_listening
 .ends loop_dut
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 ven en 0 {vdd}
 vclk clk 0 0
-rsrc rf_in 0 50
+xboard 0 rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in out fb en clk iref ready loop_dut
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out fb en clk iref ready loop_dut
 vprobe out fb dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 

@@ -1,26 +1,28 @@
 ellwakerx output noise, rf input terminated in 50 ohm
 .include ../spice/ellwakerx.spice
 .include listening.inc
+.include board.inc
 
 * klu gives wrong .noise results here
 .option sparse
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 ven en 0 {vdd}
 vclk clk 0 0
 
 vnin rf_src 0 dc 0 ac 1
-rsrc rf_src rf_in 50
+xboard rf_src rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
 
 rload out 0 2meg
 cload out 0 10p
+
+.include trim.inc
 
 .control
 op

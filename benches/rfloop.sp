@@ -2,10 +2,15 @@ ellwakerx rf amplifier feedback loop, tian probe between rf and lna_in
 .include ../spice/ellwakerx.spice
 .include listening.inc
 .include ../spice/wur_lna.spice
+.include board.inc
 
 * the macro with rf opened at its lna_in end
-.subckt rfloop_dut vdd vss rf_in rf_end lna_in out en clk iref ready
-xmatch rf_in lna_in vss wur_match
+.subckt rfloop_dut vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 rf_end out en clk iref ready
+xcore vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 rf_end out en clk iref ready rfloop_core
+.ends rfloop_dut
+
+.subckt rfloop_core vdd vss rf_in lna_in ind_cold trim0 trim1 trim2 rf_end out en clk iref ready
+xmatch rf_in lna_in ind_cold trim0 trim1 trim2 vdd vss wur_match
 xamp lna_in lna_out pb vdd vss wur_lna_amp
 xfb lna_out rf_end vss wur_lna_fb
 xdet lna_out vb det_p det_n pb vdd vss wur_det
@@ -15,30 +20,31 @@ xaon en clk rail_good pd pdb vdd_seq clk_seq seq_fs_bias seq_fs_bb seq_ready fs_
 xseq clk_seq en rail_good seq_fs_bias seq_fs_bb seq_ready vdd_seq vss wur_seq_listening
 xwires lna_in lna_out det_p det_n out pb nb vb pd pdb fs_bias fs_bb rail_good clk_seq seq_fs_bias seq_fs_bb
 + seq_ready ready vss ellwakerx_wires
-.ends rfloop_dut
+.ends rfloop_core
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 ven en 0 {vdd}
 vclk clk 0 0
-rsrc rf_in 0 50
+xboard 0 rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in rf_end lna_in out en clk iref ready rfloop_dut
-vprobe rf_end lna_in dc 0 ac 0
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 rf_end out en clk iref ready rfloop_dut
+vprobe rf_end ind_tank dc 0 ac 0
 iprobe 0 rf_end dc 0 ac 0
 
 rload out 0 2meg
 cload out 0 10p
 
+.include trim.inc
+
 .control
 op
-let fs_max = abs(v(xdut.fs_bias))
-if abs(v(xdut.fs_bb)) > fs_max
-  let fs_max = abs(v(xdut.fs_bb))
+let fs_max = abs(v(xdut.xcore.fs_bias))
+if abs(v(xdut.xcore.fs_bb)) > fs_max
+  let fs_max = abs(v(xdut.xcore.fs_bb))
 end
 let ready_frac = v(ready) / v(vdd)
 echo "seq_fs_max_v = $&fs_max"

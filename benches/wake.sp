@@ -1,11 +1,11 @@
 ellwakerx wake-up from power-down, no rf input
 .include ../spice/ellwakerx.spice
+.include board.inc
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
-iref refrail iref 1u
-dclamp iref refrail dcomp
-.model dcomp d(is=1e-14)
+xref refrail iref chip_reference
+xtrim vdd trim0 trim1 trim2 trim_register
 
 * en rises at 5 us, the clock runs throughout
 ven en_src 0 pwl(0 0 5u 0 5.02u {vdd})
@@ -22,9 +22,9 @@ vclk clk_src 0
 + {vdd*0.55} 995n {vdd*0.5} 995.5n {vdd*0.45} 996n {vdd*0.4} 996.5n {vdd*0.35} 997n {vdd*0.3} 997.5n
 + {vdd*0.25} 998n {vdd*0.2} 998.5n {vdd*0.15} 999n {vdd*0.1} 999.5n {vdd*0.05} 1000n 0) r=0
 rclk clk_src clk 500
-rsrc rf_in 0 50
+xboard 0 rf_in ind_tank ind_cold board
 
-xdut vdd 0 rf_in out en clk iref ready ellwakerx
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx
 
 rload out 0 2meg
 cload out 0 10p
@@ -35,6 +35,7 @@ cload out 0 10p
 .save v(vdd) v(out) v(ready) v(en) i(vdd) v(xdut.rail_good) v(xdut.vdd_seq) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb)
 .save v(xdut.xcore.xaon.gate_en)
 .save v(xdut.xcore.nb) v(xdut.xcore.pb) v(xdut.xcore.vb) v(xdut.xcore.lna_out) v(xdut.xcore.det_p) v(xdut.xcore.det_n)
+.save v(iref)
 .save v(xdut.xseq.count_0) v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
 .save @m.xdut.xcore.xlna.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
 .tran 20n 200u
@@ -123,6 +124,11 @@ if t_fsbb > t_en & t_en > 0
   let step = (o_after - o_before) * 1e6
   echo "fs_bb_release_out_uv = $&step"
 end
+
+* the iref switch, opened in power-down, against the reference's compliance
+let switch_v = abs(v(iref) - v(xdut.xcore.nb))
+meas tran switch_max max switch_v
+echo "iref_switch_max_v = $&switch_max"
 
 meas tran idd_avg avg i(vdd) from=160u to=200u
 let idd_active_ua = -idd_avg * 1e6

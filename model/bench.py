@@ -59,6 +59,7 @@ def fit_corner(folder, header, netlist):
     front = envelope.run_deck(folder, "frontend", transistor_deck(
         "ellwakerx front-end conversion", header, netlist, "benches/frontend.inc"))
     check_listening(front, "frontend")
+    (trim_code,) = need(front, ["trim_code"], "frontend")
     names = [f"drop_uv_m{-power}" for power in POWERS_DBM]
     drops = np.array(need(front, names, "frontend")) * 1e-6
     k_conv, p_comp = fit.fit_conversion(fit.available_power(POWERS_DBM), drops)
@@ -74,7 +75,8 @@ def fit_corner(folder, header, netlist):
 
     return {"k_conv": k_conv, "p_comp": p_comp, "f_det": f_det, "r1": stage["r1"],
             "r2": stage["r2"], "c1": C1_F, "f_loop": stage["f_loop"], "q_loop": stage["q_loop"],
-            "v_out": v_out}, {"drops": drops, "bandpass_rms": stage["rms_error"]}
+            "v_out": v_out}, {"drops": drops, "bandpass_rms": stage["rms_error"],
+                              "trim_code": trim_code}
 
 
 def run_model(folder, parameters):
@@ -93,8 +95,9 @@ def start_chain(folder, header, netlist):
 def finish_chain(folder, run):
     figures = envelope.finish_deck(folder, run)
     check_listening(figures, "chain")
+    (trim_code,) = need(figures, ["trim_code"], "chain")
     time, value = amplitude.read_waveform(folder / "chain_out.txt")
-    return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0]
+    return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0], trim_code
 
 
 def write_parameters(path, parameters):
@@ -124,7 +127,7 @@ def main(argv=None):
         parameters, extra = fit_corner(folder, header, netlist)
         write_parameters(folder / "model_parameters.txt", parameters)
         model_v = run_model(folder, parameters)
-        chain_v = None if chain is None else finish_chain(folder, chain)
+        chain_v, chain_code = (None, None) if chain is None else finish_chain(folder, chain)
     except (BenchError, fit.FitError, amplitude.AmplitudeError, envelope.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         if chain is not None and chain[1].poll() is None:
@@ -132,6 +135,7 @@ def main(argv=None):
             chain[1].wait()
         return 1
 
+    print(f"trim_code = {extra['trim_code']:.0f}")
     for power, drop in zip(POWERS_DBM, extra["drops"]):
         print(f"drop_uv_m{-power} = {drop * 1e6:.5g}")
     print(f"k_conv_uv_per_nw = {parameters['k_conv'] * 1e-3:.5g}")
@@ -145,6 +149,7 @@ def main(argv=None):
     print(f"v_out = {parameters['v_out']:.5g}")
     print(f"model_uvp = {model_v * 1e6:.5g}")
     if chain_v is not None:
+        print(f"chain_trim_code = {chain_code:.0f}")
         print(f"chain_uvp = {chain_v * 1e6:.5g}")
         print(f"error_db = {20 * math.log10(model_v / chain_v):.4f}")
     return 0

@@ -1,15 +1,19 @@
-.subckt ellwakerx vdd vss rf_in out en clk iref ready
-xcore vdd vss rf_in out out en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias seq_fs_bb seq_ready ellwakerx_core
+* pad estimates at their nominal size, scaled by the tolerance record
+.param pad_scale=1
+
+.subckt ellwakerx vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready
+xcore vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out out en clk iref ready vdd_seq clk_seq rail_good
++ seq_fs_bias seq_fs_bb seq_ready ellwakerx_core
 xseq clk_seq en rail_good seq_fs_bias seq_fs_bb seq_ready vdd_seq vss wur_seq
 .ends ellwakerx
 
 * everything but the sequencer, so that the listening benches can put its model in place
 * fb is the top of the band-pass feedback resistor, joined to out by the level above
-.subckt ellwakerx_core vdd vss rf_in out fb en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias seq_fs_bb
-+ seq_ready
+.subckt ellwakerx_core vdd vss rf_in lna_in ind_cold trim0 trim1 trim2 out fb en clk iref ready vdd_seq
++ clk_seq rail_good seq_fs_bias seq_fs_bb seq_ready
 
 * receive chain
-xmatch rf_in lna_in vss wur_match
+xmatch rf_in lna_in ind_cold trim0 trim1 trim2 vdd vss wur_match
 xlna lna_in lna_out pb vdd vss wur_lna
 xdet lna_out vb det_p det_n pb vdd vss wur_det
 xbb det_p det_n out fb nb fs_bb vdd vss wur_bbamp

@@ -8,7 +8,7 @@ xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * sequencer rail header
-xheader vdd_seq pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 270 ohm at ss_cold, clock-edge droop under 70 mv
+xheader vdd_seq pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 270 ohm at ss_cold, so the rail dips about 150 mv at a clock edge at ff_hot
 
 * rail sense
 * en sits at the foot of the nand, so a half-collapsed rail in power-down draws no crossover current
@@ -18,7 +18,7 @@ xsense_n vdd_seq_n vdd_seq sense_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=
 xsense_ne sense_foot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rail good delay
-xdelay_r vdd_seq_n rail_delay vss sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kohm
+xdelay_r vdd_seq_n rail_delay vss sky130_fd_pr__res_high_po_0p35 l=500 $ 557 kohm
 xdelay_c rail_delay vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, about 1 us to the lower trip point
 
 * schmitt inverter
@@ -37,13 +37,12 @@ xact_nr active_foot rail_good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 xact_n active active_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xact_p active active_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four gates and the clock gate's delay
 
-* clock gate enable, active delayed by 43 ns (ff, 1.62 v, 85 c) to 75 ns (ss, 1.62 v, -20 c)
+* clock gate enable, active delayed by 36 ns at ff_hot to 60 ns at ss_cold
 * the sequencer's clear releases with active, so an undelayed gate opening while clk is high
 * hands every flip-flop a rising edge at the release of its set or reset (a recovery violation;
-* fs_bias and fs_bb fell at ff, 1.62 v, 85 c). delayed, the first edge comes at least 40 ns
-* after the release, and a short first pulse meets flip-flops whose d equals q. the delay was
-* timed on this cell alone with a 2 pf rail load
-xgdel_r active gate_rc vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm
+* fs_bias and fs_bb fell at ff, 1.62 v, 85 c). delayed, the first edge comes that long after
+* the release, and a short first pulse meets flip-flops whose d equals q
+xgdel_r active gate_rc vss sky130_fd_pr__res_high_po_0p35 l=100 $ 112 kohm
 xgdel_c gate_rc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf
 xgtrig_p1 gtrig_p gate_rc vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ schmitt as for rail_good: a clean edge from the slow ramp
 xgtrig_p2 gate_en_n gate_rc gtrig_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,7 +1,10 @@
 .subckt wur_bias iref nb pb vb pd pdb fs_bias vdd vss
 
 * reference input, opened in power-down
+* the chip's source holds the opened pin at vdd, so the switch's gate edge would lift it above
+* vdd; a half-size dummy on pd takes the feedthrough back
 xmsw iref pdb nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmswdm iref pd iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmref nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos line, 0.25 uA per w=4 l=2 unit

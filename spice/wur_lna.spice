@@ -4,10 +4,13 @@ xfb lna_out lna_in vss wur_lna_fb
 .ends wur_lna
 
 .subckt wur_lna_amp lna_in lna_out pb vdd vss
-* 24 mirror units for 6 uA, 4 um fingers so the width bin matches the reference
-* the carrier at the detector goes with gm, and the detected envelope with its square, so the
-* half microampere above the first 5.5 uA buys about 20% of output at ff_hot
-xhead head pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=15.08 pd=6.96 ps=16.21
+* degenerated header, 6 uA at tt
+* 64 units of 4 by 1 um run at a quarter of the reference's current density, so about 60 mV
+* drops across rh and the current follows u_t: 15% more at 85 c and 14% less at -20 c. the
+* carrier at the detector goes with gm and the detected envelope with its square, and the
+* supply current row binds at 27 c only
+xrh vdd head_src vss sky130_fd_pr__res_high_po_0p35 l=14.5
+xhead head pb head_src vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * current-reuse pair
 * lvt because pfet_01v8 needs 0.83 V at ss_cold and pushes the header into triode at 1.62 V
@@ -21,6 +24,6 @@ xdec head vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends wur_lna_amp
 
 .subckt wur_lna_fb lna_out lna_in vss
-* 160 kohm, a light load on the tank and on lna_out
+* 178.6 kohm, a light load on the tank and on lna_out
 xrf lna_out lna_in vss sky130_fd_pr__res_high_po_0p35 l=160
 .ends wur_lna_fb
