@@ -11,7 +11,7 @@ MODEL := build/model
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all seq layout model pictures test chain signoff converge crossings mismatch seqbench seqflow modelfit transfer pattern datasheet clean
+.PHONY: all seq layout model pictures test chain signoff converge crossings mismatch tolerance seqbench seqflow modelfit transfer pattern datasheet clean
 
 all: seq layout model
 
@@ -71,6 +71,14 @@ crossings: seq layout
 mismatch: seq layout
 	$(SIGNOFF) sim mismatch/ellwakerx_mismatch.toml chain loop --corner ff_hot --samples 30 -j $(JOBS) \
 		--out build/mismatch
+
+# each sign-off corner with the inductor at plus and minus 2% and the pads at plus and minus 20%
+TOLERANCE_CORNERS := $(shell echo $(foreach corner,tt ss_cold ff_hot,\
+	$(corner)_lhigh_padhigh $(corner)_lhigh_padlow $(corner)_llow_padhigh $(corner)_llow_padlow) | tr ' ' ,)
+
+tolerance: seq layout
+	$(SIGNOFF) sim tolerance/ellwakerx_tolerance.toml s11 chain --corner $(TOLERANCE_CORNERS) --samples 0 \
+		-j $(JOBS) --out build/tolerance
 
 MODELFIT := build/modelfit/spec/modelfit
 
