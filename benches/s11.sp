@@ -39,5 +39,11 @@ let gamma = 2 * v(xboard.rf_pcb) - 1
 let s11 = db(gamma)
 meas ac s11_db find s11 at=868e6
 wrdata s11_sweep.txt s11
+
+* carrier per volt of source at the tank pin and at the amplifier's output
+let tank_gain = db(v(ind_tank) / v(xboard.emf))
+let lna_out_gain = db(v(xdut.xcore.lna_out) / v(xboard.emf))
+meas ac tank_gain_db find tank_gain at=868e6
+meas ac lna_out_gain_db find lna_out_gain at=868e6
 .endc
 .end
