@@ -89,8 +89,10 @@ Plan review
      - The MIM capacitance spreads -11% to +12% at the cap corners, and a match tuned for the
        largest step-up gave -3.9 dB.
      - moderate
-     - The match uses about 33 nH and is tuned for S11 at both capacitor corners.
-     - ``s11`` at every corner (row ``s11``)
+     - The first landing's match used 56 nH, centred by the series capacitor between the
+       capacitor corners. The inductor now sits off chip on its own pins (38 nH) and a tank
+       trim centres the tank at each corner (R17, R21).
+     - ``s11`` at every corner (rows ``s11`` and ``s11_trimmed``)
    * - R10
      - In power-down iref was diverted to vss, and an ideal reference into an opened pin has
        no operating point. A latch clock gate leaks.
@@ -142,8 +144,9 @@ crossings run.
        fs_bias and fs_bb resolved low, ready rose 22.5 us after en and the baseline was
        168 uV from final.
      - serious
-     - The gate's enable is en AND rail_good through an RC of about 45 ns and a Schmitt
-       inverter, so the first edge comes 43 ns or more after the release.
+     - The gate's enable is en AND rail_good through about 112 kOhm and 0.45 pF and a Schmitt
+       inverter, so the first edge comes 36 ns or more after the release (36.1 to 39.4 ns at
+       ff_hot in the runs named in the design notes).
      - ``wake`` at every corner and at the crossings (``make crossings``): row
        ``wake_fast_settle_held`` (fs_bias held at least 30 us from the release) and
        ``wake_clock_gate_lag`` (the gate's enable at least 20 ns after the release)
