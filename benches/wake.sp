@@ -38,7 +38,9 @@ cload out 0 10p
 .save v(iref)
 .save v(xdut.xseq.count_0) v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
 .save @m.xdut.xcore.xlna.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
-.tran 20n 200u
+* 120 us: ready rises about 58.5 us after en, which leaves about 56 us of tail for the fit of
+* the final values in analysis/baseline.py and 20 clock periods at its end for the supply current
+.tran 20n 120u
 
 .control
 run
@@ -101,7 +103,7 @@ end
 
 * gate lines against their final values when fs_bias falls
 if t_fs > t_en & t_en > 0
-  let t_end = 199.9u
+  let t_end = 119.9u
   foreach line nb pb vb
     meas tran at_fs find v(xdut.xcore.$line) at=$&t_fs
     meas tran at_end find v(xdut.xcore.$line) at=$&t_end
@@ -130,7 +132,7 @@ let switch_v = abs(v(iref) - v(xdut.xcore.nb))
 meas tran switch_max max switch_v
 echo "iref_switch_max_v = $&switch_max"
 
-meas tran idd_avg avg i(vdd) from=160u to=200u
+meas tran idd_avg avg i(vdd) from=100u to=120u
 let idd_active_ua = -idd_avg * 1e6
 echo "idd_active_ua = $&idd_active_ua"
 
