@@ -86,14 +86,10 @@ def run_model(folder, parameters):
     return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0]
 
 
-def start_chain(folder, header, netlist):
-    return envelope.start_deck(folder, "chain", transistor_deck(
+def run_chain(folder, header, netlist):
+    figures = envelope.run_deck(folder, "chain", transistor_deck(
         "ellwakerx chain, -55 dbm ook at 868 mhz", header, netlist, "benches/chain.inc",
         params=[".param prf_dbm=-55"]))
-
-
-def finish_chain(folder, run):
-    figures = envelope.finish_deck(folder, run)
     check_listening(figures, "chain")
     (trim_code,) = need(figures, ["trim_code"], "chain")
     time, value = amplitude.read_waveform(folder / "chain_out.txt")
@@ -121,18 +117,14 @@ def main(argv=None):
         return 1
     (folder / ".spiceinit").write_text(envelope.SPICEINIT)
 
-    # the chain runs beside the fit, so that the bench takes about as long as the chain
-    chain = None if args.fit_only else start_chain(folder, header, netlist)
+    # one ngspice at a time, because the sign-off counts this bench as one job of its -j
     try:
         parameters, extra = fit_corner(folder, header, netlist)
         write_parameters(folder / "model_parameters.txt", parameters)
         model_v = run_model(folder, parameters)
-        chain_v, chain_code = (None, None) if chain is None else finish_chain(folder, chain)
+        chain_v, chain_code = (None, None) if args.fit_only else run_chain(folder, header, netlist)
     except (BenchError, fit.FitError, amplitude.AmplitudeError, envelope.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
-        if chain is not None and chain[1].poll() is None:
-            chain[1].kill()
-            chain[1].wait()
         return 1
 
     print(f"trim_code = {extra['trim_code']:.0f}")

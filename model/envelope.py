@@ -24,23 +24,15 @@ class ModelError(Exception):
     pass
 
 
-def start_deck(folder, name, lines):
-    """Writes NAME.sp in folder and starts ngspice on it."""
+def run_deck(folder, name, lines):
+    """Writes NAME.sp in folder, runs ngspice on it, fails on any ngspice error, and returns
+    the figures printed as 'name = value'."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
-    handle = open(Path(folder) / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                               stderr=subprocess.STDOUT)
-    return name, process, handle
-
-
-def finish_deck(folder, run):
-    """Waits for a run of start_deck, fails on any ngspice error, and returns the figures
-    printed as 'name = value'."""
-    name, process, handle = run
-    status = process.wait()
-    handle.close()
     log = Path(folder) / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     if status != 0:
         raise ModelError(f"{name}: ngspice exited with {status} (see {log})")
@@ -56,10 +48,6 @@ def finish_deck(folder, run):
             except ValueError:
                 pass
     return figures
-
-
-def run_deck(folder, name, lines):
-    return finish_deck(folder, start_deck(folder, name, lines))
 
 
 def read_parameters(path):
