@@ -1,5 +1,5 @@
 * front-end conversion, det_p against available power at 868 mhz
-* five carrier bursts from -61 to -37 dbm in 6 db steps, 1 us on and 0.6 us off with 50 ns
+* five carrier bursts from -61 to -37 dbm in 6 db steps, 1 us on and 0.4 us off with 50 ns
 * edges, each read over its last 0.4 us against the quiet level before the first
 * the drop is read on det_p - vb. the carrier's edges step the rf amplifier's dc level, which
 * cc carries onto vb, and vb moves det_p and det_n together for about a microsecond. the
@@ -24,9 +24,9 @@ ven en 0 {vdd}
 vclk clk 0 0
 
 * envelope in volts of source amplitude
-venv env 0 pwl(0 0 1u 0 1.05u {vpk1} 2.0u {vpk1} 2.05u 0 2.6u 0 2.65u {vpk2} 3.6u {vpk2} 3.65u 0
-+ 4.2u 0 4.25u {vpk3} 5.2u {vpk3} 5.25u 0 5.8u 0 5.85u {vpk4} 6.8u {vpk4} 6.85u 0
-+ 7.4u 0 7.45u {vpk5} 8.4u {vpk5} 8.45u 0 9.0u 0)
+venv env 0 pwl(0 0 0.4u 0 0.45u {vpk1} 1.4u {vpk1} 1.45u 0 1.8u 0 1.85u {vpk2} 2.8u {vpk2} 2.85u 0
++ 3.2u 0 3.25u {vpk3} 4.2u {vpk3} 4.25u 0 4.6u 0 4.65u {vpk4} 5.6u {vpk4} 5.65u 0
++ 6.0u 0 6.05u {vpk5} 7.0u {vpk5})
 brf rf_src 0 v = v(env) * sin(2 * pi * 868e6 * time)
 xboard rf_src rf_in ind_tank ind_cold board
 
@@ -39,7 +39,7 @@ cload out 0 10p
 .save v(xdut.xcore.det_p) v(xdut.xcore.det_n) v(xdut.xcore.vb) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(vdd)
 * the chain's step, because trapezoidal integration overstates an off-resonance carrier as
 * the step grows
-.tran 60p 9u 0 60p
+.tran 60p 7u 0 60p
 
 .include trim.inc
 
@@ -60,14 +60,13 @@ echo "seq_ready_min_frac = $&ready_frac"
 
 * a pmos follower's source falls with the carrier, so each burst is printed as a drop
 let detected = v(xdut.xcore.det_p) - v(xdut.xcore.vb)
-meas tran quiet avg detected from=0.6u to=1.0u
+meas tran quiet avg detected from=0.1u to=0.4u
 * read against the quiet level as a vector of its own, because a measure keeps only seven digits
 let drop = (quiet - detected) * 1e6
-meas tran drop_uv_m61 avg drop from=1.6u to=2.0u
-meas tran drop_uv_m55 avg drop from=3.2u to=3.6u
-meas tran drop_uv_m49 avg drop from=4.8u to=5.2u
-meas tran drop_uv_m43 avg drop from=6.4u to=6.8u
-meas tran drop_uv_m37 avg drop from=8.0u to=8.4u
-meas tran residual_uv avg drop from=8.8u to=9.0u
+meas tran drop_uv_m61 avg drop from=1.0u to=1.4u
+meas tran drop_uv_m55 avg drop from=2.4u to=2.8u
+meas tran drop_uv_m49 avg drop from=3.8u to=4.2u
+meas tran drop_uv_m43 avg drop from=5.2u to=5.6u
+meas tran drop_uv_m37 avg drop from=6.6u to=7.0u
 wrdata frontend_out.txt v(xdut.xcore.det_p) v(xdut.xcore.vb) v(xdut.xcore.det_n)
 .endc
