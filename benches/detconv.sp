@@ -1,4 +1,4 @@
-ellwakerx front-end conversion, det_p - det_n for a cw carrier at 868 MHz
+ellwakerx front-end conversion, det_p against vb for a cw carrier at 868 MHz
 .include blocks.inc
 .include ../spice/ellwakerx.spice
 .include listening.inc
@@ -25,20 +25,15 @@ xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwa
 rload out 0 2meg
 cload out 0 10p
 
-.save v(xdut.xcore.det_p) v(xdut.xcore.det_n) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(vdd)
-* the band-pass pulls det_n while c1 recharges after the carrier starts (about 3 us), so the
-* shift is read over the last 2 us of 15 us
-.tran 40p 15u 0 40p
+.save v(xdut.xcore.det_p) v(xdut.xcore.det_n) v(xdut.xcore.vb) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(vdd)
+* the chain's step, because trapezoidal integration overstates an off-resonance carrier as
+* the step grows
+.tran 60p 4u 0 60p
 
 .include trim.inc
 
 .control
-* the operating point's plot is gone after the transient, so its level is kept as text
-op
-let quiet = v(xdut.xcore.det_p) - v(xdut.xcore.det_n)
-set quiet_text = "$&quiet"
 run
-let quiet_v = $quiet_text
 let fs_bias_level = abs(v(xdut.xcore.fs_bias))
 let fs_bb_level = abs(v(xdut.xcore.fs_bb))
 meas tran fs_bias_max max fs_bias_level
@@ -52,12 +47,18 @@ let ready_frac = ready_min / v(vdd)[0]
 echo "seq_fs_max_v = $&fs_max"
 echo "seq_ready_min_frac = $&ready_frac"
 
-let detected = v(xdut.xcore.det_p) - v(xdut.xcore.det_n)
-meas tran late avg detected from=13u to=15u
-meas tran early avg detected from=11u to=13u
-* a pmos follower's source falls with the carrier, so the conversion is printed as a drop
-let det_drop_uv = (quiet_v - late) * 1e6
-let det_drift_uv = (late - early) * 1e6
+* the drop is read on det_p - vb, which settles within 2 us of the carrier's start. det_n, the
+* replica's source, follows vb too, but c1 pulls it through r1 for well over 10 us
+let detected = v(xdut.xcore.det_p) - v(xdut.xcore.vb)
+* the first point is the operating point, without the carrier
+let quiet = detected[0]
+* a pmos follower's source falls with the carrier, so the conversion is printed as a drop,
+* taken against the quiet level as a vector of its own because a measure keeps seven digits
+let drop = (quiet - detected) * 1e6
+meas tran late avg drop from=3u to=4u
+meas tran early avg drop from=2u to=3u
+let det_drop_uv = late
+let det_drift_uv = early - late
 echo "det_drop_uv = $&det_drop_uv"
 echo "det_drift_uv = $&det_drift_uv"
 .endc
