@@ -47,8 +47,9 @@ let ready_frac = ready_min / v(vdd)[0]
 echo "seq_fs_max_v = $&fs_max"
 echo "seq_ready_min_frac = $&ready_frac"
 
-* the drop is read on det_p - vb, which settles within 2 us of the carrier's start. det_n, the
-* replica's source, follows vb too, but c1 pulls it through r1 for well over 10 us
+* the drop is read on det_p - vb, which is within 0.5% of its final level 2 us after the
+* carrier starts. det_n, the replica's source, follows vb too, but c1 pulls it through r1 for
+* well over 10 us
 let detected = v(xdut.xcore.det_p) - v(xdut.xcore.vb)
 * the first point is the operating point, without the carrier
 let quiet = detected[0]
