@@ -164,7 +164,8 @@ Run the tests of the measurement and extraction scripts:
     python3 -m pytest -q tests
 
 `make signoff` runs the macro's sign-off. `.ci/run` builds everything and runs the sign-off
-of every configuration in `signoff/`. `make seqbench` and `make seqflow` run the sequencer's
+of every configuration in `signoff/`, one after another with a job for every core; its CPU
+budget for a 2-core machine is the CPU ledger in `doc/design_notes.rst`. `make seqbench` and `make seqflow` run the sequencer's
 Icarus benches and its OpenROAD flow by themselves. The longer records are make targets
 outside CI, each written up in `doc/` with the run that made it:
 
