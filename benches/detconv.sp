@@ -25,7 +25,7 @@ xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwa
 rload out 0 2meg
 cload out 0 10p
 
-.save v(xdut.xcore.det_p) v(xdut.xcore.det_n) v(xdut.xcore.vb) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(vdd)
+.save v(xdut.xcore.det_p) v(xdut.xcore.vb) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(vdd)
 * the chain's step, because trapezoidal integration overstates an off-resonance carrier as
 * the step grows
 .tran 60p 4u 0 60p
