@@ -236,7 +236,6 @@ Y_TAP_LOW = C1_SIDE + 1.4
 Y_RES = C1_SIDE + 4.0
 X_R1 = 3.0
 X_R2 = 31.0
-X_RZ = 90.0
 Y_TAP_HIGH = Y_RES + 9.2
 
 # amplifier
@@ -253,13 +252,21 @@ Y_OUT = Y_N + 15.45
 Y_P = Y_N + 17.0
 X_MIRROR = 14.15
 X_CS = 40.0
+X_CG = 60.0
+Y_COMP = Y_N - 1.0
+Y_COMP_REF = Y_N - 1.6
+Y_NB = Y_N + 4.515
+X_CN = 100.0
+Y_CN = Y_OUT + 0.85
+CN = 4.0
+X_CN_DROP = X_CN - 1.5
 Y_TAP_WELL = Y_N + 23.3
 Y_PINS = Y_N + 25.0
 
 # miller capacitor
 X_CC = 154.0
 Y_CC = Y_N - 1.0
-CC = 30.0
+CC = 24.0
 Y_TOP_PINS = Y_CC + CC + 0.5
 
 
@@ -276,7 +283,6 @@ for k in range(5):
 # resistor banks
 r2 = resistor_bank(X_R2, Y_RES, [50.0] * 10)
 r1 = resistor_bank(X_R1, Y_RES + 8 * RES_PITCH, [20.0])[0]
-rz = resistor_bank(X_RZ, Y_RES, [90.0] * 3)
 
 # substrate tap rows
 tap_low = tap_row(1.0, Y_TAP_LOW, C1_SIDE - 1.0, "p")
@@ -297,8 +303,21 @@ for tap_x in (X_PAIR - 1.4, pair_dummy_right.x1 + 0.4):
 
 # tail and sink units
 bias = mos(X_BIAS, Y_N, 4.0, 2.0, 8, "n")
-sink2 = mos(bias.x1 + 0.27, Y_N + 2.0, 2.0, 2.0, 1, "n")
-box("nsdm", bias.x0 - 0.125, Y_N - 0.125, sink2.x1 + 0.125, bias.y1 + 0.125)
+
+# common-gate buffers of the miller capacitor, stage1 side and stage1_ref side
+cg_dummy_left = mos(X_CG, Y_N, 5.0, 1.0, 1, "nlvt")
+cg = mos(cg_dummy_left.x1 + 0.27, Y_N, 5.0, 1.0, 2, "nlvt")
+cg_ref = mos(cg.x1 + 0.27, Y_N, 5.0, 1.0, 2, "nlvt")
+cg_dummy_right = mos(cg_ref.x1 + 0.27, Y_N, 5.0, 1.0, 1, "nlvt")
+box("nsdm", X_CG - 0.125, Y_N - 0.125, cg_dummy_right.x1 + 0.125, cg.y1 + 0.125)
+box("lvtn", X_CG - 0.18, Y_N - 0.18, cg_dummy_right.x1 + 0.18, cg.y1 + 0.18)
+
+# their sinks, sharing the vss column
+X_SINKS = cg_dummy_right.x1 + 2.0
+sink_dummy_left = mos(X_SINKS, Y_N + 1.0, 3.0, 8.0, 1, "n")
+sinks = mos(sink_dummy_left.x1 + 0.27, Y_N + 1.0, 3.0, 8.0, 2, "n")
+sink_dummy_right = mos(sinks.x1 + 0.27, Y_N + 1.0, 3.0, 8.0, 1, "n")
+box("nsdm", X_SINKS - 0.125, Y_N + 0.875, sink_dummy_right.x1 + 0.125, sinks.y1 + 0.125)
 
 # fast-settle gate and inverter
 # the nmos are aligned at the top and the pmos at the bottom, so that the dummy gate straps
@@ -328,7 +347,7 @@ box("lvtn", mirror_left.x0 - 0.18, Y_P - 0.18, mirror_right.x1 + 0.18, Y_P + 4.1
 box("psdm", mirror_left.x0 - 0.125, Y_P - 0.125, mirror_right.x1 + 0.125, Y_P + 4.125)
 
 # output device
-cs = mos(X_CS, Y_P, 5.0, 0.3, 14, "p")
+cs = mos(X_CS, Y_P, 5.0, 0.3, 26, "p")
 
 # n-well and its tap row
 well_tap = tap_row(mirror_left.x0, Y_TAP_WELL, cs.x1, "n")
@@ -338,6 +357,12 @@ box("nwell", mirror_left.x0 - 0.55, Y_P - 1.1, cs.x1 + 0.5, Y_TAP_WELL + 0.7)
 mim(X_CC, Y_CC, CC)
 box("met3", X_CC - 1.0, Y_CC - 1.0, X_CC + CC + 1.0, Y_CC + CC + 1.0)
 
+# neutralizing capacitor, its bottom plate on the out bus
+box("capm", X_CN, Y_CN, X_CN + CN, Y_CN + CN)
+box("met3", X_CN - 0.3, Y_OUT - 0.15, X_CN + CN + 0.3, Y_CN + CN + 0.3)
+cuts("via3", X_CN + 1.3, Y_CN + 1.3, X_CN + CN - 1.3, Y_CN + CN - 1.3, 0.2, 0.2)
+box("met4", X_CN + 1.2, Y_CN + 1.2, X_CN + CN - 1.2, Y_CN + CN - 1.2)
+
 
 # wiring
 
@@ -346,8 +371,6 @@ vwire("met1", 1.2, Y_TAP_LOW, Y_TAP_HIGH + 0.41, 0.4)
 vwire("met1", C1_SIDE - 1.2, Y_TAP_LOW, Y_TAP_HIGH + 0.41, 0.4)
 dummy_strip_tie(r2[0], tap_low)
 dummy_strip_tie(r2[9], tap_high)
-dummy_strip_tie(rz[0], tap_low)
-dummy_strip_tie(rz[2], tap_high)
 
 # det_n
 stack(0.35, C1_SIDE / 2, "met2", "met3")
@@ -380,14 +403,6 @@ hold_x, hold_y = X_TG + 1.2, r1[0][1]
 stack(hold_x, hold_y, "met1", "met4")
 vwire("met4", hold_x, 1.0 + 4 * UNIT_PITCH + UNIT / 2, hold_y + 0.25, 2.0)
 
-# rz ends
-stage1_x, stage1_y = rz[1][0]
-stack(stage1_x, stage1_y, "met1", "met2")
-vwire("met2", stage1_x, stage1_y, Y_STAGE1 + 0.15, 0.3)
-comp_x, comp_y = rz[1][1]
-stack(comp_x, comp_y, "met1", "met4")
-vwire("met4", comp_x, comp_y - 0.25, Y_CC + CC / 2, 1.0)
-
 # input pair
 columns(pair, [0, 2, 4, 6, 8], Y_TAIL, via=True)
 columns(pair, [1, 7], Y_REF, via=True)
@@ -405,14 +420,11 @@ for dummy in (pair_dummy_left, pair_dummy_right):
 
 # tail and sinks
 columns(bias, [0, 1, 3, 5, 7, 8], tap_high)
-columns(sink2, [0], tap_high)
 columns(bias, [2, 4], Y_TAIL, via=True)
 columns(bias, [6], Y_OUT, via=True)
-columns(sink2, [1], Y_OUT, via=True)
 hwire("met2", pair.cols[0] - 0.16, bias.cols[4] + 0.16, Y_TAIL, 0.3)
 X_NB = bias.x0 - 0.7
 gate_bar(bias, [1, 2, 3, 4, 5, 6], +1, reach=X_NB - 0.25)
-gate_bar(sink2, [0], +1, reach=bias.gates[6][1])
 stack(X_NB, bias.y1 + BAR_GAP + BAR / 2, "li", "met3")
 vwire("met3", X_NB, bias.y1 + BAR_GAP + BAR / 2, Y_PINS, 0.5)
 tie_dummy(bias, 0, 0, -1)
@@ -423,7 +435,7 @@ columns(mirror_left, [0, 1], well_tap)
 columns(mirror_right, [1, 2], well_tap)
 columns(mirror_left, [2], Y_REF, via=True)
 columns(mirror_right, [0], Y_STAGE1, via=True)
-hwire("met2", pair.cols[1] - 0.16, pair.cols[7] + 0.16, Y_REF, 0.3)
+hwire("met2", pair.cols[1] - 0.16, X_CN_DROP, Y_REF, 0.3)
 ref_bar = gate_bar(mirror_left, [1], -1, reach=mirror_right.gates[0][1])
 gate_bar(mirror_right, [0], -1)
 box("poly", mirror_left.gates[1][1], ref_bar - BAR / 2, mirror_right.gates[0][0], ref_bar + BAR / 2)
@@ -432,20 +444,60 @@ tie_dummy(mirror_left, 0, 0, +1)
 tie_dummy(mirror_right, 1, 2, +1)
 
 # output device
-columns(cs, [0, 1] + list(range(3, 14, 2)) + [14], well_tap)
-columns(cs, list(range(2, 13, 2)), Y_OUT, via=True)
+columns(cs, [0, 1] + list(range(3, 26, 2)) + [26], well_tap)
+columns(cs, list(range(2, 25, 2)), Y_OUT, via=True)
 X_CS_GATE = cs.x0 - 0.6
-cs_bar = gate_bar(cs, list(range(1, 13)), -1, reach=X_CS_GATE - 0.25)
+cs_bar = gate_bar(cs, list(range(1, 25)), -1, reach=X_CS_GATE - 0.25)
 stack(X_CS_GATE, cs_bar, "li", "met1")
 vwire("met1", X_CS_GATE, Y_STAGE1 - 0.16, cs_bar, 0.3)
 stack(X_CS_GATE, Y_STAGE1, "met1", "met2")
 tie_dummy(cs, 0, 0, +1)
-tie_dummy(cs, 13, 14, +1)
+tie_dummy(cs, 25, 26, +1)
+
+# common-gate buffers and sinks
+columns(cg, [0, 2], Y_COMP, via=True)
+columns(cg, [1], Y_STAGE1, via=True)
+columns(cg_ref, [0, 2], Y_COMP_REF, via=True)
+columns(cg_ref, [1], Y_REF, via=True)
+columns(sinks, [0], Y_COMP, via=True)
+columns(sinks, [1], tap_high)
+columns(sinks, [2], Y_COMP_REF, via=True)
+for dummy in (cg_dummy_left, cg_dummy_right, sink_dummy_left, sink_dummy_right):
+    columns(dummy, [0, 1], tap_high)
+tie_dummy(cg_dummy_left, 0, 0, -1)
+tie_dummy(cg_dummy_right, 0, 1, -1)
+tie_dummy(sink_dummy_left, 0, 0, -1)
+tie_dummy(sink_dummy_right, 0, 1, -1)
+hwire("met2", cg.cols[0] - 0.16, X_CC - 2.0, Y_COMP, 0.3)
+hwire("met2", cg_ref.cols[0] - 0.16, sinks.cols[2] + 0.16, Y_COMP_REF, 0.3)
+
+# nb from the tail's gate contact to the buffers and sinks
+X_NB_CG = cg_dummy_right.x1 + 0.8
+X_NB_SINKS = sink_dummy_right.x1 + 0.8
+cg_bar = gate_bar(cg, [0, 1], +1, reach=cg_ref.gates[1][1])
+gate_bar(cg_ref, [0, 1], +1, reach=X_NB_CG + 0.25)
+box("poly", cg.gates[1][1], cg_bar - BAR / 2, cg_ref.gates[0][0], cg_bar + BAR / 2)
+stack(X_NB_CG, cg_bar, "li", "met2")
+vwire("met2", X_NB_CG, Y_NB - 0.15, cg_bar + 0.15, 0.3)
+gate_bar(sinks, [0, 1], +1, reach=X_NB_SINKS + 0.25)
+stack(X_NB_SINKS, Y_NB, "li", "met2")
+hwire("met2", X_NB, X_NB_SINKS, Y_NB, 0.3)
+
+# comp up to the miller capacitor's top plate
+vwire("met2", X_CC - 2.0, Y_COMP - 0.15, Y_CC + CC / 2, 0.3)
+stack(X_CC - 2.0, Y_CC + CC / 2, "met2", "met4")
+hwire("met4", X_CC - 2.0, X_CC + 1.0, Y_CC + CC / 2, 1.0)
+
+# stage1_ref up to the neutralizing capacitor's top plate
+stack(X_CN_DROP, Y_REF, "met2", "met4")
+vwire("met4", X_CN_DROP, Y_REF - 0.25, Y_CN + CN / 2 + 0.3, 0.6)
+hwire("met4", X_CN_DROP - 0.3, X_CN + CN / 2, Y_CN + CN / 2, 0.6)
 
 # stage1 and out buses
-hwire("met2", pair.cols[3] - 0.16, stage1_x + 0.15, Y_STAGE1, 0.3)
+hwire("met2", pair.cols[3] - 0.16, cg.cols[1] + 0.16, Y_STAGE1, 0.3)
 hwire("met2", cs.cols[2] - 0.16, X_CC - 0.7, Y_OUT, 0.3)
 stack(X_CC - 0.7, Y_OUT, "met2", "met3")
+stack(X_CN + CN / 2, Y_OUT, "met2", "met3")
 stack(X_CC - 0.7, Y_TOP_PINS, "met3", "met4")
 
 # fast-settle gate
