@@ -175,7 +175,9 @@ columns, rows = 26, 4
 array_right = (columns - 1) * unit_pitch + 2.58
 pattern = ["ABCCBA" * 4, "BCAACB" * 4, "CABBAC" * 4, "ABCCBA" * 4]
 branch = {"A": ("det_p", "sdet"), "B": ("det_n", "srep1"), "C": ("det_n", "srep2")}
-bus_offset = {"det_p": 0.25, "sdet": 1.0, "srep1": 1.75, "srep2": 2.5, "det_n": 3.25}
+bus_offset = {"det_p": 0.25, "sdet": 1.25, "srep1": 1.75, "srep2": 2.25, "det_n": 3.25}
+shield_offset = (0.75, 2.75)
+shield_strap = 32.6
 trunk = {"pb": 76.35, "sdet": 76.95, "srep1": 77.55, "srep2": 78.15, "det_n": 78.75, "det_p": 79.35}
 top_row = (rows - 1) * row_pitch
 
@@ -238,6 +240,12 @@ for r in range(rows):
             right = xf + follower_pitch - 0.14
         rect("met2", unit_pitch - 0.1, y + offset, right, y + offset + 0.3)
         via("via1", trunk[net], y + offset + 0.15)
+
+    # vss shields between the output and source buses
+    # The source buses follow vdd, so their coupling would put supply ripple on det_p and det_n.
+    for offset in shield_offset:
+        rect("met2", unit_pitch - 0.1, y + offset, trunk["pb"] - 0.5, y + offset + 0.3)
+        stack(shield_strap, y + offset + 0.15, "met2", "met3")
 
     pb_contact = last_gate - 1.0
     via("mcon", pb_contact, y + 4.4)
@@ -314,6 +322,10 @@ mim(cdet_x, cout_y, cdet_size, plate_down=0.85,
     contact=(cdet_x + cdet_size - 2.3, cdet_tap - 1.0, cdet_x + cdet_size - 0.3, cdet_tap + 1.0))
 for x in (5.0, 15.0, 25.0, 40.0, 50.0):
     stack(x, ring_low, "li", "met3")
+
+# shield strap down to the ring, between the plates because via2 may not sit under a mim
+rect("met3", shield_strap - 0.25, ring_low - 0.25, shield_strap + 0.25, top_row + shield_offset[1] + 0.4)
+stack(shield_strap, ring_low, "li", "met3")
 stack(trunk["det_p"], cdet_tap, "met1", "met4")
 rect("met4", cdet_x + cdet_size - 1.0, cdet_tap - 0.25, trunk["det_p"] + 0.25, cdet_tap + 0.25)
 stack(trunk["det_n"], crep_tap, "met1", "met4")
