@@ -31,8 +31,8 @@ xsrep2 det_n pb srep2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=32 ad=1.16 as=1.16 p
 * output capacitors
 * both branches get the same corner, near 3 mhz, so the noise of vb and pb cancels in the
 * band-pass. 1 pf still holds the detector source against the carrier on its gate.
-* xcrep is sized so that det_n, with its extracted wiring (about 159 ff) and the 486 ff of c1's
-* bottom plates in wur_bbamp, stays at 2.1 times det_p with its wiring (about 112 ff)
+* xcrep is sized so that det_n, with its extracted wiring (about 170 ff) and the 486 ff of c1's
+* bottom plates in wur_bbamp, stays at 2.1 times det_p with its wiring (about 121 ff)
 xcdet det_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcrep det_n vss sky130_fd_pr__cap_mim_m3_1 w=28.65 l=28.65
 
