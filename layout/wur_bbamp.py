@@ -301,8 +301,10 @@ for tap_x in (X_PAIR - 1.4, pair_dummy_right.x1 + 0.4):
     tap(tap_x, Y_N, tap_x + 0.4, pair.y1 - 0.5, "p")
     vwire("met1", tap_x + 0.2, Y_TAP_HIGH, Y_N + 1.0, 0.4)
 
-# tail and sink units
-bias = mos(X_BIAS, Y_N, 4.0, 2.0, 8, "n")
+# tail units and the output sink
+bias = mos(X_BIAS, Y_N, 4.0, 2.0, 6, "n")
+sink2 = mos(bias.x1 + 0.27, Y_N + 2.0, 2.0, 2.0, 1, "n")
+box("nsdm", bias.x0 - 0.125, Y_N - 0.125, sink2.x1 + 0.125, bias.y1 + 0.125)
 
 # common-gate buffers of the miller capacitor, stage1 side and stage1_ref side
 cg_dummy_left = mos(X_CG, Y_N, 5.0, 1.0, 1, "nlvt")
@@ -312,12 +314,9 @@ cg_dummy_right = mos(cg_ref.x1 + 0.27, Y_N, 5.0, 1.0, 1, "nlvt")
 box("nsdm", X_CG - 0.125, Y_N - 0.125, cg_dummy_right.x1 + 0.125, cg.y1 + 0.125)
 box("lvtn", X_CG - 0.18, Y_N - 0.18, cg_dummy_right.x1 + 0.18, cg.y1 + 0.18)
 
-# their sinks, sharing the vss column
+# their sinks, two fingers each between vss columns, dummies at the ends
 X_SINKS = cg_dummy_right.x1 + 2.0
-sink_dummy_left = mos(X_SINKS, Y_N + 1.0, 3.0, 8.0, 1, "n")
-sinks = mos(sink_dummy_left.x1 + 0.27, Y_N + 1.0, 3.0, 8.0, 2, "n")
-sink_dummy_right = mos(sinks.x1 + 0.27, Y_N + 1.0, 3.0, 8.0, 1, "n")
-box("nsdm", X_SINKS - 0.125, Y_N + 0.875, sink_dummy_right.x1 + 0.125, sinks.y1 + 0.125)
+sinks = mos(X_SINKS, Y_N + 1.0, 3.0, 8.0, 6, "n")
 
 # fast-settle gate and inverter
 # the nmos are aligned at the top and the pmos at the bottom, so that the dummy gate straps
@@ -347,7 +346,7 @@ box("lvtn", mirror_left.x0 - 0.18, Y_P - 0.18, mirror_right.x1 + 0.18, Y_P + 4.1
 box("psdm", mirror_left.x0 - 0.125, Y_P - 0.125, mirror_right.x1 + 0.125, Y_P + 4.125)
 
 # output device
-cs = mos(X_CS, Y_P, 5.0, 0.3, 26, "p")
+cs = mos(X_CS, Y_P, 5.0, 0.3, 16, "p")
 
 # n-well and its tap row
 well_tap = tap_row(mirror_left.x0, Y_TAP_WELL, cs.x1, "n")
@@ -419,16 +418,18 @@ for dummy in (pair_dummy_left, pair_dummy_right):
     columns(dummy, [0, 1], tap_high)
 
 # tail and sinks
-columns(bias, [0, 1, 3, 5, 7, 8], tap_high)
+columns(bias, [0, 1, 3, 5], tap_high)
 columns(bias, [2, 4], Y_TAIL, via=True)
 columns(bias, [6], Y_OUT, via=True)
+columns(sink2, [0], tap_high)
+columns(sink2, [1], Y_OUT, via=True)
 hwire("met2", pair.cols[0] - 0.16, bias.cols[4] + 0.16, Y_TAIL, 0.3)
 X_NB = bias.x0 - 0.7
-gate_bar(bias, [1, 2, 3, 4, 5, 6], +1, reach=X_NB - 0.25)
+gate_bar(bias, [1, 2, 3, 4, 5], +1, reach=X_NB - 0.25)
+gate_bar(sink2, [0], +1, reach=bias.gates[5][1])
 stack(X_NB, bias.y1 + BAR_GAP + BAR / 2, "li", "met3")
 vwire("met3", X_NB, bias.y1 + BAR_GAP + BAR / 2, Y_PINS, 0.5)
 tie_dummy(bias, 0, 0, -1)
-tie_dummy(bias, 7, 8, -1)
 
 # mirror load
 columns(mirror_left, [0, 1], well_tap)
@@ -444,42 +445,42 @@ tie_dummy(mirror_left, 0, 0, +1)
 tie_dummy(mirror_right, 1, 2, +1)
 
 # output device
-columns(cs, [0, 1] + list(range(3, 26, 2)) + [26], well_tap)
-columns(cs, list(range(2, 25, 2)), Y_OUT, via=True)
+columns(cs, [0, 1] + list(range(3, 16, 2)) + [16], well_tap)
+columns(cs, list(range(2, 15, 2)), Y_OUT, via=True)
 X_CS_GATE = cs.x0 - 0.6
-cs_bar = gate_bar(cs, list(range(1, 25)), -1, reach=X_CS_GATE - 0.25)
+cs_bar = gate_bar(cs, list(range(1, 15)), -1, reach=X_CS_GATE - 0.25)
 stack(X_CS_GATE, cs_bar, "li", "met1")
 vwire("met1", X_CS_GATE, Y_STAGE1 - 0.16, cs_bar, 0.3)
 stack(X_CS_GATE, Y_STAGE1, "met1", "met2")
 tie_dummy(cs, 0, 0, +1)
-tie_dummy(cs, 25, 26, +1)
+tie_dummy(cs, 15, 16, +1)
 
 # common-gate buffers and sinks
 columns(cg, [0, 2], Y_COMP, via=True)
 columns(cg, [1], Y_STAGE1, via=True)
 columns(cg_ref, [0, 2], Y_COMP_REF, via=True)
 columns(cg_ref, [1], Y_REF, via=True)
-columns(sinks, [0], Y_COMP, via=True)
-columns(sinks, [1], tap_high)
-columns(sinks, [2], Y_COMP_REF, via=True)
-for dummy in (cg_dummy_left, cg_dummy_right, sink_dummy_left, sink_dummy_right):
+columns(sinks, [2], Y_COMP, via=True)
+columns(sinks, [0, 1, 3, 5, 6], tap_high)
+columns(sinks, [4], Y_COMP_REF, via=True)
+for dummy in (cg_dummy_left, cg_dummy_right):
     columns(dummy, [0, 1], tap_high)
 tie_dummy(cg_dummy_left, 0, 0, -1)
 tie_dummy(cg_dummy_right, 0, 1, -1)
-tie_dummy(sink_dummy_left, 0, 0, -1)
-tie_dummy(sink_dummy_right, 0, 1, -1)
+tie_dummy(sinks, 0, 0, -1)
+tie_dummy(sinks, 5, 6, -1)
 hwire("met2", cg.cols[0] - 0.16, X_CC - 2.0, Y_COMP, 0.3)
-hwire("met2", cg_ref.cols[0] - 0.16, sinks.cols[2] + 0.16, Y_COMP_REF, 0.3)
+hwire("met2", cg_ref.cols[0] - 0.16, sinks.cols[4] + 0.16, Y_COMP_REF, 0.3)
 
 # nb from the tail's gate contact to the buffers and sinks
 X_NB_CG = cg_dummy_right.x1 + 0.8
-X_NB_SINKS = sink_dummy_right.x1 + 0.8
+X_NB_SINKS = sinks.x1 + 0.8
 cg_bar = gate_bar(cg, [0, 1], +1, reach=cg_ref.gates[1][1])
 gate_bar(cg_ref, [0, 1], +1, reach=X_NB_CG + 0.25)
 box("poly", cg.gates[1][1], cg_bar - BAR / 2, cg_ref.gates[0][0], cg_bar + BAR / 2)
 stack(X_NB_CG, cg_bar, "li", "met2")
 vwire("met2", X_NB_CG, Y_NB - 0.15, cg_bar + 0.15, 0.3)
-gate_bar(sinks, [0, 1], +1, reach=X_NB_SINKS + 0.25)
+gate_bar(sinks, [1, 2, 3, 4], +1, reach=X_NB_SINKS + 0.25)
 stack(X_NB_SINKS, Y_NB, "li", "met2")
 hwire("met2", X_NB, X_NB_SINKS, Y_NB, 0.3)
 

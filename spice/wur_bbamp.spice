@@ -14,22 +14,24 @@ xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.
 xmld1 stage1_ref stage1_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmld2 stage1 stage1_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output stage, 2 ua sink plus the load current
-* the wide short pfet_01v8 gives the second pole its gm into 10 pf. w=120 keeps its |vgs| low
-* enough at ss_cold for the input pair's drains to stay saturated, and still high enough to
-* keep the mirror load saturated at ff_hot.
-xmcs out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output stage, 1.5 ua sink plus the load current
+* the wide short pfet_01v8 gives the second pole its gm into 10 pf. w=70 matches its |vgs| to
+* the mirror load's at ss_cold, which balances the input pair's drains where they have least
+* headroom, and still keeps the mirror load saturated at ff_hot.
+xmcs out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.3 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsink2 out nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * miller compensation through common-gate buffers
 * cc returns into stage1 through xmcg and not onto the output device's gate, so that gate stays
 * with vdd and the output stage keeps its supply rejection above the dominant pole. xmcgr and
-* its sink load stage1_ref alike to keep the mirror balanced. the sinks run at about 0.3 ua;
-* less moves the buffer's pole down onto the loop crossover.
+* its sink load stage1_ref alike to keep the mirror balanced. the sinks run at about 0.6 ua,
+* because the buffer's gm over cc sets the damping of the poles above the crossover, and below
+* about 0.5 ua those poles peak the band-pass near 2 mhz.
 xmcg stage1 nb comp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcgs comp nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcgs comp nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcgr stage1_ref nb comp_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrefs comp_ref nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrefs comp_ref nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcc comp out sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * neutralization
