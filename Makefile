@@ -65,7 +65,7 @@ converge: seq layout
 	$(PYTHON) analysis/converge.py $(CONFIG)
 
 crossings: seq layout
-	$(SIGNOFF) sim crossings/ellwakerx_crossings.toml s11 rfloop loop wake pd detconv chain \
+	$(SIGNOFF) sim crossings/ellwakerx_crossings.toml s11 rfloop loop psrr wake pd detconv chain \
 		--corner ff_hot_lowv,ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out build/crossings
 
 mismatch: seq layout

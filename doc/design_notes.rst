@@ -64,6 +64,99 @@ RF front end
   close to 18 uA, so the header has 24 units
   (6.0 uA). The architecture's block table gave the amplifier 5.5 uA.
 
+RF pins and tank trim
+---------------------
+
+The tank inductor is a part on the board. It sits between two pins of the macro: ind_tank,
+which is the amplifier's input lna_in, and ind_cold, which carries the 20 pF DC block on chip
+(a board capacitor would have to charge to lna_in's bias through Rf and would miss the
+start-up rows). Every RF pin (rf_in, ind_tank and ind_cold) has a pad and ESD estimate and
+1 nH of bond and package in series. The board side, with the 50 Ohm source, the bond wires
+and the inductor (38 nH, Q 10 at 868 MHz as a series loss of 20.7 Ohm), is
+``benches/board.inc``, which every bench includes.
+
+The tank pin's clamps keep rf_in's 54 um of junction edge each, as two 0.5 um stripes, so the
+pin carries about 50 fF of junction and 32 fF of pad instead of rf_in's 250 fF. In ngspice's
+.noise the p+ to n-well diode (diode_pd2nw_05v5, and its lvt and hvt forms) returned a noise
+of nan in the macro, which voids the noise row, while the same diode alone on a resistor gave
+a number. The two clamps are therefore estimated as one n+ to p-well junction of their summed
+size, which reads a little high for the p+ clamp. The cause of the nan was not found.
+
+Budget at ff_hot, before design. The pins were expected to cost about 3 dB of output (the
+tank's capacitance from about 0.6 to 0.85 pF, so L from 56 to about 40 nH and the tank's
+resistance from 3.0 to 2.2 kOhm), and a trim to give about 1.6 dB back at ff_hot, where the
+tank sat 50 MHz off centre. The detected envelope goes with the square of the carrier, so
+every dB of carrier is 2 dB of output.
+
+Trim. A switched capacitance on the tank pin (``wur_match_trim``): three binary MIM units of
+5 by 5 um, each with its bottom plate on an NMOS switch to vss (w = 8, 16 and 32 um). Per code
+it adds 48 fF at tt (56 fF at ss_cold, 41 fF at ff_hot), and it holds 34 fF with every switch
+open. With the switches' resistance the bank's Q at 868 MHz is 40 at code 3 at tt (33 to 47
+over the corners at the codes that the search picks), which adds about 5% to the tank's loss
+(AC runs of the bank alone on commit c756f6d, a deck not kept). The inductor was centred so
+that tt picks code 3 of 7: 40 nH put ss_cold at code 0, the end of the range, and 38 nH puts
+tt, ss_cold and ff_hot at codes 3, 1 and 5. The tolerance record (``make tolerance``,
+doc/crossings.rst) moves the codes by one at most.
+
+Search. ``benches/trim.inc`` runs before each deck's own analysis: for each code an AC point
+at 868 MHz with the board's search source switched in, the code with the most carrier at
+lna_out per volt of source kept, then ``alterparam`` and ``reset`` and the deck's own run.
+It prints ``trim_code``. Two faults of the first version:
+
+- The search saved only lna_out and the source with ``.save``, which in a deck without a save
+  list of its own left the deck's operating point without fs_bias, fs_bb and ready, and the
+  listening checks failed. It now saves them with the ``save`` command after each ``reset``
+  and deletes the list before the final ``reset``, which restores the deck's own.
+- ``pi`` is not defined in parameter expressions in ngspice's hsa mode, so the inductor's loss
+  is written with the number.
+
+Carrier per volt of source at 868 MHz at the searched code, in dB, from AC runs of the
+schematic (the first landing's circuits of commit 4d05509 and the circuits of commit d4942fe,
+decks not kept; the s11 bench prints the tank and lna_out figures of the extracted macro):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - 4d05509 tt
+     - d4942fe tt
+     - 4d05509 ss_cold
+     - d4942fe ss_cold
+     - 4d05509 ff_hot
+     - d4942fe ff_hot
+   * - tank (lna_in)
+     - 11.31
+     - 9.92
+     - 10.54
+     - 9.95
+     - 10.52
+     - 9.70
+   * - lna_out
+     - 12.60
+     - 11.20
+     - 12.50
+     - 11.05
+     - 10.72
+     - 10.72
+   * - detector gate
+     - 12.11
+     - 10.71
+     - 12.09
+     - 10.64
+     - 10.10
+     - 10.10
+
+With the first amplifier bias (24 mirror units on pb, 6 uA at every corner) the gate at ff_hot
+read 9.09 dB, 1.0 dB of carrier short of the first landing. The header of wur_lna is now 64
+degenerated units of 4 by 1 um at a quarter of the reference's current density, so its
+current follows U_T over the degeneration resistor: 6.2 uA at tt, 7.2 uA at ff_hot and 5.3 uA at
+ss_cold (operating points of the macro, a deck not kept). The resistor was shortened from 14.5
+to 14 um after the supply-rejection change had lowered pb (6.1 uA at tt), so that the -58 dBm
+stretch row reads 115.3 uVp at tt instead of 111.1 (chain58 on commit aca0105 with each). That gave the
+1.0 dB back at ff_hot, where the supply current row does not bind, and
+cost 1.0 dB of carrier at ss_cold, which has the most output to spare. At tt and ss_cold the
+pins cost 1.4 dB of carrier, about 2.8 dB of output, as the budget expected.
+
 Detector and baseband amplifier
 -------------------------------
 
@@ -96,6 +189,111 @@ Bias tree
   when fs_bias fell, and the end of the boost stepped det_p - det_n by 0.47 mV at tt and
   0.90 mV at ss_cold, far above the 10 uV allowed for a release step. The line now runs at
   1 uA at all times (four units in its diode) and has no boost.
+
+Supply rejection
+----------------
+
+The correlator cannot tell 125 kHz on vdd from a packet, so the rejection from vdd to out from
+117 to 133 kHz must be at least 40 dB at every corner (row ``psrr``, bench ``psrr``: AC on vdd
+and on the chip's reference rail together, listening, correlator load, RF input on the board).
+The first landing gave about 10.6 dB. The paths were separated by giving each block a supply
+source of its own and adding the results (AC runs at 125 kHz on the circuits of commit
+4d05509 with wur_det and wur_bbamp extracted, decks not kept), in mV at out per V on vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - tt
+     - ss_cold
+     - ff_hot
+   * - all together
+     - 295.6
+     - 297.4
+     - 303.3
+   * - the op-amp's own supply
+     - 285.7
+     - 286.5
+     - 293.7
+   * - detector, bias and RF amplifier together
+     - 14.7
+     - 14.2
+     - 15.5
+   * - of these, ripple common to det_p and det_n (unity gain to out)
+     - 12.2
+     - 12.4
+     - 12.6
+   * - of these, det_p - det_n (about nine to out)
+     - 0.41
+     - 0.44
+     - 0.40
+
+The Miller capacitor tied the output device's gate to out above the op-amp's dominant pole
+(1.08 V/V on stage1 at 125 kHz), so the output device saw the whole ripple between its gate
+and source, and the loop gain of about 3.4 at 125 kHz could not correct it. In the bias tree
+the detector's, replica's and amplifier's own paths cancel as long as pb follows vdd. What was
+left came from pb lagging vdd by about 1% (the finite output resistance of the line's NMOS
+source and about 170 fF from pb to quiet nodes against the diode's 15 uS) and from vb, whose
+PMOS source moved its current with vdd (7 mV/V at out).
+
+The changes:
+
+- wur_bbamp: the Miller capacitor returns into stage1 through a common-gate NMOS (indirect
+  compensation), with a matched buffer and sink on the mirror's diode side, so the output
+  device's gate follows vdd through the mirror load. Each buffer runs at about 0.6 uA: below
+  about 0.5 uA the poles above the crossover peaked the band-pass near 2 MHz. A neutralizing
+  capacitor of 4 by 4 um from stage1_ref to out gives the diode side the output device's
+  gate-drain capacitance. The output device is w = 70 so that its gate sits at the mirror
+  load's level at ss_cold, and the output sink is 1.5 uA to pay for the buffers. The Miller
+  capacitor is 24 by 24 um and Rz is gone.
+- wur_bias: the pb line's NMOS source is cascoded, and a 9 by 9 um MIM from vdd into the
+  cascode's source supplies the ripple current that pb's capacitance to quiet nodes draws.
+  vb's PMOS source is eight degenerated units (about 0.1 V across xrvbs), cascoded.
+- wur_det, layout only: vss shields between the det_p and det_n buses and the current-source
+  array's source buses, which follow vdd and had coupled 74 fF into det_p and 116 fF into
+  det_n against a 1 to 2 ratio. This coupling alone held the macro at 40.3 to 42.2 dB.
+
+Failures on the way, on the same AC benches:
+
+- The buffer alone gave 31 dB at ss_cold, where the input pair's drain had 0.17 V. A wider
+  output device gave it headroom. An lvt output device put out at 1.72 V at ff_hot, and longer
+  output devices (L = 0.5 and 0.8 um) lost 9 to 14 dB at ss_cold, because their |vgs| rose.
+- Without the neutralizing capacitor the output device's unmatched gate-drain capacitance left
+  5 to 6 mV/V. A sweep from 20 to 80 fF put the best value near 40 fF.
+- The pb cascode cut the line's current by 9% and the RF amplifier's from 6.08 to 5.54 uA
+  (the mirror header of the time), because the line's NMOS source then ran with 0.15 V on its
+  drain. That device is w = 4.4.
+- 10 pF from pb to vdd made pb's lag worse (0.57% to 0.71%); well over 40 pF would have been
+  needed. The ripple feed replaced it.
+- Buffer sinks of 0.1 to 0.2 uA left 2 to 37 degrees of loop margin, and 0.39 uA with a
+  2.5 uA output sink took the supply current to about 18.1 uA.
+- An intermediate version (commit 10ee1d0) showed 85 to 88 degrees of loop margin while the
+  band-pass peaked at 2.1 to 2.4 MHz with a gain of 16 against 8.9 at 125 kHz and about 11 dB
+  of gain margin. The model bench's band-pass fit failed on it. The damping goes with the
+  buffers' current against the input pair's. A split-length input pair (49 degrees, a peak at
+  1 MHz), a 3 uA tail (73.3 uVrms of noise at tt), a one-sided buffer with a ratioed mirror
+  (45 dB at ss_cold and 2 mV of offset) and w = 120 with the 1.5 uA sink (39.6 dB at ss_cold)
+  were tried and dropped.
+- The first shield ties of wur_det put via2 under a MIM (DRC rule capm.8). They run through a
+  met3 strap between the plates.
+
+The loop margin rose to about 77 degrees at every corner and the band-pass gain at 125 kHz
+fell to 8.9, 9.1 and 8.6 at tt, ss_cold and ff_hot (9.25, 9.16 and 9.08 before), because the
+loop no longer peaks near 125 kHz. The model's second-order high corner then fits a response
+that rolls off like one pole near 0.7 MHz, so f_loop and q_loop run to extreme values whose
+product alone carries the fit.
+
+Chip reference
+--------------
+
+The benches model the chip's 1 uA reference as a PMOS mirror (4 by 8 um devices) on a rail of
+its own at the supply voltage, whose compliance ends at vdd (``chip_reference`` in
+``benches/board.inc``). The opened iref pin then sits at vdd in power-down, and the iref switch
+sees vdd between drain and source. The first wake runs with it (commit ed9e782's circuits
+before its last change, a deck not kept) showed the switch's own gate edge lifting the pin
+5 mV above vdd as en rose: 1.8055 V at tt and 1.9848 V at ff_hot, against the row's 1.98 V. A
+half-size dummy on pd at the pin takes the feedthrough back; the pd and wake benches then
+print 1.8, 1.62 and 1.98 V at tt, ss_cold and ff_hot (to the 10 uV that the figures carry).
 
 Sequencer and always-on control
 -------------------------------
@@ -161,6 +359,13 @@ Listening benches
 - The listening checks first printed the largest fs_bias level as it came, which was -3e-8 V
   at one operating point. The sign-off refuses a figure that meets a lone maximum only by being
   negative, so the benches print the largest absolute level.
+- With the event-driven model in the circuit, ngspice cuts trtol from 7 to 1 for the whole
+  circuit, which tightens the time-step control of every transistor while the model itself is
+  static in the listening state. ``benches/listening.inc`` sets xtrtol to 7, the default.
+  On 3 us of the tt chain deck this took the accepted time points from 66,388 to 51,701 and
+  the rejected ones from 12,897 to 2,870, and the run time by 22% (52 s against 67 s on one
+  thread, side by side, commit ed9e782). The chain moved by -0.008, +0.007 and +0.09 dB at tt,
+  ss_cold and ff_hot, and ``make converge`` passes with it (Convergence of the chain figure).
 - The sequencer's cell netlist was first given to the sign-off as a ready netlist, which served
   the wake rows at tt but left every other corner of them in error. It is given as the cell's
   schematic.
@@ -876,14 +1081,13 @@ samples from 166.6 to 167.3 uVp.
 Front-end conversion row
 ------------------------
 
-wur_det's own configuration holds one row on the drawn detector alone: the drop of
-det_p for a -55 dBm CW carrier at 868 MHz, through the schematic match and RF amplifier,
-with the band-pass amplifier as its load (bench ``detconv``). It is read against vb since
-commit 78239a3, and was read against det_n before, as in the table below (see the CPU
-ledger). The chain turns the
-same drop into its 125 kHz output through the keying fundamental (2/pi), the detector's
-output corner and the band-pass gain, so the ratio of the chain's output to the drop at each
-corner gives the drop that 113 uVp needs there.
+wur_det's own configuration holds one row on the drawn detector alone: the drop of det_p
+for a -55 dBm CW carrier at 868 MHz, through the schematic match and RF amplifier, with the
+band-pass amplifier as its load (bench ``detconv``). It is read against vb since commit
+78239a3, and was read against det_n before (see the CPU ledger). The chain turns the same
+drop into its 125 kHz output through the keying fundamental (2/pi), the detector's output
+corner and the band-pass gain, so the ratio of the chain's output to the drop at each corner
+gives the drop that 113 uVp needs there.
 
 .. list-table::
    :header-rows: 1
@@ -894,27 +1098,29 @@ corner gives the drop that 113 uVp needs there.
      - ratio (uVp per uV)
      - drop for 113 uVp (uV)
    * - tt
-     - 320.4
-     - 53.37
-     - 6.00
-     - 18.8
+     - 221.5
+     - 39.56
+     - 5.60
+     - 20.2
    * - ss_cold
-     - 349.5
-     - 59.08
-     - 5.92
-     - 19.1
+     - 249.9
+     - 44.11
+     - 5.67
+     - 19.9
    * - ff_hot
-     - 182.8
-     - 30.50
-     - 5.99
-     - 18.9
+     - 169.8
+     - 31.43
+     - 5.40
+     - 20.9
 
-The figures are extracted, from the CI run of commit 28194b6.
-
-The row's limit is 20 uV, the largest of the three rounded up to a whole microvolt. The same ratios from the
-schematic (chain and detconv of the schematic record of commit 28194b6) are 6.01, 5.93 and
-5.98 uVp per uV, which give the same limit. The CI run of commit 28194b6 still held the
-row at 19 uV, so its figures meet the limit of 20 uV too (30.5 uV at the worst corner).
+The figures are extracted, from a clean-clone ``.ci/run`` of commit aca0105 (the chain's
+nominal runs and wur_det's detconv). The row's limit is the largest drop of the three rounded
+up to a whole microvolt, 21 uV. It was 20 uV, from the CI run of commit 28194b6 with the
+first band-pass amplifier (ratios 6.00, 5.92 and 5.99 uVp per uV, drops read against det_n).
+The band-pass gain fell by 0.3 to 0.5 dB with the supply-rejection change (see Supply
+rejection), which lowered the ratios, so the limit rose by one microvolt. The new reading
+against vb was 0.2% to 1.5% above the old one at the same circuits (CPU ledger), less than
+the one microvolt of rounding at every corner.
 
 Wake-up at the fast, hot, low-supply crossing
 ---------------------------------------------

@@ -4,12 +4,12 @@ xfb lna_out lna_in vss wur_lna_fb
 .ends wur_lna
 
 .subckt wur_lna_amp lna_in lna_out pb vdd vss
-* degenerated header, 6 uA at tt
-* 64 units of 4 by 1 um run at a quarter of the reference's current density, so about 60 mV
+* degenerated header, 6.2 uA at tt
+* 64 units of 4 by 1 um run at a quarter of the reference's current density, so about 90 mV
 * drops across rh and the current follows u_t: 15% more at 85 c and 14% less at -20 c. the
 * carrier at the detector goes with gm and the detected envelope with its square, and the
 * supply current row binds at 27 c only
-xrh vdd head_src vss sky130_fd_pr__res_high_po_0p35 l=14.5
+xrh vdd head_src vss sky130_fd_pr__res_high_po_0p35 l=14
 xhead head pb head_src vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * current-reuse pair

@@ -4,25 +4,28 @@ ellwakerx is an 868 MHz on-off-keyed wake-up receiver macro for SKY130 with 1.8 
 -55 dBm packet keyed on a 125 kHz subcarrier enters a 50 Ohm pin and leaves as at least
 113 uVp of 125 kHz baseband for the chip's pattern correlator (2 MOhm in parallel with 10 pF).
 The macro runs from 1.62 to 1.98 V over -20 to 85 C, draws under 18 uA when listening, and an
-enable pin brings it out of power-down in a defined time. The reference current (1 uA) and the
-1 MHz clock come from the chip.
+enable pin brings it out of power-down in a defined time. The tank inductor is a board part
+between two pins of the macro, and a three-bit trim, set per part by the chip, centres the
+tank. The reference current (1 uA) and the 1 MHz clock come from the chip.
 
 The RF amplifier is a current-reuse pair (stacked NMOS and PMOS common-source devices sharing
-one bias current, with resistive feedback) behind an LC match with an off-core inductor. A
-weak-inversion PMOS follower detects the envelope against a replica, a two-stage Miller op-amp
-in a non-inverting band-pass amplifies it by about ten, and a bias tree with power-down and
-fast-settle switches feeds every block. A synthesised sequencer on a switched rail holds
+one bias current, with resistive feedback) behind an LC match whose inductor sits on the
+board. A weak-inversion PMOS follower detects the envelope against a replica, a two-stage
+op-amp with indirect (common-gate) compensation in a non-inverting band-pass amplifies it by
+about nine, and a bias tree with power-down and fast-settle switches feeds every block. A synthesised sequencer on a switched rail holds
 fast-settle for a counted number of clock cycles after enable and then raises ready.
 
 The detector and the band-pass amplifier are drawn by klayout.db scripts (`layout/`), clean in
 the kit's KLayout DRC deck, Magic's full rules and LVS, and every bench of the macro simulates
-them from their extracted layout. The match, the RF amplifier, the bias tree and the
-always-on control are schematics with estimated wire loads, and so are the routes between
-blocks.
+them from their extracted layout. The match with its pad and ESD estimates and the trim, the
+RF amplifier, the bias tree and the always-on control are schematics with estimated wire
+loads, and so are the routes between blocks. Every bench puts the board around the RF pins
+(`benches/board.inc`): the 50 Ohm source, 1 nH of bond and package at each RF pin, and the
+38 nH inductor with Q 10 at 868 MHz.
 
 | wur_det | wur_bbamp |
 |---|---|
-| ![wur_det layout, 101 by 34 um](doc/pictures/wur_det.png) | ![wur_bbamp layout, 191 by 237 um](doc/pictures/wur_bbamp.png) |
+| ![wur_det layout, 101 by 34 um](doc/pictures/wur_det.png) | ![wur_bbamp layout, 191 by 232 um](doc/pictures/wur_bbamp.png) |
 
 The pictures are made by `make pictures` (`layout/picture.py`) from the built layouts.
 
@@ -35,11 +38,13 @@ reset test, and goes through the stock OpenROAD flow on sky130hd. The datasheet
 procedure and the model.
 
 ```
-          56 nH (Q 10)                                wur_det                      wur_bbamp
+                   board: 38 nH (Q 10)
+              ind_tank ---LLL--- ind_cold                  wur_det                      wur_bbamp
+                  |                 |
 rf_in --[ wur_match ]-- lna_in --[ wur_lna ]-- lna_out --Cc--+-- detector --- det_p ----(+)\
-          series C,         current reuse,                    Rg                             >-- out
-          tank to DC block  Rf self-bias           vb -------+-- replica ---- det_n --R1-C1--(-)/
-                                                                                  R2 from out
+          series C, pads,   current reuse,                    Rg                             >-- out
+          trim, 20 pF block Rf self-bias           vb -------+-- replica ---- det_n --R1-C1--(-)/
+trim2..0 --^                                                                       R2 from out
 iref --[ wur_bias ]-- nb, pb, vb to every block, power-down and fast-settle switches
 en ----+-- wur_aon: pd, header, rail_good, clock gate, isolation ------------> every block
 clk ---+-- wur_seq on the switched rail ---------------------------------------> fs_bias, fs_bb, ready
@@ -51,10 +56,13 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rf_in | input | 868 MHz, 50 Ohm, no DC path to the amplifier |
+| ind_tank | analog | tank end of the board's inductor, the amplifier's input |
+| ind_cold | analog | other end of the inductor, on the 20 pF DC block inside the macro |
+| trim2, trim1, trim0 | input | tank trim code, vdd logic, set per part by the chip (trim2 the most significant) |
 | out | output | baseband to the correlator, DC level near det_p |
 | en | input | enable, active high; low is power-down |
 | clk | input | 1 MHz clock, may run in power-down |
-| iref | input | 1 uA sunk into the macro, opened in power-down, not counted in the supply current |
+| iref | input | 1 uA sunk into the macro from a source whose compliance ends at vdd, opened in power-down, not counted in the supply current |
 | ready | output | high once the output baseline has settled, low whenever en is low |
 
 ## Results
