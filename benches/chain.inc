@@ -31,12 +31,9 @@ rload out 0 2meg
 cload out 0 10p
 
 .save v(vdd) v(out) v(ready) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb)
-* 14 us: the keying starts at 2 us and the fit takes the 10 us from 4 to 14 us; refitted so,
-* the 20 us waveforms of the aborted CI run of 7204ced and of make converge read within 0.25%
-* of their 4 to 20 us fits, and the 30 us waveforms of the CI run of 28194b6 within 0.3% of
-* their 10 to 30 us fits (design notes, run time)
-* 60 ps: the coarsest step run through make converge that moved the amplitude by less than
-* 0.3 dB at tt, ss_cold and ff_hot (design notes, convergence)
+* 14 us with the keying from 2 us and the fit over 4 to 14 us, because a fit over a single
+* keying period reads about 2% off. 60 ps is the coarsest step that make converge passes at tt,
+* ss_cold and ff_hot
 .tran 60p 14u 0 60p
 
 .include trim.inc

@@ -11,8 +11,8 @@ xtrim vdd trim0 trim1 trim2 trim_register
 ven en_src 0 pwl(0 0 5u 0 5.02u {vdd})
 ren en_src en 1k
 * each 10 ns clock edge is drawn in 0.5 ns steps, because ngspice otherwise crosses it in
-* 3 ns steps and the kit flip-flops settle to their other state. 1 ns steps miscounted at
-* ss_cold in the CI run of 89c7488 (fs_bias held 27 us instead of 31)
+* 3 ns steps and the kit flip-flops settle to their other state. 1 ns steps once miscounted
+* at ss_cold
 vclk clk_src 0
 + pwl(0 0 490n 0 490.5n {vdd*0.05} 491n {vdd*0.1} 491.5n {vdd*0.15} 492n {vdd*0.2} 492.5n {vdd*0.25}
 + 493n {vdd*0.3} 493.5n {vdd*0.35} 494n {vdd*0.4} 494.5n {vdd*0.45} 495n {vdd*0.5} 495.5n {vdd*0.55}

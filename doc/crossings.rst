@@ -32,21 +32,12 @@ whose figures come from the sign-off.
      - 85
      - high
 
-The three crossings were run by ``make crossings`` on the circuits of commit b3e237e, with
-wur_det and wur_bbamp simulated from their merged extractions and every other block from
-its schematic. The run took 37 minutes on 4 of 8 cores (129 CPU-minutes) beside other work.
-The wake run at ff_hot_lowv failed there, and the clock gate was changed (commit 723d984,
-see below). The wake and pd rows were then run again at the three crossings
-(``signoff sim crossings/ellwakerx_crossings.toml wake`` and ``pd`` with
-``--corner ff_hot_lowv,ss_rc_low,ff_rc_high``): pd on commit bbe09e1, and wake on commit
-19c6e61, the circuits and bench of the CI run named in the README. Their columns below come
-from those runs. The other rows were not run again: the change holds the clock gate's enable static in
-the listening state, and the chain bench has since been cut from 30 to 14 us (refitted over
-the new window, the CI run of 28194b6's waveforms moved by at most 0.3%) and runs at 60 ps
-instead of 40 (at most 0.07 dB apart in the convergence runs). The ss_cold column is from
-the CI run of commit 28194b6 for the listening rows and from the CI run of commit 19c6e61 for
-the wake rows. pd runs at
-ff_hot in the sign-off and was not run at ss_cold, where leakage is lowest.
+The three crossings were run by ``make crossings`` on commit 9eb0b74 (the RF pins, the tank
+trim and the supply-rejection changes), with wur_det and wur_bbamp simulated from their merged
+extractions and every other block from its schematic, on 6 of the machine's 8 cores beside a
+CI run. The ss_cold column is from the CI run of the same commit. Every deck that the carrier
+reaches searched its trim code at each crossing; the codes picked were 5, 5 and 1 at
+ff_hot_lowv, ss_rc_low and ff_rc_high.
 
 .. list-table::
    :header-rows: 1
@@ -59,89 +50,185 @@ ff_hot in the sign-off and was not run at ss_cold, where leakage is lowest.
      - ff_rc_high
    * - output at -55 dBm, uVp (chain)
      - at least 113
-     - 349.5
-     - 170.1
-     - 301.7
-     - 192.6
-   * - S11, dB (s11)
-     - at most -6
-     - -7.16
-     - -7.31
-     - -6.77
-     - -6.72
+     - 260.0
+     - 172.5
+     - 295.2
+     - 153.1
+   * - S11 at the searched code, dB (s11)
+     - at most -6 (-10, project row)
+     - -15.3
+     - -15.6
+     - -15.9
+     - -14.5
    * - band-pass loop margin, deg (loop)
      - at least 55
-     - 74.8
-     - 61.0
-     - 63.5
-     - 72.2
+     - 78.3
+     - 77.1
+     - 73.4
+     - 82.2
    * - RF loop margin, deg (rfloop)
      - at least 45
-     - 85.9
-     - 87.4
+     - 86.7
      - 87.3
-     - 86.2
+     - 87.4
+     - 86.7
+   * - supply rejection, dB (psrr)
+     - at least 40
+     - 50.8
+     - 50.7
+     - 47.4
+     - 62.7
    * - front-end conversion, uV (detconv)
-     - at least 20
-     - 59.1
-     - 28.6
-     - 55.6
-     - 30.8
+     - at least 21
+     - 45.8
+     - 32.0
+     - 57.2
+     - 26.5
    * - enable to ready, us (wake)
      - at most 100
      - 58.5
-     - 58.5
+     - 57.5
      - 57.5
      - 58.5
    * - fs_bias held from the clear, us (wake)
      - at least 30
      - 31.0
-     - 31.7
+     - 30.8
      - 30.6
      - 31.3
    * - output baseline from ready, uV (wake)
      - at most 50
-     - 0.42
-     - 0.024
-     - 0.015
-     - 0.31
+     - 0.52
+     - 0.087
+     - 0.047
+     - 0.38
    * - listening supply current, uA (wake)
      - at most 18 at tt
-     - 16.79
-     - 17.50
-     - 17.35
-     - 17.28
+     - 16.44
+     - 18.77
+     - 18.20
+     - 16.95
+   * - iref switch, V (pd and wake)
+     - at most 1.98
+     - 1.62
+     - 1.62
+     - 1.62
+     - 1.98
    * - power-down current, nA (pd)
      - at most 100 at ff_hot
-     - not run
-     - 23.1
      - 0.40
-     - 41.8
+     - 23.3
+     - 0.40
+     - 42.1
 
 Every other row of the macro's configuration (the listening checks, the switched rail and
-counter at the clear, and the RF amplifier's start-up) held at every crossing.
+counter at the clear, the clock gate's lag and the RF amplifier's start-up) held at every
+crossing. The supply current row binds at tt only; at the hot crossings the RF amplifier's
+current rises with temperature by design.
 
-S11 keeps 0.7 dB of margin at the two passive crossings, against 1.1 dB at the sign-off
-corners. The tank capacitance is shared between the series MIM and the transistors and pad,
-so a crossing that moves them in opposite directions detunes it most.
+ff_rc_high, with fast devices at 85 C and the capacitors high, gives the least output
+(153.1 uVp) and the least conversion (26.5 uV), because the tank's capacitors sit at their
+high corner while the RF amplifier's gain is at its lowest, and S11 its least margin. The
+search picks code 1 there.
 
-The wake run at ff_hot_lowv failed on the circuits of commit b3e237e. fs_bias and fs_bb
-were low from the moment rail_good rose, so the sequence skipped its fast-settle phases and
-raised ready after the guard count alone, 22.5 us after en, with the gate lines far from
-final (pb 691 mV, vb 423 mV) and the output baseline 168.3 uV from its final value (limit
-50). At this corner rail_good rose while the clock was high, so the clock gate opened and
-gave the flip-flops a rising edge at the same instant as their asynchronous set and reset
-released. A run of the first 8 us of the same deck with a 1 ns largest step kept fs_bias
-and fs_bb high, while the bench's 20 ns largest step let ngspice resolve both flip-flops
-low. A clock edge on the release of an asynchronous set is a recovery violation in silicon
-as well, so the fix is in the circuit: the clock gate's enable now lags the clear's release
-by 43 ns at this corner (75 ns at ss_cold), through an RC and a Schmitt inverter in wur_aon.
-Rerun on commit 19c6e61, ready rises 58.5 us after en with fs_bias held 31.7 us from the
-release, and the baseline is 0.024 uV from final. Runs on commits 723d984 and bbe09e1 gave 57.5 us
-and 30.8 us. At this corner the delayed enable rises while clk is high, so the gate makes an
-edge 43 ns after the release, between the bench's clock-edge points; whether the
-synchroniser's first flip-flop takes that edge differs from run to run, and the sequence
-runs whole either way, one cycle apart. A latch in the clock gate would make every first edge
-a clock edge; it is not built. The case is kept as the row
-``wake_fast_settle_held`` of the macro's configuration, which the crossings configuration
-includes.
+Earlier history of this record
+------------------------------
+
+The first run of the crossings (circuits of commit b3e237e, the inductor on the core's own
+node) found the wake bench failing at ff_hot_lowv: fs_bias and fs_bb were low from the moment
+rail_good rose, so the sequence skipped its fast-settle phases and raised ready 22.5 us after
+en with the output baseline 168.3 uV from its final value. rail_good rose while the clock was
+high, so the clock gate opened and gave the flip-flops a rising edge at the same instant as
+their asynchronous set and reset released, a recovery violation in silicon as well. The
+clock gate's enable now lags the clear's release through an RC and a Schmitt inverter in
+wur_aon (36 ns at ff_hot, 60 ns at ss_cold in the CI run of commit 9eb0b74). At ff_hot_lowv
+the delayed enable rises while clk is high, so the gate makes an edge between the bench's
+clock-edge points, and whether the synchroniser's first flip-flop takes that edge has
+differed from run to run; the sequence runs whole either way, one cycle apart. A latch in the
+clock gate would make every first edge a clock edge; it is not built. The case is kept as the
+row ``wake_fast_settle_held`` of the macro's configuration, which the crossings configuration
+includes. In that first run S11 kept only 0.7 dB of margin at the two passive crossings,
+which the tank trim has since removed as a concern.
+
+Tolerance record
+----------------
+
+The inductor's plus and minus 2% and the pads' plus and minus 20% (every RF pin's pad and ESD
+estimate, the ``pad_scale`` parameter) were run about each sign-off corner by
+``make tolerance`` (``tolerance/ellwakerx_tolerance.toml``) on commit 9eb0b74: the s11 bench
+and one chain run at each of the four combinations, each with its own trim search, extracted
+core, 6 of the 8 cores, 13 minutes. No row is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - L, pads
+     - code
+     - S11 (dB)
+     - output at -55 dBm (uVp)
+   * - tt
+     - +2%, +20%
+     - 2
+     - -17.3
+     - 237.3
+   * - tt
+     - +2%, -20%
+     - 3
+     - -30.0
+     - 233.2
+   * - tt
+     - -2%, +20%
+     - 3
+     - -24.6
+     - 226.4
+   * - tt
+     - -2%, -20%
+     - 4
+     - -22.8
+     - 218.4
+   * - ss_cold
+     - +2%, +20%
+     - 1
+     - -15.4
+     - 260.4
+   * - ss_cold
+     - +2%, -20%
+     - 1
+     - -15.3
+     - 263.7
+   * - ss_cold
+     - -2%, +20%
+     - 1
+     - -15.1
+     - 255.9
+   * - ss_cold
+     - -2%, -20%
+     - 2
+     - -16.8
+     - 247.6
+   * - ff_hot
+     - +2%, +20%
+     - 5
+     - -18.9
+     - 177.1
+   * - ff_hot
+     - +2%, -20%
+     - 5
+     - -17.2
+     - 179.8
+   * - ff_hot
+     - -2%, +20%
+     - 6
+     - -16.6
+     - 166.4
+   * - ff_hot
+     - -2%, -20%
+     - 6
+     - -17.2
+     - 170.5
+
+The codes move by at most one from those of the sign-off corners (3, 1 and 5), and codes 0
+and 7 stay unused, so the trim's range covers the capacitor corners and these tolerances
+together. The worst S11 is -15.1 dB and the least output 166.4 uVp, at ff_hot with the
+inductor low and the pads high.

@@ -6,45 +6,56 @@ A -55 dBm packet keyed on a 125 kHz subcarrier enters a 50 Ohm pin and leaves as
 113 uVp of 125 kHz baseband for the chip's pattern correlator, which loads the output with
 2 MOhm in parallel with 10 pF. The macro runs from 1.62 to 1.98 V over -20 to 85 C, draws
 under 18 uA when listening and under 100 nA in power-down, and is ready less than 100 us
-after its enable rises. The 1 uA reference current and the 1 MHz clock come from the chip.
+after its enable rises. The tank inductor is a board part between two pins, and a three-bit
+trim, set once per part by the chip, centres the tank. The 1 uA reference current and the
+1 MHz clock come from the chip.
 
 Block diagram
 -------------
 
 ::
 
-             56 nH (Q 10)                                wur_det                      wur_bbamp
+                      board: 38 nH (Q 10)
+                 ind_tank ---LLL--- ind_cold                  wur_det                      wur_bbamp
+                     |                 |
    rf_in --[ wur_match ]-- lna_in --[ wur_lna ]-- lna_out --Cc--+-- detector --- det_p ----(+)\
-             series C,         current reuse,                    Rg                             >-- out
-             tank to DC block  Rf self-bias           vb -------+-- replica ---- det_n --R1-C1--(-)/
-                                                                                     R2 from out
+             series C, pads,   current reuse,                    Rg                             >-- out
+             trim, 20 pF block Rf self-bias           vb -------+-- replica ---- det_n --R1-C1--(-)/
+   trim2..0 --^                                                                       R2 from out
    iref --[ wur_bias ]-- nb, pb, vb to every block, power-down and fast-settle switches
    en ----+-- wur_aon: pd, header, rail_good, clock gate, isolation ------------> every block
    clk ---+-- wur_seq on the switched rail ---------------------------------------> fs_bias, fs_bb, ready
 
-The match (wur_match) tunes the amplifier's input with a series MIM capacitor and a 56 nH
-inductor outside the drawn core, whose loss is modelled as Q 10 at 868 MHz. A 20 pF capacitor
-under the inductor blocks DC, so lna_in keeps the bias that the amplifier sets. The RF
-amplifier (wur_lna) is a current-reuse pair of NMOS and PMOS common-source devices sharing
-6 uA, self-biased through 160 kOhm of feedback.
+The match (wur_match) tunes the amplifier's input with a series MIM capacitor and a 38 nH
+inductor on the board between the pins ind_tank and ind_cold. ind_tank is the amplifier's
+input, and ind_cold sits on a 20 pF capacitor inside the macro that blocks DC, so lna_in keeps
+the bias that the amplifier sets. A switched bank of three binary MIM units on ind_tank,
+controlled by trim2 to trim0, centres the tank (see Tank trim). Every RF pin carries a pad and
+ESD clamps. The RF amplifier (wur_lna) is a current-reuse pair of NMOS and PMOS common-source
+devices sharing 6.2 uA at tt, self-biased through 178.6 kOhm of feedback. Its header is
+degenerated, so its current follows the thermal voltage: 5.3 uA at ss_cold and 7.2 uA at
+ff_hot, where the carrier is shortest.
 
 The detector (wur_det) takes lna_out through Cc and Rg, a 40 MHz high-pass, onto a
 weak-inversion PMOS follower, and a replica follower on the same bias gives the reference
-det_n. The band-pass amplifier (wur_bbamp) is a two-stage Miller op-amp in a non-inverting
-band-pass with a gain of about ten, whose low corner is set by C1 (68 pF). The bias tree
-(wur_bias) mirrors the reference into the lines nb, pb and vb. The always-on control
+det_n. The band-pass amplifier (wur_bbamp) is a two-stage op-amp, compensated through
+common-gate buffers so that its output device follows the supply, in a non-inverting
+band-pass with a gain of about nine, whose low corner is set by C1 (68 pF). The bias tree
+(wur_bias) mirrors the reference into the lines nb, pb and vb, with pb cascoded and fed the
+supply's ripple so that it follows vdd. The always-on control
 (wur_aon) and the sequencer (wur_seq, sky130_fd_sc_hd cells on the switched rail vdd_seq) run
 the power-down and wake-up described below.
 
 wur_det and wur_bbamp are drawn by klayout.db scripts and every bench simulates them from
 their extracted layouts. The match, the RF amplifier, the bias tree and the always-on
 control are schematics with estimated wire loads, and so are the routes between blocks.
+The pads and ESD clamps are estimates (see External parts and pins).
 
 .. list-table::
    :header-rows: 1
 
    * - wur_det, 101 by 34 um
-     - wur_bbamp, 191 by 237 um
+     - wur_bbamp, 191 by 232 um
    * - .. image:: pictures/wur_det.png
           :width: 320px
           :alt: wur_det layout
@@ -67,6 +78,15 @@ Pins
    * - rf_in
      - input
      - 868 MHz from a 50 Ohm source, no DC path to the amplifier
+   * - ind_tank
+     - analog
+     - tank end of the inductor, the amplifier's input
+   * - ind_cold
+     - analog
+     - other end of the inductor, on the 20 pF DC block inside the macro
+   * - trim2, trim1, trim0
+     - input
+     - tank trim code, vdd logic, trim2 the most significant, may change while en is high
    * - out
      - output
      - 125 kHz baseband to the correlator, DC level near det_p when listening
@@ -78,10 +98,38 @@ Pins
      - 1 MHz clock, may run in power-down
    * - iref
      - input
-     - 1 uA sunk into the macro, opened in power-down, not counted in the supply current
+     - 1 uA sunk into the macro, opened in power-down, not counted in the supply current. The
+       source's compliance must end at vdd (see External parts and pins)
    * - ready
      - output
      - high once the output baseline has settled, low whenever en is low
+
+External parts and pins
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - value
+   * - tank inductor between ind_tank and ind_cold
+     - 38 nH, plus or minus 2%, Q at least 10 at 868 MHz (modelled as Q 10, a series loss of
+       20.7 Ohm)
+   * - bond and package, each RF pin (rf_in, ind_tank, ind_cold)
+     - 1 nH assumed in every bench
+   * - pad and ESD at rf_in and at ind_cold
+     - about 250 fF of junction (estimate)
+   * - pad and ESD at ind_tank
+     - about 50 fF of junction and 32 fF of pad (estimate), plus or minus 20%
+   * - reference at iref
+     - 1 uA from a source whose compliance ends at vdd, such as a PMOS mirror on vdd. In
+       power-down the macro opens the pin and the source pulls it to vdd, so the iref switch
+       sees at most vdd (1.98 V). A source that could rise above vdd would overstress it
+
+The tank's ESD clamps keep rf_in's 54 um of junction edge each, in narrow stripes, to leave the
+tank as little capacitance as their protection allows: every 100 fF on ind_tank costs about
+1 dB of output. The benches put the pads' estimates inside the macro and the source, the
+bond wires and the inductor on the board (``benches/board.inc``).
 
 Operating conditions
 --------------------
@@ -170,28 +218,23 @@ Electrical characteristics
 
 Each figure is given with its source and its run. An extracted figure simulates wur_det and
 wur_bbamp from their merged extractions and every other block from its schematic. A
-schematic figure simulates every block from its schematic. A figure is given at the corners
-where its bench runs.
+schematic figure simulates every block from its schematic. Every bench puts the board of
+``benches/board.inc`` around the RF pins, and every bench that the carrier reaches searches
+the trim code before its own run. A figure is given at the corners where its bench runs.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - what was run
-   * - CI 19c6e61
-     - ``.ci/run`` in a clean clone of commit 19c6e61, the sign-off of the macro and of each
-       drawn block (wur_bbamp's own configuration extracts the cell in full)
-   * - record 19c6e61
-     - ``signoff sim --schematic`` on the circuits and benches of commit 19c6e61, each bench
-       at each corner, no mismatch samples
-   * - CI 15fbbe9
-     - ``.ci/run`` in a clean clone of commit 15fbbe9, the same circuits with the envelope
-       model's bench and the band-pass gain bench added
-   * - pattern noise e01572b
-     - the noise bench at the three corners, run by ``make pattern`` on commit e01572b
-   * - datasheet e01572b
-     - the ``signoff sim`` runs of ``make datasheet`` on commit e01572b, whose circuits are
-       those of 19c6e61, extracted
+   * - CI 9eb0b74
+     - ``.ci/run`` in a clean clone of commit 9eb0b74 on two cores, the sign-off of the macro
+       and of each drawn block (wur_bbamp's own configuration extracts the cell in full)
+   * - record 9eb0b74
+     - ``signoff sim --schematic`` on commit 9eb0b74, each bench at each corner, no mismatch
+       samples
+   * - datasheet 9eb0b74
+     - the ``signoff sim`` runs of ``make datasheet`` on commit 9eb0b74, extracted
 
 .. list-table::
    :header-rows: 1
@@ -207,213 +250,266 @@ where its bench runs.
    * - 125 kHz output at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 319.7
-     - 346.9
-     - 183.6
-     - CI 19c6e61
+     - 230.0
+     - 260.0
+     - 176.0
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 415.1
-     - 453.4
-     - 235.3
-     - record 19c6e61
+     - 299.9
+     - 341.6
+     - 226.4
+     - record 9eb0b74
    * - lowest of 5 mismatch samples at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 287.4
-     - 307.1
-     - 167.3
-     - CI 19c6e61
+     - 227.1
+     - 256.4
+     - 173.8
+     - CI 9eb0b74
    * - output at -58 dBm, uVp (chain58, stretch)
      - at least 113
      - extracted
-     - 160.3
+     - 115.3
      -
      -
-     - CI 19c6e61
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 208.2
-     -
-     -
-     - record 19c6e61
-   * - S11 at 868 MHz, dB (s11)
-     - at most -6 (-10 at tt, stretch)
+     - 150.4
+     - 171.3
+     - 113.5
+     - record 9eb0b74
+   * - S11 at 868 MHz at the searched trim code, dB (s11)
+     - at most -6; -10 at tt (stretch); -10 at every corner (project row)
      - extracted
+     - -29.5
+     - -15.3
      - -15.4
-     - -7.16
-     - -7.33
-     - CI 19c6e61
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - -15.5
-     - -7.19
-     - -7.34
-     - record 19c6e61
+     - -29.7
+     - -15.4
+     - -15.4
+     - record 9eb0b74
+   * - trim code picked by the search (s11 and every carrier deck)
+     -
+     - extracted
+     - 3
+     - 1
+     - 5
+     - CI 9eb0b74
+   * - carrier at the tank pin per volt of source, dB (s11)
+     -
+     - extracted
+     - 9.93
+     - 9.96
+     - 9.71
+     - CI 9eb0b74
+   * - carrier at lna_out per volt of source, dB (s11)
+     -
+     - extracted
+     - 10.40
+     - 10.22
+     - 9.98
+     - CI 9eb0b74
+   * -
+     -
+     - schematic
+     - 11.36
+     - 11.22
+     - 10.88
+     - record 9eb0b74
    * - output noise from 117 to 133 kHz, uVrms (noise)
-     - at most 75
+     - at most 75 (tt)
      - extracted
-     - 68.6
+     - 67.9
      -
      -
-     - CI 19c6e61
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 68.6
-     -
-     -
-     - record 19c6e61
-   * - output noise from 117 to 133 kHz at every corner, uVrms (noise), for information
-     - at tt only
+     - 68.2
+     - 62.8
+     - 73.6
+     - record 9eb0b74
+   * - supply rejection, vdd to out, worst from 117 to 133 kHz, dB (psrr)
+     - at least 40 (project row)
      - extracted
-     - 68.6
-     - 61.5
-     - 75.6
-     - pattern noise e01572b
+     - 55.4
+     - 50.8
+     - 53.0
+     - CI 9eb0b74
+   * -
+     -
+     - schematic
+     - 62.0
+     - 52.8
+     - 61.7
+     - record 9eb0b74
    * - band-pass loop phase margin, deg (loop)
      - at least 55
      - extracted
-     - 67.1
-     - 74.8
-     - 60.9
-     - CI 19c6e61
+     - 77.6
+     - 78.3
+     - 77.3
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 68.5
-     - 76.3
-     - 62.5
-     - record 19c6e61
+     - 79.7
+     - 79.6
+     - 80.0
+     - record 9eb0b74
    * - band-pass loop phase margin of wur_bbamp alone, deg (bbloop)
      - at least 55
      - extracted
-     - 67.4
-     - 75.2
-     - 61.2
-     - CI 19c6e61
+     - 78.1
+     - 78.7
+     - 77.7
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 68.5
-     - 76.3
-     - 62.5
-     - record 19c6e61
+     - 79.7
+     - 79.6
+     - 80.0
+     - record 9eb0b74
    * - RF amplifier loop phase margin, deg (rfloop)
      - at least 45
      - extracted
+     - 87.1
      - 86.7
-     - 85.9
      - 87.3
-     - CI 19c6e61
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 87.0
-     - 86.2
-     - 87.6
-     - record 19c6e61
-   * - front-end conversion, drop of det_p - det_n at -55 dBm CW, uV (detconv)
-     - at least 20
+     - 87.2
+     - 86.9
+     - 87.4
+     - record 9eb0b74
+   * - front-end conversion, drop of det_p against vb at -55 dBm CW, uV (detconv)
+     - at least 21 (project row)
      - extracted
-     - 53.4
-     - 59.1
-     - 30.5
-     - CI 19c6e61
+     - 41.0
+     - 45.8
+     - 32.6
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 69.2
-     - 77.0
-     - 39.2
-     - record 19c6e61
+     - 53.3
+     - 59.8
+     - 41.8
+     - record 9eb0b74
    * - supply current when listening, bench reference excluded, uA (wake)
-     - at most 18
+     - at most 18 (tt)
      - extracted
-     - 17.3
-     -
-     -
-     - CI 19c6e61
+     - 17.6
+     - 16.4
+     - 18.9
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 17.3
-     -
-     -
-     - record 19c6e61
+     - 17.7
+     - 16.6
+     - 19.0
+     - record 9eb0b74
    * - supply current in power-down, clock running, nA (pd)
-     - at most 100
+     - at most 100 (ff_hot)
      - extracted
-     -
-     -
-     - 41.8
-     - CI 19c6e61
+     - 0.73
+     - 0.40
+     - 42.1
+     - CI 9eb0b74
    * -
      -
      - schematic
-     -
-     -
-     - 41.8
-     - record 19c6e61
+     - 0.68
+     - 0.38
+     - 42.1
+     - record 9eb0b74
+   * - largest voltage across the iref switch, V (pd and wake)
+     - at most 1.98 (project rows)
+     - extracted
+     - 1.8
+     - 1.62
+     - 1.98
+     - CI 9eb0b74
    * - output baseline from ready, largest distance from final, uV (wake)
      - at most 50
      - extracted
-     - 0.0652
-     - 0.417
-     - 0.0319
-     - CI 19c6e61
+     - 0.110
+     - 0.519
+     - 0.105
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 0.0177
-     - 0.21
-     - 0.0207
-     - record 19c6e61
+     - 0.088
+     - 0.298
+     - 0.109
+     - record 9eb0b74
    * - RF amplifier current from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
-     - 7.9e-05
-     - 4.8e-05
-     - 8.8e-05
-     - CI 19c6e61
+     - 1.2e-05
+     - 6.9e-06
+     - 1.4e-05
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 8e-05
-     - 4.9e-05
-     - 8.8e-05
-     - record 19c6e61
+     - 1.2e-05
+     - 7.3e-06
+     - 1.4e-05
+     - record 9eb0b74
    * - lna_out level from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
-     - 2.1e-05
-     - 1.1e-05
-     - 3.5e-05
-     - CI 19c6e61
+     - 2.3e-05
+     - 1.2e-05
+     - 0.0040
+     - CI 9eb0b74
    * -
      -
      - schematic
-     - 2.4e-05
+     - 2.6e-05
      - 1.3e-05
-     - 4e-05
-     - record 19c6e61
+     - 0.0040
+     - record 9eb0b74
    * - band-pass gain at 125 kHz, replica as the source of R1 (bandpass)
      - at least 6.5 (project row)
      - extracted
-     - 9.25
-     - 9.16
-     - 9.08
-     - CI 15fbbe9
+     - 8.93
+     - 9.09
+     - 8.56
+     - CI 9eb0b74
+   * -
+     -
+     - schematic
+     - 8.92
+     - 9.09
+     - 8.55
+     - record 9eb0b74
    * - envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB (model)
      - within 1.5
      - model against extracted
-     - -0.061
-     - +0.142
-     - -0.358
-     - CI 15fbbe9
+     - +0.165
+     - +0.308
+     - +0.081
+     - CI 9eb0b74
+
+The supply current row binds at tt. Away from tt the RF amplifier's current follows the
+thermal voltage by design (5.3 uA at ss_cold and 7.2 uA at ff_hot against 6.2 uA at tt), so
+the listening current is 18.9 uA at ff_hot.
 
 In the same runs fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every
 listening bench. The wake-up times are given under Power-down and wake-up. The chain's output
@@ -423,20 +519,43 @@ the Design notes (sections Mismatch record and Convergence of the chain figure).
 .. figure:: pictures/output_55dbm.png
    :alt: output waveform at -55 dBm
 
-   Output at -55 dBm, tt, extracted (chain, datasheet e01572b). The keying starts at 2 us and
+   Output at -55 dBm, tt, extracted (chain, datasheet 9eb0b74). The keying starts at 2 us and
    the amplitude is fitted from 4 to 14 us.
 
 .. figure:: pictures/s11.png
    :alt: S11 against frequency
 
-   Input reflection from 700 to 1050 MHz at the three corners, extracted (s11,
-   datasheet e01572b).
+   Input reflection from 700 to 1050 MHz at the three corners, each at the trim code that its
+   search picked (3, 1 and 5), extracted (s11, datasheet 9eb0b74).
 
 .. figure:: pictures/noise_density.png
    :alt: output noise density
 
    Output noise density with rf_in terminated in 50 Ohm, tt, extracted (noise,
-   datasheet e01572b). The band of the noise row is shaded.
+   datasheet 9eb0b74). The band of the noise row is shaded.
+
+Tank trim
+---------
+
+The tank's centre follows the MIM capacitors (about -11% to +12% between the capacitor
+corners), the pad junctions and the inductor's tolerance, so each part is trimmed once. The
+code on trim2, trim1 and trim0 (trim2 the most significant) switches 0 to 7 units of about
+48 fF onto the tank pin. Code 0 is the least capacitance and the highest centre frequency.
+
+Per-part procedure, at the chip's production test:
+
+1. Power the macro up with en high and wait for ready.
+2. Apply an 868 MHz carrier at rf_in, keyed at 125 kHz, at -55 dBm or stronger but below
+   -40 dBm, where the detector is still square-law.
+3. For each code from 0 to 7, set the code, wait 20 us for the output to settle, and measure
+   the 125 kHz amplitude at out with the chip's correlator.
+4. Store the code with the largest amplitude and apply it whenever the macro is enabled.
+
+The code may change while en is high. The benches choose the code the same way, on the
+carrier at lna_out in an AC step at 868 MHz, which the output follows as its square. At the
+sign-off corners they pick codes 3 (tt), 1 (ss_cold) and 5 (ff_hot); over the inductor's
+plus and minus 2% and the pads' plus and minus 20% the codes range from 1 to 6 (Crossings
+record).
 
 Power-down and wake-up
 ----------------------
@@ -453,7 +572,7 @@ In power-down, pd is high and the always-on control holds every other block off:
 - The clock gate is closed and holds the sequencer's clock low.
 - The isolation stage drives fs_bias and fs_bb high and ready low, whatever the unpowered
   sequencer's outputs do.
-- out rests near vss (0.07 to 0.24 mV at the start of the wake bench, datasheet e01572b).
+- out rests near vss (at the start of the wake bench).
 
 The clock may keep running in power-down.
 
@@ -473,7 +592,7 @@ When en rises, the macro wakes in this order:
 
 Each time below is taken where a signal crosses half of vdd (the switched rail at 0.9 of
 vdd), from en's crossing unless the table names the clear's release. The times come from the
-wake bench, run with wur_det and wur_bbamp extracted (datasheet e01572b).
+wake bench, run with wur_det and wur_bbamp extracted (CI 9eb0b74).
 
 .. list-table::
    :header-rows: 1
@@ -487,11 +606,11 @@ wake bench, run with wur_det and wur_bbamp extracted (datasheet e01572b).
      - max
    * - vdd_seq at 0.9 of vdd, from en (ns)
      - wake
-     - 1.39
-     - 3.05
-     - 0.61
-     - 0.61
-     - 3.05
+     - 1.41
+     - 3.07
+     - 0.62
+     - 0.62
+     - 3.07
    * - clear released (rail_good), from en (us)
      - wake
      - 0.99
@@ -501,10 +620,10 @@ wake bench, run with wur_det and wur_bbamp extracted (datasheet e01572b).
      - 1.47
    * - clock gate open, from the clear's release (ns)
      - wake
-     - 48.9
+     - 52.1
      - 60.1
-     - 38.9
-     - 38.9
+     - 36.1
+     - 36.1
      - 60.1
    * - fs_bias falls, from the clear's release (us)
      - wake
@@ -568,8 +687,8 @@ falling delays were not measured, and shorter low pulses were not simulated.
 .. figure:: pictures/wake.png
    :alt: wake-up waveform
 
-   Wake-up at tt with no RF input, extracted (wake, datasheet e01572b), the first
-   100 us of the 200 us run. en rises at 5 us. Each logic line is drawn from vss to vdd.
+   Wake-up at tt with no RF input, extracted (wake, datasheet 9eb0b74), the first 100 us of
+   the 120 us run. en rises at 5 us. Each logic line is drawn from vss to vdd.
 
 Envelope model
 --------------

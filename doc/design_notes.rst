@@ -419,7 +419,7 @@ Before drawing, the wiring on the RF nodes inside wur_det was budgeted at 1 fF o
   its routing, which LVS refuses. The circuit fault is now a slip in the match, which is
   still schematic.
 
-The drawn cells as they stand (layouts of commit e4e3066, ``signoff extract``) carry this
+The drawn cells as they stand (layouts of commit 9eb0b74, ``signoff extract``) carry this
 wiring capacitance on the nodes that matter. Device capacitance is in the models and not
 counted here.
 
@@ -436,11 +436,11 @@ counted here.
      - 5.27
      - vss 4.00, lna_out 0.89, det_p 0.24, det_n 0.09, vb 0.06
    * - det_p (wur_det)
-     - 112.3
-     - sdet 32.3, vss 25.5, pb 15.1, det_n 12.1
+     - 121.0
+     - vss 56.2 (with the shields), pb 14.5, sdet 12.3, det_n 11.7
    * - det_n (wur_det)
-     - 159.3
-     - srep2 42.0, vss 30.8, pb 26.7, srep1 18.5
+     - 169.8
+     - vss 64.3 (with the shields), pb 26.0, srep2 21.6, srep1 17.8
    * - det_n (wur_bbamp)
      - 1322
      - hold 836 (in parallel with C1), vss 486 (C1's bottom plates)
@@ -448,11 +448,11 @@ counted here.
      - 15.7
      - vss 6.8, tail 3.4, stage1_ref 2.8
    * - out (wur_bbamp)
-     - 71.4
-     - comp 29.1 (in parallel with the Miller capacitor), vss 28.6
+     - 61.1
+     - vss 24.3, comp 21.1 (in parallel with the Miller capacitor), vdd 8.9
    * - fb
-     - 14.6
-     - vss 12.5
+     - 14.3
+     - vss 11.5
 
 Run time of the chain bench
 ---------------------------
@@ -560,13 +560,13 @@ runs on one core in the sign-off (commit 006b1c5). A 2-core run is estimated as 
 CPU-minutes of every run in CI plus the longest single run, and the estimate must stay at
 100 minutes or less, which leaves room for the build and the unit tests.
 
-Every bench was timed alone at tt with ``signoff sim CONFIG BENCH --corner tt --samples 0``
-under ``/usr/bin/time`` (user plus system time), on an 8-core machine (Intel Xeon at
-2.0 GHz), with two to six simulations of other work trees and at most two of these runs
-beside each. The trees were those of commits d53f25d to 006b1c5, whose circuits are those
-of ed9e782. The drawn checks and wur_det's fault are the ``--only lock,drawn,faults`` runs
-of the two block configurations. A tt chain run took 5.53 minutes in the same batch as the
-long benches.
+The ledger below is the CI run of commit 9eb0b74: ``.ci/run`` in a clean clone with an empty
+HOME, restricted to two cores with ``taskset -c 0,1``, so that the sign-off ran with ``-j 2``,
+on an 8-core machine (Intel Xeon at 2.0 GHz) whose other six cores ran the mismatch,
+crossings and tolerance records at the same time. Each run's time is taken from its folder's
+files (first written to last written), which on two jobs for two cores is its CPU time; the
+sum agrees with ``/usr/bin/time`` (171.9 CPU-minutes for the whole run, build, unit tests,
+drawn checks and fault runs included). A tt chain run took 6.63 minutes in it.
 
 .. list-table::
    :header-rows: 1
@@ -579,93 +579,77 @@ long benches.
    * - chain
      - ellwakerx
      - 18 (15 mismatch samples, 3 nominal)
-     - 5.53
-     - 99.5
+     - 6.11
+     - 109.9
    * - chain58
      - ellwakerx
      - 1
-     - 5.81
-     - 5.8
+     - 5.29
+     - 5.3
    * - model (front end, band-pass, model, chain)
      - ellwakerx
      - 3
-     - 8.85
-     - 26.6
+     - 7.96
+     - 23.9
    * - wake
      - ellwakerx
      - 3
-     - 7.58
-     - 22.7
+     - 7.01
+     - 21.0
    * - detconv
      - wur_det
      - 3
-     - 2.07
-     - 6.2
+     - 2.17
+     - 6.5
+   * - seqflow
+     - ellwakerx
+     - 1
+     - 2.49
+     - 2.5
    * - pd
      - ellwakerx
      - 3
-     - 0.54
-     - 1.6
-   * - s11
+     - 0.41
+     - 1.2
+   * - rfloop, s11, loop, bandpass, psrr, noise, seqbench
      - ellwakerx
-     - 6 (3, and 3 of the series capacitor fault)
-     - 0.15
-     - 0.9
-   * - bandpass
-     - ellwakerx
-     - 6 (3, and 3 of the R2 fault)
-     - 0.12
-     - 0.7
-   * - rfloop
-     - ellwakerx
-     - 3
-     - 0.15
-     - 0.5
-   * - loop
-     - ellwakerx
-     - 3
-     - 0.10
-     - 0.3
+     - 16
+     - 0.05
+     - 0.8
    * - bbloop
      - wur_bbamp
      - 3
      - 0.09
      - 0.3
-   * - noise
-     - ellwakerx
-     - 1
-     - 0.14
-     - 0.1
-   * - seqbench
-     - ellwakerx
-     - 2 (1, and 1 of the logic fault)
-     - 0.05
-     - 0.1
-   * - seqflow
-     - ellwakerx
-     - 1
-     - 2.94
-     - 2.9
-   * - DRC, LVS and PEX of both blocks, LVS of the well fault
-     - wur_det, wur_bbamp
-     - 1 each
-     - 0.59 for all
-     - 0.6
-   * - total
+   * - build, unit tests, drawn checks and fault runs
      -
-     - 56
      -
-     - 168.9
+     -
+     - 0.5
+   * - total (``/usr/bin/time``)
+     -
+     -
+     -
+     - 171.9
 
-The 2-core estimate is 168.9 / 2 + 8.85 (the model bench) = 93.3 minutes, 16.9 tt chain
-runs. It scales with the machine: it reaches 100 minutes where a tt chain run takes
-5.93 minutes of one core, and on the machine where a chain run took 9.5 minutes it would be
-160 minutes. The 22 chain runs (the chain bench's 18, chain58 and the model bench's 3) make
-22 of the 30.5 chain runs' worth in the total. Their 14 us window and 60 ps step are held by
-the fit window and the convergence check, so on a slower machine only a cheaper chain or
-fewer chain runs could bring the estimate back.
+The 2-core estimate is 171.9 / 2 + 8.55 (the longest run, the model bench at ff_hot) = 94.5
+minutes, within the 100 minutes allowed. The run itself took 89.3 minutes on the two cores.
+The chain and chain58 runs make 115.2 of the 171.9 CPU-minutes and the model bench, which
+runs a chain of its own, 23.9, so on a machine where a chain run is slower the estimate grows
+nearly in proportion: with a tt chain run of about 7.0 minutes instead of 6.6 it would reach
+100 minutes.
 
-The table applies the tt time to every corner. The other corners were timed in the runs
+On all eight cores, a clean-clone CI run of commit aca0105 (the same circuits but for the RF
+amplifier's header at 6.1 uA) took 33.0 minutes and 198.5 CPU-minutes: eight simulations side
+by side run slower each than two.
+
+The first timings of the changes below were taken bench by bench, alone at tt with
+``signoff sim CONFIG BENCH --corner tt --samples 0`` under ``/usr/bin/time`` (user plus system
+time), with two to six simulations of other work trees and at most two of these runs beside
+each, on the trees of commits d53f25d to 006b1c5, whose circuits are those of ed9e782. A tt
+chain run took 5.53 minutes in that batch, and the estimate came to 93.3 minutes.
+
+That batch applied the tt time to every corner. The other corners were timed in the runs
 that checked the changes below, under a load of four to ten simulations: wake 8.7, 8.5 and
 9.0 minutes at tt, ss_cold and ff_hot, the model bench 8.4 minutes at each (its chain 5.1
 minutes), and detconv 2.0, 2.1 and 2.1 minutes.
@@ -1034,16 +1018,45 @@ so on the safe side for the sensitivity row, and ff_hot, the corner with the lea
 +0.077, +0.077 and +0.094 dB. The chain runs at 60 ps since commit 2f22998. 70 ps was not run; on the trend above it would read about -0.29 dB at ss_cold against the 20 ps run, at
 the limit. The chain was cut to 14 us after these runs; their waveforms cut at 14 us and
 refitted over 4 to 14 us give the 60 ps step +0.093, +0.237 and -0.129 dB (40 ps +0.081,
-+0.194 and -0.078 dB), so the choice stands. A make converge of the 14 us chain itself was
-not run. Each 20 ps run took 30 minutes beside five others, each 30 ps run about 25.
++0.194 and -0.078 dB), so the choice stands. The 14 us chain itself was run
+through make converge later (below). Each 20 ps run took 30 minutes beside five others, each 30 ps run about 25.
+
+With the RF pins, the trim and the supply-rejection changes, and ngspice's trtol kept at its
+default beside the event-driven sequencer (Listening benches), ``make converge`` was run on
+commit 9eb0b74 (60 ps against 30 ps with reltol 1e-5, the 14 us chain, each run searching
+its own trim code):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 60 ps (uVp)
+     - 30 ps, 1e-5 (uVp)
+     - change (dB)
+   * - tt
+     - 230.02
+     - 231.09
+     - +0.040
+   * - ss_cold
+     - 260.01
+     - 260.76
+     - +0.025
+   * - ff_hot
+     - 176.04
+     - 174.31
+     - -0.086
+
+On commit ed9e782, the RF pins before the supply-rejection change, the same check gave +0.039,
++0.022 and -0.087 dB. The 60 ps step stands.
 
 Mismatch record
 ---------------
 
 ``make mismatch`` runs the chain and the loop bench at ff_hot, the corner with the least
 output, with 30 fixed-seed mismatch samples each, on the merged extractions of the drawn
-cells (``mismatch/ellwakerx_mismatch.toml``). It was run once, on commit b3e237e, and took
-63 minutes on 8 cores (478 CPU-minutes).
+cells (``mismatch/ellwakerx_mismatch.toml``). Each chain sample searches its own trim code,
+and every sample picked code 5. The record below was run on commit 9eb0b74 (the RF pins, the
+trim and the supply-rejection changes) on 6 of the 8 cores, beside a CI run on the other two.
 
 .. list-table::
    :header-rows: 1
@@ -1056,27 +1069,24 @@ cells (``mismatch/ellwakerx_mismatch.toml``). It was run once, on commit b3e237e
      - highest
      - limit
    * - chain output at -55 dBm (uVp)
-     - 182.8
-     - 160.8 (sample 11)
-     - 181.8
-     - 12.5
-     - 209.4
+     - 176.0
+     - 167.7 (sample 26)
+     - 178.2
+     - 6.31
+     - 195.8
      - at least 113
    * - band-pass loop phase margin (deg)
-     - 60.9
-     - 60.0 (sample 13)
-     - 60.9
-     - 0.42
-     - 61.7
+     - 77.3
+     - 77.0 (sample 3)
+     - 77.4
+     - 0.25
+     - 77.8
      - at least 55
 
-The lowest sample is 3.1 dB above the limit, and the nominal output lies 5.6 standard
-deviations above it. Which devices set the 7% spread of the output was not analysed.
-
-The record was not run again after the clock gate's change and the shorter, coarser chain
-(commits 723d984 to 89c7488). The clock gate is static while listening, and the CI run of
-19c6e61 moved the extracted ff_hot chain from 182.8 to 183.6 uVp and its lowest of 5
-samples from 166.6 to 167.3 uVp.
+The lowest sample is 3.4 dB above the limit. The first record (commit b3e237e, before the
+RF pins) gave 182.8 uVp nominal, 160.8 lowest, a standard deviation of 12.5 uVp and a loop
+margin of 60.0 degrees at its lowest. The output's spread halved with the new front end and
+band-pass. Which devices set it was not analysed in either record.
 
 Front-end conversion row
 ------------------------
@@ -1269,6 +1279,17 @@ traced.
 The drop at -55 dBm agrees with wur_det's detconv row (det_p - det_n after 15 us of carrier:
 53.4, 59.1 and 30.5 uV in the CI run of commit 19c6e61). The cause of the larger error at
 ff_hot was not analysed.
+
+With the RF pins, the tank trim and the supply-rejection changes, the CI run of commit
+9eb0b74 gave the model within +0.165, +0.308 and +0.081 dB of the chain at tt, ss_cold and
+ff_hot (234.4, 269.4 and 177.7 uVp against 230.0, 260.0 and 176.0). Its fits give k_conv
+13.13, 14.82 and 10.38 uV per nW, p_comp 3.21, 2.58 and 4.21 uW, f_det 1.85, 1.70 and
+1.93 MHz, and r1 and r2 of 48.6 and 421.2, 58.7 and 507.1, and 39.96 and 341.8 kOhm. The
+band-pass's high corner now falls like a single pole near 0.7 MHz, because the new op-amp's
+loop no longer peaks, so the second-order section's fit runs to f_loop of 4e4 to 3e11 MHz
+and q_loop of 2e-12 to 2e-5, whose product alone (0.68 to 0.72 MHz) carries the response.
+The fit is sound but these two figures read oddly; a section fitted as two real poles when
+it is overdamped would print meaningful values, and is not built.
 
 The conversion is fitted up to -37 dBm. ``make transfer`` runs the model from -70 to
 -30 dBm, so its points above -37 dBm are extrapolated, and the model has no output swing

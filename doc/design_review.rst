@@ -217,3 +217,101 @@ documents.
      - moderate
      - R6 now states the circuit as built.
      - ``wake`` at every corner, gate-line distances at the fs_bias release
+
+Review of the RF pins, the second band and CI
+---------------------------------------------
+
+Two readers who had no part in the design read the landed macro (commit 4d05509) and the plan
+for the RF pins, the 433 MHz band and CI, by hand calculation, with nothing simulated. R23
+comes from a timed CI run of commit 4d05509 and R26 from transient runs of the chain deck with
+ripple on vdd. R24 (signal-to-noise at 85 C) is covered by work of its own and is not listed
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R17
+     - The off-core inductor hung on lna_in, a node with no pin, pad, ESD or bond wire. A pad
+       on it would take 11 to 14 dB of output and S11 out of its limit at the capacitor-high
+       corner.
+     - serious
+     - The inductor is a board part between the pins ind_tank and ind_cold. Every RF pin has
+       a pad and ESD estimate that follows the FET corner and 1 nH of bond and package
+       (``benches/board.inc``). The tank pin's clamps keep rf_in's junction edge in narrow
+       stripes (about 50 fF of junction and 32 fF of pad), the tank is re-centred at 38 nH,
+       and the RF amplifier's header is degenerated so that its current rises at 85 C.
+     - ``chain`` over mismatch and ``s11`` at every corner (rows ``sensitivity``, ``function``,
+       ``s11``, ``s11_trimmed``); ``make crossings``; the carrier per stage in the design
+       notes (RF pins and tank trim)
+   * - R18
+     - S11's margin was smaller than the part's spread: plus and minus 2% in L and 20% in the
+       pad each move S11 by about 1 to 2 dB.
+     - moderate
+     - The tank trim (R21) is sized for the MIM corners, the pad's spread and the inductor's
+       tolerance together.
+     - ``make tolerance``: s11 and the chain at L plus and minus 2% and the pads plus and
+       minus 20% at each sign-off corner, in the Crossings record
+   * - R19
+     - The benches clamped the opened iref pin with a diode to vdd, so it sat 0.34 to 0.59 V
+       above vdd and the iref switch saw 2.2 to 2.3 V in power-down.
+     - moderate
+     - The benches model the chip's reference as a PMOS mirror whose compliance ends at vdd.
+       The switch's gate edge then lifted the pin 5 mV above vdd as en rose, so a half-size
+       dummy on pd at the pin takes the feedthrough back.
+     - ``pd`` and ``wake`` at every corner (rows ``iref_switch_pd`` and ``iref_switch_wake``,
+       at most 1.98 V)
+   * - R20
+     - Documents and comments disagreed with the netlists: the inductor's value, a sink's
+       width, the rail's droop at a clock edge, the clock gate's lag and resistor values
+       taken at 1 kOhm per um.
+     - low
+     - Corrected to the netlists and the runs (resistors at 1112 Ohm per um plus 590 Ohm).
+     - none needed
+   * - R21
+     - No fixed mix of parts centres the tank, because the pad junction moves with the MIM
+       corner and gate oxide barely moves.
+     - serious
+     - Three binary MIM units of about 48 fF on the tank pin, each switched to vss by an NMOS,
+       with its own capacitance (34 fF with every switch open) and its switches' loss (Q 33 to
+       47 at 868 MHz at the codes used) counted in the tank. The code is a pin per bit, set
+       per part by the chip.
+     - ``s11`` and ``chain`` at every corner at the searched code; ``make tolerance``
+   * - R22
+     - A code chosen by one bench cannot reach the others, and a typed-in code would hide the
+       trim from CI.
+     - moderate
+     - ``benches/trim.inc`` searches the code in every deck that the carrier reaches (chain,
+       chain58, s11, noise, rfloop, detconv, and the model's front-end and chain decks) and
+       prints it as ``trim_code``. The datasheet gives the same search as a per-part
+       procedure.
+     - the printed code in each of those benches; ``tests/test_trim.py`` runs the search on a
+       tank whose best code is known, in both orders, and on decks where it must fail
+   * - R23
+     - CI did not fit a 2-core machine: about 126 to 146 minutes there, with up to six
+       simulations sharing two cores.
+     - serious
+     - The configurations run one after another with a job per core. The wake bench runs
+       120 us, detconv 4 us at the chain's step, the model bench one ngspice at a time with a
+       7 us front end, the flow on one core, and the listening decks keep ngspice's default
+       trtol beside the event-driven sequencer. The chain's window and step are unchanged.
+     - the CPU ledger in the design notes, with a ``.ci/run`` restricted to two cores
+   * - R25
+     - A DC block on the board would charge through Rf from the amplifier's header, and
+       lna_out would still be far from final at ready.
+     - moderate
+     - The 20 pF DC block stays on chip under ind_cold.
+     - ``wake`` at every corner (rows ``lna_startup_current``, ``lna_startup_level``)
+   * - R26
+     - 5 mVp of 125 kHz ripple on vdd gave about 1.5 mVp at out, thirteen times the
+       correlator's threshold: about 10.5 dB of rejection.
+     - serious
+     - The op-amp's Miller capacitor returns through common-gate buffers, the pb line is
+       cascoded with a ripple feed, vb's source is degenerated and cascoded, and wur_det's
+       output buses are shielded from the source buses (design notes, Supply rejection).
+     - ``psrr`` at every corner (row ``psrr``, at least 40 dB from 117 to 133 kHz)

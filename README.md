@@ -67,87 +67,85 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 
 ## Results
 
-The extracted figures below come from the CI run of commit 15fbbe9 (2026-12-21): `.ci/run`
-in a clean clone with an empty HOME, which runs `signoff run` on `signoff/ellwakerx.toml`,
-`signoff/wur_det.toml` and `signoff/wur_bbamp.toml`, and ended in SIGNOFF PASS on all three.
-In them wur_det and wur_bbamp are simulated from their extracted layouts (Magic extractions
-with parallel units merged, by `layout/extract.py`; wur_bbamp's own configuration uses the
-sign-off's full extraction), and every other block from its schematic with estimated wire
-loads. The schematic figures beside them come from `signoff sim` with `--schematic` on
-commit 19c6e61, whose circuits and benches are those of 15fbbe9 but for the clock gate's lag,
-which the wake bench measured only later (benches at each corner, no mismatch samples).
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
-ff_hot (1.98 V, 85 C, low). The model row compares the envelope model, fitted in the same run,
-with the extracted transistor chain; the sequencer's rows come from its RTL in Icarus and
-from the routed block.
+The extracted figures below come from the CI run of commit 9eb0b74 (2026-12-21): `.ci/run`
+in a clean clone with an empty HOME, restricted to two cores of the machine
+(`taskset -c 0,1`), which runs `signoff run` on `signoff/wur_bbamp.toml`,
+`signoff/wur_det.toml` and `signoff/ellwakerx.toml` one after another and ended in SIGNOFF
+PASS on all three. In them wur_det and wur_bbamp are simulated from their extracted layouts
+(Magic extractions with parallel units merged, by `layout/extract.py`; wur_bbamp's own
+configuration uses the sign-off's full extraction), and every other block from its schematic
+with estimated wire loads, with the board of `benches/board.inc` around the RF pins. The
+schematic figures beside them come from `signoff sim` with `--schematic` on the same commit
+(each bench at each corner, no mismatch samples). Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The model row
+compares the envelope model, fitted in the same run, with the extracted transistor chain; the
+sequencer's rows come from its RTL in Icarus and from the routed block.
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 319.7 | 346.9 | 183.6 |
-| | | | schematic | 415.1 | 453.4 | 235.3 |
-| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 287.3 | 307.2 | 167.3 |
-| output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 160.3 |  |  |
-| | | | schematic | 208.2 |  |  |
-| S11 at 868 MHz (dB) | s11 | at most -6 (-10 at tt, stretch) | extracted | -15.4 | -7.16 | -7.33 |
-| | | | schematic | -15.5 | -7.19 | -7.34 |
-| output noise, 117 to 133 kHz, from .noise (uVrms) | noise | at most 75 | extracted | 68.6 |  |  |
-| | | | schematic | 68.6 |  |  |
-| band-pass loop phase margin (deg) | loop | at least 55 | extracted | 67.1 | 74.8 | 60.9 |
-| | | | schematic | 68.5 | 76.3 | 62.5 |
-| band-pass loop phase margin, wur_bbamp alone (deg) | bbloop | at least 55 | extracted | 67.4 | 75.2 | 61.2 |
-| | | | schematic | 68.5 | 76.3 | 62.5 |
-| RF amplifier loop phase margin (deg) | rfloop | at least 45 | extracted | 86.7 | 85.9 | 87.3 |
-| | | | schematic | 87.0 | 86.2 | 87.6 |
-| front-end conversion, det_p - det_n drop (uV) | detconv | at least 20 | extracted | 53.4 | 59.1 | 30.5 |
-| | | | schematic | 69.2 | 77.0 | 39.2 |
+| function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 230.0 | 260.0 | 176.0 |
+| | | | schematic | 299.9 | 341.6 | 226.4 |
+| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 227.1 | 256.4 | 173.8 |
+| output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 115.3 |  |  |
+| | | | schematic | 150.4 |  |  |
+| S11 at 868 MHz at the searched trim code (dB) | s11 | at most -6 (-10 at tt, stretch; -10 at every corner, project row) | extracted | -29.5 | -15.3 | -15.4 |
+| | | | schematic | -29.7 | -15.4 | -15.4 |
+| trim code picked by the search | s11, chain and the other carrier decks | | extracted | 3 | 1 | 5 |
+| output noise, 117 to 133 kHz, from .noise (uVrms) | noise | at most 75 | extracted | 67.9 |  |  |
+| | | | schematic | 68.2 | 62.8 | 73.6 |
+| supply rejection, vdd to out, worst from 117 to 133 kHz (dB, project row) | psrr | at least 40 | extracted | 55.4 | 50.8 | 53.0 |
+| | | | schematic | 62.0 | 52.8 | 61.7 |
+| band-pass loop phase margin (deg) | loop | at least 55 | extracted | 77.6 | 78.3 | 77.3 |
+| | | | schematic | 79.7 | 79.6 | 80.0 |
+| band-pass loop phase margin, wur_bbamp alone (deg) | bbloop | at least 55 | extracted | 78.1 | 78.7 | 77.7 |
+| | | | schematic | 79.7 | 79.6 | 80.0 |
+| RF amplifier loop phase margin (deg) | rfloop | at least 45 | extracted | 87.1 | 86.7 | 87.3 |
+| | | | schematic | 87.2 | 86.9 | 87.4 |
+| front-end conversion, drop of det_p against vb (uV) | detconv | at least 21 | extracted | 41.0 | 45.8 | 32.6 |
+| | | | schematic | 53.3 | 59.8 | 41.8 |
 | enable to ready (us) | wake | at most 100 | extracted | 58.5 | 58.5 | 57.5 |
 | | | | schematic | 58.5 | 58.5 | 57.5 |
-| output baseline from ready, largest distance from final (uV) | wake | at most 50 | extracted | 0.0652 | 0.417 | 0.0319 |
-| | | | schematic | 0.0177 | 0.21 | 0.0207 |
-| RF amplifier current from ready, largest distance from final (%) | wake | at most 5 | extracted | 7.9e-05 | 4.8e-05 | 8.8e-05 |
-| | | | schematic | 8e-05 | 4.9e-05 | 8.8e-05 |
-| lna_out level from ready, largest distance from final (%) | wake | at most 5 | extracted | 2.1e-05 | 1.1e-05 | 3.5e-05 |
-| | | | schematic | 2.4e-05 | 1.3e-05 | 4e-05 |
-| supply current when listening, bench reference excluded (uA) | wake | at most 18 | extracted | 17.3 |  |  |
-| | | | schematic | 17.3 |  |  |
-| supply current in power-down, clock running (nA) | pd | at most 100 | extracted |  |  | 41.8 |
-| | | | schematic |  |  | 41.8 |
-| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm (dB) | model | within 1.5 | model against extracted | -0.061 | +0.142 | -0.358 |
-| band-pass gain at 125 kHz, replica as the source of R1 (project row) | bandpass | at least 6.5 | extracted | 9.25 | 9.16 | 9.08 |
+| output baseline from ready, largest distance from final (uV) | wake | at most 50 | extracted | 0.110 | 0.519 | 0.105 |
+| | | | schematic | 0.088 | 0.298 | 0.109 |
+| RF amplifier current from ready, largest distance from final (%) | wake | at most 5 | extracted | 1.2e-05 | 6.9e-06 | 1.4e-05 |
+| | | | schematic | 1.2e-05 | 7.3e-06 | 1.4e-05 |
+| lna_out level from ready, largest distance from final (%) | wake | at most 5 | extracted | 2.3e-05 | 1.2e-05 | 0.0040 |
+| | | | schematic | 2.6e-05 | 1.3e-05 | 0.0040 |
+| supply current when listening, bench reference excluded (uA) | wake | at most 18 at tt | extracted | 17.6 | 16.4 | 18.9 |
+| | | | schematic | 17.7 | 16.6 | 19.0 |
+| supply current in power-down, clock running (nA) | pd | at most 100 at ff_hot | extracted | 0.73 | 0.40 | 42.1 |
+| | | | schematic | 0.68 | 0.38 | 42.1 |
+| largest voltage across the iref switch, power-down and wake-up (V, project rows) | pd, wake | at most 1.98 | extracted | 1.8 | 1.62 | 1.98 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm (dB) | model | within 1.5 | model against extracted | +0.165 | +0.308 | +0.081 |
+| band-pass gain at 125 kHz, replica as the source of R1 (project row) | bandpass | at least 6.5 | extracted | 8.93 | 9.09 | 8.56 |
 | sequencer testbench failures | seqbench | 0 | RTL, Icarus | 0 |  |  |
 | unknown outputs after reset | seqbench | 0 | RTL, Icarus | 0 |  |  |
 | worst setup slack after routing, slow Liberty, 5% derate (ns) | seqflow | at least 0 | routed block | 19.43 |  |  |
 | worst hold slack after routing, fast Liberty, 5% derate (ns) | seqflow | at least 0 | routed block | 0.217 |  |  |
 | routing DRC violations and unrouted nets | seqflow | 0 | routed block | 0 |  |  |
 
-The project adds rows of its own, all met in the same run: the switched rail is at 0.999 of vdd
-or more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us or
-more from the clear's release (at least 30, the sequencer's count), the clock gate's enable
-follows the clear's release by 44.3, 60.1 and 38.4 ns at tt, ss_cold and ff_hot (at least 20),
-fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every listening bench, and
-every poly resistor makes noise in the noise bench. The four planted faults are caught: a
-shared n-well under the follower row in wur_det's layout script by LVS, a series capacitor in
-the match drawn a tenth of its width by the S11 row, R2 of the band-pass a decade short in
-schematic and layout by the band-pass gain row, and fs_bb released with fs_bias in the RTL by
-the sequencer's testbench.
+The supply current is bound at tt only; at ff_hot the RF amplifier's header raises its
+current with temperature by design (the design notes' section RF pins and tank trim). The
+project's other rows were all met in the same run: the switched rail is at 0.999 of vdd or
+more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us or
+more from the clear's release (at least 30), the clock gate's enable follows the clear's
+release by 52.1, 60.1 and 36.1 ns at tt, ss_cold and ff_hot (at least 20), fs_bias and fs_bb
+stay below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly
+resistor makes noise in the noise bench. The four planted faults are caught: a shared n-well
+under the follower row in wur_det's layout script by LVS, a series capacitor in the match
+drawn a tenth of its width by the S11 row, R2 of the band-pass a decade short in schematic and
+layout by the band-pass gain row, and fs_bb released with fs_bias in the RTL by the
+sequencer's testbench.
 
-The 30-sample mismatch record at ff_hot, the convergence check at every corner and the
-crossings are in `doc/design_notes.rst` and `doc/crossings.rst`. Every row is met at the
-crossings; the wake bench's miss at ff devices, 1.62 V and 85 C was mended in the clock gate
-of wur_aon (review case S3).
+The 30-sample mismatch record at ff_hot (lowest sample 167.7 uVp), the convergence check at
+every corner, the CPU ledger and the budget of the RF pins are in `doc/design_notes.rst`; the
+crossings and the inductor and pad tolerance record are in `doc/crossings.rst`. Every row is
+met at the crossings and over the tolerances.
 
-The CI run took 35 minutes on 8 cores and 259 CPU-minutes (`/usr/bin/time`). The 19 chain
-runs (14 us at a 60 ps step) run eight at a time in three waves of about 9.5 minutes, beside
-wur_det's three detconv runs. The third wave holds the three wake runs (about 15 minutes each)
-and the three model benches, each of which runs its chain beside its front-end and band-pass
-fit and takes about 10 minutes; the last of them ended the run. The sequencer's flow takes
-about 2.5 minutes. The time is discussed in `doc/design_notes.rst`. A second CI run, of
-commit 392122d (documents and tests added since 15fbbe9), also ended in SIGNOFF PASS on all
-three configurations, in 35 minutes and 251 CPU-minutes. Its figures match these to the
-digits shown but for the model row at tt (-0.070 dB), the lowest ss_cold sample (307.1 uVp),
-the RF amplifier current's distance at ff_hot (9.3e-05%) and the clock gate's lag (44.1, 60.1
-and 36.1 ns). The circuits and decks of the two runs are the same; the cause of these small
-differences was not traced.
+The CI run above took 89 minutes on two cores and 172 CPU-minutes (`/usr/bin/time`), with six
+simulations of the records running on the machine's other cores. One tt chain run took
+6.6 minutes in it. The ledger's 2-core estimate, half the CPU-minutes plus the longest run (a
+model bench, 8.6 minutes), is 94.5 minutes.
 
 ## Set-up
 
@@ -180,8 +178,9 @@ outside CI, each written up in `doc/` with the run that made it:
 | target | what it runs |
 |---|---|
 | `make converge` | the chain at tt, ss_cold and ff_hot against half the time step and reltol ten times tighter; fails if the amplitude moves by 0.3 dB or more |
-| `make crossings` | s11, rfloop, loop, wake, pd, detconv and chain at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`); the slow and cold crossing is ss_cold, which the sign-off runs |
+| `make crossings` | s11, rfloop, loop, psrr, wake, pd, detconv and chain at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`); the slow and cold crossing is ss_cold, which the sign-off runs |
 | `make mismatch` | the chain and the loop bench at ff_hot with 30 fixed-seed mismatch samples (`mismatch/ellwakerx_mismatch.toml`) |
+| `make tolerance` | s11 and the chain with the inductor at plus and minus 2% and the pads at plus and minus 20% about tt, ss_cold and ff_hot (`tolerance/ellwakerx_tolerance.toml`), recorded in `doc/crossings.rst` |
 | `make modelfit` | the envelope model's fit at tt, ss_cold and ff_hot without the chain (`model/ellwakerx_model.toml`), into `build/modelfit` |
 | `make transfer` | the model's 125 kHz output from -70 to -30 dBm at each corner's parameters, into `build/model/transfer.txt` |
 | `make pattern` | a 4 kbps Manchester wake-up pattern on the model at each corner's parameters, with the noise bench's output noise at that corner and a plain correlator stand-in, into `build/model/pattern.txt` |
@@ -197,11 +196,11 @@ outside CI, each written up in `doc/` with the run that made it:
 | `flow/` | the sequencer's OpenROAD flow configuration and the script that runs it |
 | `model/` | the Verilog-A envelope model, its fit, its command bench and the transfer and pattern records |
 | `synth/` | Yosys scripts and the scripts that turn their output into SPICE and XSPICE netlists |
-| `benches/` | ngspice decks, one a bench |
+| `benches/` | ngspice decks, one a bench, with the board around the RF pins (`board.inc`) and the trim search (`trim.inc`) that they include |
 | `analysis/` | amplitude fit, settling fit, noise listing, convergence check and the datasheet's plots |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (the macro, and each drawn block), the specification's limits and the pending list |
-| `crossings/`, `mismatch/` | configurations of the records outside CI, which include the macro's |
+| `crossings/`, `mismatch/`, `tolerance/` | configurations of the records outside CI, which include the macro's |
 | `doc/` | datasheet, design review, design notes, crossings record and pictures |
 
 The listening benches (chain, chain58, s11, noise, loop, rfloop, detconv, bbloop, bandpass and
