@@ -233,8 +233,9 @@ the trim code before its own run. A figure is given at the corners where its ben
    * - record 9eb0b74
      - ``signoff sim --schematic`` on commit 9eb0b74, each bench at each corner, no mismatch
        samples
-   * - datasheet 9eb0b74
-     - the ``signoff sim`` runs of ``make datasheet`` on commit 9eb0b74, extracted
+   * - datasheet 4a9c73d
+     - the ``signoff sim`` runs of ``make datasheet`` on commit 4a9c73d, wur_det and wur_bbamp
+       extracted (its circuits and decks differ from 9eb0b74 in comments only)
 
 .. list-table::
    :header-rows: 1
@@ -519,20 +520,20 @@ the Design notes (sections Mismatch record and Convergence of the chain figure).
 .. figure:: pictures/output_55dbm.png
    :alt: output waveform at -55 dBm
 
-   Output at -55 dBm, tt, extracted (chain, datasheet 9eb0b74). The keying starts at 2 us and
+   Output at -55 dBm, tt, extracted (chain, datasheet 4a9c73d). The keying starts at 2 us and
    the amplitude is fitted from 4 to 14 us.
 
 .. figure:: pictures/s11.png
    :alt: S11 against frequency
 
    Input reflection from 700 to 1050 MHz at the three corners, each at the trim code that its
-   search picked (3, 1 and 5), extracted (s11, datasheet 9eb0b74).
+   search picked (3, 1 and 5), extracted (s11, datasheet 4a9c73d).
 
 .. figure:: pictures/noise_density.png
    :alt: output noise density
 
    Output noise density with rf_in terminated in 50 Ohm, tt, extracted (noise,
-   datasheet 9eb0b74). The band of the noise row is shaded.
+   datasheet 4a9c73d). The band of the noise row is shaded.
 
 Tank trim
 ---------
@@ -687,7 +688,7 @@ falling delays were not measured, and shorter low pulses were not simulated.
 .. figure:: pictures/wake.png
    :alt: wake-up waveform
 
-   Wake-up at tt with no RF input, extracted (wake, datasheet 9eb0b74), the first 100 us of
+   Wake-up at tt with no RF input, extracted (wake, datasheet 4a9c73d), the first 100 us of
    the 120 us run. en rises at 5 us. Each logic line is drawn from vss to vdd.
 
 Envelope model
@@ -723,9 +724,10 @@ The parameters are fitted at each corner from two transistor benches of the list
 (``model/bench.py``): five carrier bursts from -61 to -37 dBm at the chain's time step give
 k_conv and p_comp, and an AC bench driven at det_p gives f_det and the band-pass. The
 sign-off's bench ``model`` then runs the model and the transistor chain with the same
-keying at -55 dBm and prints the difference of their 125 kHz amplitudes. In the CI run of
-commit 15fbbe9 the model gave 317.4, 352.6 and 176.2 uVp at tt, ss_cold and ff_hot against
-the extracted chain's 319.7, 346.9 and 183.6 uVp, which is -0.06, +0.14 and -0.36 dB.
+keying at -55 dBm and prints the difference of their 125 kHz amplitudes. In the 2-core CI run
+of commit 9eb0b74 the model gave 234.4, 269.4 and 177.7 uVp at tt, ss_cold and ff_hot against
+the extracted chain's 230.0, 260.0 and 176.0 uVp (each at its searched trim code), which is
++0.17, +0.31 and +0.08 dB.
 
 .. list-table::
    :header-rows: 1
@@ -737,29 +739,29 @@ the extracted chain's 319.7, 346.9 and 183.6 uVp, which is -0.06, +0.14 and -0.3
      - ff_hot
    * - k_conv
      - V/W
-     - 16865
-     - 19069
-     - 9496.7
+     - 13128
+     - 14822
+     - 10382
    * - p_comp
      - W
-     - 3.117e-6
-     - 2.648e-6
-     - 6.291e-6
+     - 3.206e-6
+     - 2.575e-6
+     - 4.203e-6
    * - f_det
      - Hz
-     - 1.982e6
-     - 1.676e6
-     - 2.316e6
+     - 1.852e6
+     - 1.703e6
+     - 1.927e6
    * - r1
      - Ohm
-     - 44361
-     - 56152
-     - 35001
+     - 48627
+     - 58702
+     - 39963
    * - r2
      - Ohm
-     - 419772
-     - 507000
-     - 339801
+     - 421203
+     - 507119
+     - 341761
    * - c1
      - F
      - 68e-12
@@ -767,29 +769,41 @@ the extracted chain's 319.7, 346.9 and 183.6 uVp, which is -0.06, +0.14 and -0.3
      - 68e-12
    * - f_loop
      - Hz
-     - 8.457e5
-     - 1.438e6
-     - 6.342e5
+     - 3.254e17
+     - 6.326e12
+     - 4.357e10
    * - q_loop
      -
-     - 0.4286
-     - 0.2837
-     - 0.5216
+     - 2.220e-12
+     - 1.137e-7
+     - 1.557e-5
+   * - f_loop q_loop
+     - Hz
+     - 7.22e5
+     - 7.19e5
+     - 6.78e5
    * - v_out
      - V
-     - 0.8282
-     - 1.0505
-     - 0.5875
+     - 0.8285
+     - 1.0465
+     - 0.5939
 
-The parameters come from ``make modelfit`` on commit 1eafa84 (wur_det and wur_bbamp
-extracted; the run on commit a6133bf gave the same values), which writes them to ``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``.
+The parameters come from ``make modelfit`` on commit 4a9c73d (wur_det and wur_bbamp
+extracted, the front end at each corner's searched trim code), which writes them to
+``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``. The CI run of commit 9eb0b74
+fitted the same values to four digits. Since the op-amp's common-gate compensation, the
+band-pass stage's high side is one real pole: the fit drives q_loop towards zero and f_loop
+upwards, and only their product, the pole at 0.68 to 0.72 MHz, carries meaning (with
+q_loop far below 0.5 the second-order corner is a pole at f_loop q_loop and a second pole at
+f_loop / q_loop, out of reach). The fit's rms error in the complex log of the gain is 0.006
+to 0.009. The two parameters are kept so that one model serves a loop with a complex pair.
 In ngspice the model is used as follows::
 
    .control
    pre_osdi build/model/ellwakerx_env.osdi
    .endc
-   .model envelope ellwakerx_env (k_conv=16865 p_comp=3.117e-6 f_det=1.982e6 r1=44361
-   + r2=419772 c1=68e-12 f_loop=8.457e5 q_loop=0.4286 v_out=0.8282)
+   .model envelope ellwakerx_env (k_conv=13128 p_comp=3.206e-6 f_det=1.852e6 r1=48627
+   + r2=421203 c1=68e-12 f_loop=3.254e17 q_loop=2.220e-12 v_out=0.8285)
    nwakeup env out 0 envelope
    rload out 0 2meg
    cload out 0 10p
@@ -802,7 +816,7 @@ power-down or wake-up, and its output has no swing limit. Its conversion is fitt
    :alt: output amplitude against input power
 
    125 kHz output amplitude against available power at rf_in on the model, at the three
-   corners' parameters (``make transfer`` on commit e01572b). Above -37 dBm the model
+   corners' parameters (``make transfer`` on commit 4a9c73d). Above -37 dBm the model
    extrapolates its fitted compression.
 
 .. list-table::
@@ -813,37 +827,38 @@ power-down or wake-up, and its output has no swing limit. Its conversion is fitt
      - ss_cold (uVp)
      - ff_hot (uVp)
    * - -70
-     - 10.05
-     - 11.16
-     - 5.573
+     - 7.421
+     - 8.530
+     - 5.623
    * - -60
-     - 100.5
-     - 111.6
-     - 55.72
+     - 74.19
+     - 85.27
+     - 56.22
    * - -58
-     - 159.2
-     - 176.8
-     - 88.31
+     - 117.6
+     - 135.1
+     - 89.08
    * - -56
-     - 252.2
-     - 280.1
-     - 139.9
+     - 186.3
+     - 214.1
+     - 141.2
    * - -50
-     - 1002
-     - 1112
-     - 556.4
+     - 739.8
+     - 849.7
+     - 561.0
    * - -40
-     - 9737
-     - 10757
-     - 5486
+     - 7197
+     - 8212
+     - 5492
    * - -30
-     - 76128
-     - 81083
-     - 48103
+     - 56593
+     - 61480
+     - 45438
 
 ``make transfer`` writes every point from -70 to -30 dBm in 2 dB steps to
-``build/model/transfer.txt``. The model gives 113 uVp at about -59.5 dBm at tt, -60.0 dBm at
-ss_cold and -56.9 dBm at ff_hot (interpolated in dB between the record's points).
+``build/model/transfer.txt``. The model gives 113 uVp at about -58.2 dBm at tt, -58.8 dBm at
+ss_cold and -57.0 dBm at ff_hot (interpolated in dB between the record's points), with the
+front end at each corner's searched trim code.
 
 Pattern result at 4 kbps
 ------------------------
@@ -855,8 +870,9 @@ keyed chip is 125 us of carrier keyed by the 125 kHz subcarrier with 50 ns edges
 stand-in for the correlator takes the 125 kHz amplitude of each chip from I and Q over its
 middle 100 us and decides each bit by the larger of its two chips. The model is silent, so
 noise with the output noise density of the noise bench at the same corner is added to its
-output from a fixed seed. That density gives 68.6, 61.5 and 75.6 uVrms from 117 to 133 kHz
-at tt, ss_cold and ff_hot (the noise runs of ``make pattern`` on commit e01572b, extracted);
+output from a fixed seed. That density gives 67.9, 62.4 and 73.3 uVrms from 117 to 133 kHz
+at tt, ss_cold and ff_hot (the noise runs of ``make pattern`` on commit 4a9c73d, wur_det and
+wur_bbamp extracted, each corner at its searched trim code);
 the specification binds the noise at tt only. The smallest bit amplitude is taken from the
 noiseless output.
 
@@ -871,30 +887,29 @@ The record starts at -55 dBm and steps down by 1 dB until the first bit error.
      - weakest power with no bit error (dBm)
      - smallest bit there (uVp)
    * - tt
-     - 314.0
+     - 233.6
+     - 0
+     - -56
+     - 185.6
+   * - ss_cold
+     - 268.3
      - 0
      - -57
-     - 198.2
-   * - ss_cold
-     - 349.4
-     - 0
-     - -58
-     - 175.2
+     - 169.4
    * - ff_hot
-     - 174.2
-     - 2
+     - 177.1
+     - 1
      - none
      -
 
-At tt and ss_cold the pattern decodes without error at -55 dBm and down to -57 and -58 dBm.
-At ff_hot the stand-in makes 2 bit errors in 32 at -55 dBm, so it does not decode there. Its
-smallest bit is 174 uVp against 75.6 uVrms of noise from 117 to 133 kHz. The stand-in decides each bit on its own
-two chips, whereas a correlator matched to the whole pattern gains from all of them. The
-result is therefore a record of the model's output through a simple decoder, and not the
-macro's sensitivity, which the specification gives as the 125 kHz amplitude (met at every
-corner). The record was made by ``make pattern`` on commit e01572b and is written to
-``build/model/pattern.txt``. An earlier record with white noise at the tt density at every
-corner (commit a6133bf) decoded at ff_hot down to -55 dBm.
+At tt and ss_cold the pattern decodes without error at -55 dBm and down to -56 and -57 dBm.
+At ff_hot the stand-in makes 1 bit error in 32 at -55 dBm, so it does not decode there. Its
+smallest bit is 177 uVp against 73.3 uVrms of noise from 117 to 133 kHz. The stand-in decides
+each bit on its own two chips, whereas a correlator matched to the whole pattern gains from
+all of them. The result is therefore a record of the model's output through a simple
+decoder, and not the macro's sensitivity, which the specification gives as the 125 kHz
+amplitude (met at every corner). The record was made by ``make pattern`` on commit 4a9c73d
+and is written to ``build/model/pattern.txt``.
 
 Plots
 -----
@@ -909,6 +924,8 @@ The plot step alone is::
 
    python3 analysis/datasheet_plots.py --runs build/datasheet --out doc/pictures --transfer build/model/transfer.txt
 
-It needs matplotlib, stops with an error when a run, a figure or the named transfer file is
+The wake run's ``signoff sim`` exits with 1, because the active current, which the
+specification binds at tt only, reads 18.9 uA at ff_hot; make goes on past it. The plot step
+needs matplotlib, stops with an error when a run, a figure or the named transfer file is
 missing, and prints the wake-up times over the three corners. Without ``--transfer`` the
 transfer plot is not drawn. The layout pictures are made by ``make pictures``.
