@@ -641,7 +641,11 @@ nearly in proportion: with a tt chain run of about 7.0 minutes instead of 6.6 it
 
 On all eight cores, a clean-clone CI run of commit aca0105 (the same circuits but for the RF
 amplifier's header at 6.1 uA) took 33.0 minutes and 198.5 CPU-minutes: eight simulations side
-by side run slower each than two.
+by side run slower each than two. The landing's last run, a clean clone of commit f8a9066
+(circuits and decks of 9eb0b74) beside the shared documents, ``.ci/run`` with an empty HOME and
+a bare environment under ``/usr/bin/time`` with no other work on the machine, gave SIGNOFF PASS
+on all three configurations in 23.6 minutes and 141.0 CPU-minutes on eight cores (598% of a
+core on average).
 
 The first timings of the changes below were taken bench by bench, alone at tt with
 ``signoff sim CONFIG BENCH --corner tt --samples 0`` under ``/usr/bin/time`` (user plus system
