@@ -78,6 +78,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, help="window start in s (default: the last window of the file)")
     parser.add_argument("--frequency", type=float, default=KEYING_HZ, help="keying frequency in Hz")
     parser.add_argument("--reference", type=float, default=0.0, help="start of a carrier-on half period in s")
+    parser.add_argument("--noise", help="file holding the output noise in uVrms over the band; prints the "
+                        "signal-to-noise ratio, the amplitude in uVp over that noise")
     options = parser.parse_args(argv)
 
     try:
@@ -89,7 +91,33 @@ def main(argv=None):
 
     print(f"{options.name} = {amplitude * 1e6:.4g}")
     print(f"{options.name.replace('_uvp', '')}_phase_deg = {phase:.4g}")
+    if options.noise is not None:
+        try:
+            noise = read_noise(options.noise)
+        except AmplitudeError as error:
+            print(f"amplitude: {error}", file=sys.stderr)
+            return 1
+        ratio = amplitude * 1e6 / noise
+        print(f"snr = {ratio:.4g}")
+        print(f"snr_db = {20 * math.log10(ratio):.4g}")
     return 0
+
+
+def read_noise(path):
+    """The one positive number, in uVrms, that the deck wrote to `path`."""
+    try:
+        fields = open(path).read().split()
+    except OSError as error:
+        raise AmplitudeError(f"cannot read the noise file: {error}") from None
+    if len(fields) != 1:
+        raise AmplitudeError(f"{path}: expected one number, found {len(fields)} fields")
+    try:
+        noise = float(fields[0])
+    except ValueError:
+        raise AmplitudeError(f"{path}: '{fields[0]}' is not a number") from None
+    if not math.isfinite(noise) or noise <= 0:
+        raise AmplitudeError(f"{path}: the noise {fields[0]} is not a positive number")
+    return noise
 
 
 if __name__ == "__main__":

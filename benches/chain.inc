@@ -39,6 +39,17 @@ cload out 0 10p
 .include trim.inc
 
 .control
+if $?chain_noise
+  * output noise of the same circuit and sample before the transient, for the signal-to-noise
+  * figure. the deck's save list is restored for the transient
+  delete all
+  noise v(out) vnref lin 161 117k 133k 1
+  setplot noise2
+  let vn = onoise_total * 1e6
+  echo "vn_out_uvrms = $&vn"
+  echo "$&vn" > chain_noise.txt
+  save v(vdd) v(out) v(ready) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb)
+end
 run
 let fs_bias_level = abs(v(xdut.xcore.fs_bias))
 let fs_bb_level = abs(v(xdut.xcore.fs_bb))

@@ -32,7 +32,7 @@ input, and ind_cold sits on a 20 pF capacitor inside the macro that blocks DC, s
 the bias that the amplifier sets. A switched bank of three binary MIM units on ind_tank,
 controlled by trim2 to trim0, centres the tank (see Tank trim). Every RF pin carries a pad and
 ESD clamps. The RF amplifier (wur_lna) is a current-reuse pair of NMOS and PMOS common-source
-devices sharing 6.2 uA at tt, self-biased through 178.6 kOhm of feedback. Its header is
+devices sharing 6.2 uA at tt, self-biased through 358 kOhm of feedback. Its header is
 degenerated, so its current follows the thermal voltage: 5.3 uA at ss_cold and 7.2 uA at
 ff_hot, where the carrier is shortest.
 

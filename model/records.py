@@ -38,6 +38,7 @@ PATTERN_STEP_S = 20e-9
 # added to its output, drawn from a fixed seed
 NOISE_SEED = 7
 SEARCH_FLOOR_DBM = -80
+SEARCH_CEILING_DBM = -40
 
 
 class RecordError(Exception):
@@ -149,18 +150,43 @@ def pattern_run(parameters, folder, power, noise_density):
 
 
 def pattern(parameters, folder, noise_density):
+    """Bit errors at -55 dBm and the weakest power that decodes, in 1 dB steps.
+
+    From -55 dBm the search steps down while the pattern decodes; where -55 dBm does not
+    decode, it steps up until the pattern does.
+    """
     at_55 = pattern_run(parameters, folder, -55, noise_density)
-    weakest = None if at_55[1] else (-55, *at_55)
+    if at_55[1]:
+        for power in range(-54, SEARCH_CEILING_DBM + 1):
+            smallest, errors = pattern_run(parameters, folder, power, noise_density)
+            if not errors:
+                return at_55, (power, smallest, errors)
+        raise RecordError(f"the pattern did not decode up to {SEARCH_CEILING_DBM} dBm, the end of the search")
+    weakest = (-55, *at_55)
     for power in range(-56, SEARCH_FLOOR_DBM - 1, -1):
-        if weakest is None:
-            break
         smallest, errors = pattern_run(parameters, folder, power, noise_density)
         if errors:
-            break
+            return at_55, weakest
         weakest = (power, smallest, errors)
-    else:
-        raise RecordError(f"the pattern still decoded at {SEARCH_FLOOR_DBM} dBm, the end of the search")
-    return at_55, weakest
+    raise RecordError(f"the pattern still decoded at {SEARCH_FLOOR_DBM} dBm, the end of the search")
+
+
+def read_noise(path):
+    """The output noise in uVrms from 117 to 133 kHz that the noise bench printed in its log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read the noise bench's log: {error}") from None
+    values = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith("vn_out_uvrms =")]
+    if len(values) != 1:
+        raise RecordError(f"{path}: expected one vn_out_uvrms line, found {len(values)}")
+    try:
+        noise = float(values[0])
+    except ValueError:
+        raise RecordError(f"{path}: vn_out_uvrms '{values[0]}' is not a number") from None
+    if not math.isfinite(noise) or noise <= 0:
+        raise RecordError(f"{path}: vn_out_uvrms {values[0]} is not positive")
+    return noise
 
 
 def main(argv=None):
@@ -182,18 +208,23 @@ def main(argv=None):
                 values = " ".join(f"{results[corner][index][1] * 1e6:.5g}" for corner in CORNERS)
                 lines.append(f"{power} {values}")
         else:
-            lines.append("# corner at_m55_smallest_bit_uvp at_m55_bit_errors weakest_decoding_dbm "
-                         "weakest_smallest_bit_uvp weakest_bit_errors")
+            lines.append("# corner noise_uvrms at_m55_smallest_bit_uvp at_m55_bit_errors weakest_decoding_dbm "
+                         "weakest_smallest_bit_uvp ratio_at_weakest")
             if args.noise is None:
                 raise RecordError("the pattern needs the noise bench's runs (--noise)")
+            ratios = []
             for corner in CORNERS:
                 density = read_density(Path(args.noise) / corner / "noise_density.txt")
+                noise = read_noise(Path(args.noise) / corner / "run.log")
                 at_55, weakest = pattern(parameters[corner], Path(args.work) / corner, density)
-                if weakest is None:
-                    lines.append(f"{corner} {at_55[0] * 1e6:.5g} {at_55[1]} none none none")
-                else:
-                    lines.append(f"{corner} {at_55[0] * 1e6:.5g} {at_55[1]} {weakest[0]} "
-                                 f"{weakest[1] * 1e6:.5g} {weakest[2]}")
+                ratio = weakest[1] * 1e6 / noise
+                ratios.append(ratio)
+                lines.append(f"{corner} {noise:.4g} {at_55[0] * 1e6:.5g} {at_55[1]} {weakest[0]} "
+                             f"{weakest[1] * 1e6:.5g} {ratio:.4g}")
+            # the largest ratio that any corner needed to decode, and that plus 1 dB
+            needed = max(ratios)
+            lines.append(f"# largest ratio at a weakest decoding power {needed:.4g} ({20 * math.log10(needed):.3f} dB); "
+                         f"plus 1 dB {needed * 10 ** 0.05:.4g} ({20 * math.log10(needed) + 1:.3f} dB)")
     except (envelope.ModelError, amplitude.AmplitudeError, RecordError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -24,6 +24,16 @@ xdec head vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends wur_lna_amp
 
 .subckt wur_lna_fb lna_out lna_in vss
-* 178.6 kohm, a light load on the tank and on lna_out
-xrf lna_out lna_in vss sky130_fd_pr__res_high_po_0p35 l=160
+* 358.4 kohm in four straight segments of 80 um joined by metal
+* lna_out sees about 37 ff, so every femtofarad there costs about 0.25 dB of carrier. the kit
+* puts half of each segment's poly capacitance at each of its ends, so lna_out carries an
+* eighth of the resistor's capacitance instead of a half, and twice the resistance of the
+* first design loads lna_out and the tank half as much. together about 0.35 dB of carrier at
+* ff_hot, 0.7 dB of signal-to-noise. rf's noise reaches the detector only through cc's 40 mhz
+* high-pass. the 20 pf dc block on ind_cold charges through rf in 7.2 us, well inside the
+* wake-up
+xrf1 lna_out rf1 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=80
+xrf4 rf3 lna_in vss sky130_fd_pr__res_high_po_0p35 l=80
 .ends wur_lna_fb

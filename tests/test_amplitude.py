@@ -77,3 +77,34 @@ def test_command_prints_the_figure():
         capture_output=True, text=True, check=True)
     figure = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figure["vout_uvp"]) == pytest.approx(100.0, rel=0.01)
+
+
+# signal-to-noise from the chain deck's noise file
+
+def test_read_noise_takes_the_one_number():
+    assert amplitude.read_noise(CASES / "chain_noise_good.txt") == pytest.approx(67.9029)
+
+
+@pytest.mark.parametrize("name", ["chain_noise_two.txt", "chain_noise_text.txt", "chain_noise_negative.txt",
+                                  "chain_noise_empty.txt", "chain_noise_absent.txt"])
+def test_read_noise_rejects(name):
+    with pytest.raises(amplitude.AmplitudeError):
+        amplitude.read_noise(CASES / name)
+
+
+def test_command_prints_the_ratio_over_the_noise():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "analysis" / "amplitude.py"), str(CASES / "known_100uvp_30deg.txt"),
+         "--noise", str(CASES / "chain_noise_good.txt")],
+        capture_output=True, text=True, check=True)
+    figure = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figure["snr"]) == pytest.approx(100.0 / 67.9029, rel=0.01)
+
+
+def test_command_fails_on_a_garbled_noise_file():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "analysis" / "amplitude.py"), str(CASES / "known_100uvp_30deg.txt"),
+         "--noise", str(CASES / "chain_noise_text.txt")],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "snr" not in result.stdout

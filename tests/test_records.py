@@ -111,3 +111,16 @@ def test_shaped_noise_follows_the_curve():
 def test_read_density_rejects(name):
     with pytest.raises(records.RecordError):
         records.read_density(CASES / name)
+
+
+# the noise bench's figure beside the pattern
+
+def test_read_noise_takes_the_printed_figure():
+    assert records.read_noise(CASES / "noise_log_good.log") == pytest.approx(73.295)
+
+
+@pytest.mark.parametrize("name", ["noise_log_missing.log", "noise_log_nan.log", "noise_log_twice.log",
+                                  "noise_log_absent.log"])
+def test_read_noise_rejects(name):
+    with pytest.raises(records.RecordError):
+        records.read_noise(CASES / name)
