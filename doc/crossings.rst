@@ -131,6 +131,60 @@ ff_rc_high, with fast devices at 85 C and the capacitors high, gives the least o
 high corner while the RF amplifier's gain is at its lowest, and S11 its least margin. The
 search picks code 1 there.
 
+Chain and noise at the crossings, commit e8a2daf
+------------------------------------------------
+
+With the feedback resistor's change and the chain's own noise analysis, the crossings' chain
+and noise benches were run again on commit e8a2daf (``signoff sim`` of
+``crossings/ellwakerx_crossings.toml`` with ``chain noise``, no mismatch samples, wur_det and
+wur_bbamp extracted, on 2 cores beside the 30-sample mismatch record on 6). The ss_cold column
+is from ``signoff sim`` of the sign-off configuration on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - limit
+     - ss_cold
+     - ff_hot_lowv
+     - ss_rc_low
+     - ff_rc_high
+   * - output at -55 dBm, uVp (chain)
+     - at least 113
+     - 284.8
+     - 184.3
+     - 317.6
+     - 166.2
+   * - output noise, 117 to 133 kHz, uVrms (noise, and the chain's own)
+     - at most 75 (tt; every sign-off corner, project row)
+     - 62.35
+     - 73.22
+     - 53.83
+     - 83.45
+   * - signal-to-noise, dB (chain)
+     - at least 10.66 (project row, pending at ff_hot)
+     - 13.19
+     - 8.02
+     - 15.42
+     - 5.99
+   * - trim code picked by the search
+     -
+     - 1
+     - 5
+     - 5
+     - 1
+
+Two misses, listed in signoff/pending as the project's own row ``crossing_noise``:
+
+- The noise at ff_rc_high is 83.45 uVrms, above the 75 uVrms that the specification binds at
+  tt and the project at the three sign-off corners. Every source in the listing grows there
+  (grouped by ``analysis/noise_budget.py``): the detector follower from 33.7 to 38.9, Rg from
+  20.0 to 25.1 and R1 from 18.7 to 23.8 uVrms against ff_hot. The high resistors lower the
+  degenerated detector and replica currents and raise every resistor's own noise, while the
+  fast devices and 85 C leave the conversion at its lowest. Not mended.
+- The signal-to-noise at ff_rc_high is 5.99 dB and at ff_hot_lowv 8.02 dB, below the project's
+  10.66 dB, as at ff_hot (the design notes' section Signal-to-noise at 85 C).
+
 Earlier history of this record
 ------------------------------
 

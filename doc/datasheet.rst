@@ -739,29 +739,29 @@ the extracted chain's 230.0, 260.0 and 176.0 uVp (each at its searched trim code
      - ff_hot
    * - k_conv
      - V/W
-     - 13128
-     - 14822
-     - 10382
+     - 14580
+     - 16896
+     - 11324
    * - p_comp
      - W
-     - 3.206e-6
-     - 2.575e-6
-     - 4.203e-6
+     - 3.404e-6
+     - 2.763e-6
+     - 4.514e-6
    * - f_det
      - Hz
-     - 1.852e6
-     - 1.703e6
-     - 1.927e6
+     - 1.846e6
+     - 1.701e6
+     - 1.918e6
    * - r1
      - Ohm
-     - 48627
-     - 58702
-     - 39963
+     - 48597
+     - 58667
+     - 39936
    * - r2
      - Ohm
-     - 421203
-     - 507119
-     - 341761
+     - 421152
+     - 507056
+     - 341718
    * - c1
      - F
      - 68e-12
@@ -769,41 +769,40 @@ the extracted chain's 230.0, 260.0 and 176.0 uVp (each at its searched trim code
      - 68e-12
    * - f_loop
      - Hz
-     - 3.254e17
-     - 6.326e12
-     - 4.357e10
+     - 2.749e12
+     - 3.540e15
+     - 3.046e13
    * - q_loop
      -
-     - 2.220e-12
-     - 1.137e-7
-     - 1.557e-5
+     - 2.622e-7
+     - 2.027e-10
+     - 2.222e-8
    * - f_loop q_loop
      - Hz
-     - 7.22e5
-     - 7.19e5
-     - 6.78e5
+     - 7.21e5
+     - 7.18e5
+     - 6.77e5
    * - v_out
      - V
      - 0.8285
      - 1.0465
      - 0.5939
 
-The parameters come from ``make modelfit`` on commit 4a9c73d (wur_det and wur_bbamp
+The parameters come from ``make modelfit`` on commit e8a2daf (wur_det and wur_bbamp
 extracted, the front end at each corner's searched trim code), which writes them to
-``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``. The CI run of commit 9eb0b74
-fitted the same values to four digits. Since the op-amp's common-gate compensation, the
-band-pass stage's high side is one real pole: the fit drives q_loop towards zero and f_loop
-upwards, and only their product, the pole at 0.68 to 0.72 MHz, carries meaning (with
-q_loop far below 0.5 the second-order corner is a pole at f_loop q_loop and a second pole at
-f_loop / q_loop, out of reach). The fit's rms error in the complex log of the gain is 0.006
+``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``. Since the op-amp's common-gate
+compensation, the band-pass stage's high side is one real pole: the fit drives q_loop towards
+zero and f_loop upwards, and only their product, the pole at 0.68 to 0.72 MHz, carries meaning
+(with q_loop far below 0.5 the second-order corner is a pole at f_loop q_loop and a second pole
+at f_loop / q_loop, out of reach). The fit's rms error in the complex log of the gain is 0.005
 to 0.009. The two parameters are kept so that one model serves a loop with a complex pair.
 In ngspice the model is used as follows::
 
    .control
    pre_osdi build/model/ellwakerx_env.osdi
    .endc
-   .model envelope ellwakerx_env (k_conv=13128 p_comp=3.206e-6 f_det=1.852e6 r1=48627
-   + r2=421203 c1=68e-12 f_loop=3.254e17 q_loop=2.220e-12 v_out=0.8285)
+   .model envelope ellwakerx_env (k_conv=14580 p_comp=3.404e-6 f_det=1.846e6 r1=48597
+   + r2=421152 c1=68e-12 f_loop=2.749e12 q_loop=2.622e-7 v_out=0.8285)
    nwakeup env out 0 envelope
    rload out 0 2meg
    cload out 0 10p
@@ -816,7 +815,7 @@ power-down or wake-up, and its output has no swing limit. Its conversion is fitt
    :alt: output amplitude against input power
 
    125 kHz output amplitude against available power at rf_in on the model, at the three
-   corners' parameters (``make transfer`` on commit 4a9c73d). Above -37 dBm the model
+   corners' parameters (``make transfer`` on commit e8a2daf). Above -37 dBm the model
    extrapolates its fitted compression.
 
 .. list-table::
@@ -827,37 +826,37 @@ power-down or wake-up, and its output has no swing limit. Its conversion is fitt
      - ss_cold (uVp)
      - ff_hot (uVp)
    * - -70
-     - 7.421
-     - 8.530
-     - 5.623
+     - 8.245
+     - 9.726
+     - 6.135
    * - -60
-     - 74.19
-     - 85.27
-     - 56.22
+     - 82.42
+     - 97.23
+     - 61.34
    * - -58
-     - 117.6
-     - 135.1
-     - 89.08
+     - 130.6
+     - 154.1
+     - 97.20
    * - -56
-     - 186.3
-     - 214.1
-     - 141.2
+     - 207.0
+     - 244.1
+     - 154.0
    * - -50
-     - 739.8
-     - 849.7
-     - 561.0
+     - 822.1
+     - 969.2
+     - 612.1
    * - -40
-     - 7197
-     - 8212
-     - 5492
+     - 8010
+     - 9388
+     - 6002
    * - -30
-     - 56593
-     - 61480
-     - 45438
+     - 63754
+     - 71459
+     - 50240
 
 ``make transfer`` writes every point from -70 to -30 dBm in 2 dB steps to
-``build/model/transfer.txt``. The model gives 113 uVp at about -58.2 dBm at tt, -58.8 dBm at
-ss_cold and -57.0 dBm at ff_hot (interpolated in dB between the record's points), with the
+``build/model/transfer.txt``. The model gives 113 uVp at about -58.6 dBm at tt, -59.4 dBm at
+ss_cold and -57.4 dBm at ff_hot (interpolated in dB between the record's points), with the
 front end at each corner's searched trim code.
 
 Pattern result at 4 kbps
@@ -870,13 +869,13 @@ keyed chip is 125 us of carrier keyed by the 125 kHz subcarrier with 50 ns edges
 stand-in for the correlator takes the 125 kHz amplitude of each chip from I and Q over its
 middle 100 us and decides each bit by the larger of its two chips. The model is silent, so
 noise with the output noise density of the noise bench at the same corner is added to its
-output from a fixed seed. That density gives 67.9, 62.4 and 73.3 uVrms from 117 to 133 kHz
-at tt, ss_cold and ff_hot (the noise runs of ``make pattern`` on commit 4a9c73d, wur_det and
-wur_bbamp extracted, each corner at its searched trim code);
-the specification binds the noise at tt only. The smallest bit amplitude is taken from the
-noiseless output.
+output from a fixed seed. That density gives 67.85, 62.35 and 73.25 uVrms from 117 to 133 kHz
+at tt, ss_cold and ff_hot (the noise runs of ``make pattern`` on commit e8a2daf, wur_det and
+wur_bbamp extracted, each corner at its searched trim code). The smallest bit amplitude is
+taken from the noiseless output.
 
-The record starts at -55 dBm and steps down by 1 dB until the first bit error.
+The record starts at -55 dBm and steps down by 1 dB until the first bit error; where -55 dBm
+does not decode, it steps up until the pattern does.
 
 .. list-table::
    :header-rows: 1
@@ -886,30 +885,35 @@ The record starts at -55 dBm and steps down by 1 dB until the first bit error.
      - bit errors at -55 dBm
      - weakest power with no bit error (dBm)
      - smallest bit there (uVp)
+     - that over the noise
    * - tt
-     - 233.6
+     - 259.5
      - 0
      - -56
-     - 185.6
+     - 206.2
+     - 3.04
    * - ss_cold
-     - 268.3
+     - 305.9
      - 0
-     - -57
-     - 169.4
+     - -58
+     - 153.4
+     - 2.46
    * - ff_hot
-     - 177.1
-     - 1
-     - none
-     -
+     - 193.2
+     - 0
+     - -55
+     - 193.2
+     - 2.64
 
-At tt and ss_cold the pattern decodes without error at -55 dBm and down to -56 and -57 dBm.
-At ff_hot the stand-in makes 1 bit error in 32 at -55 dBm, so it does not decode there. Its
-smallest bit is 177 uVp against 73.3 uVrms of noise from 117 to 133 kHz. The stand-in decides
-each bit on its own two chips, whereas a correlator matched to the whole pattern gains from
-all of them. The result is therefore a record of the model's output through a simple
-decoder, and not the macro's sensitivity, which the specification gives as the 125 kHz
-amplitude (met at every corner). The record was made by ``make pattern`` on commit 4a9c73d
-and is written to ``build/model/pattern.txt``.
+The pattern decodes without error at -55 dBm at every corner, at ff_hot with no step to
+spare. The stand-in decides each bit on its own two chips, whereas a correlator matched to the
+whole pattern gains from all of them; the result is a record of the model's output through a
+simple decoder with one noise draw, and not the macro's sensitivity, which the specification
+gives as the 125 kHz amplitude (met at every corner). The largest ratio of smallest bit to
+noise at a weakest decoding power, 3.04 at tt, sets the project's signal-to-noise row at 1 dB
+over it (see Electrical characteristics). The record was made by ``make pattern`` on commit
+e8a2daf and is written to ``build/model/pattern.txt``. Before the feedback resistor's change
+(commit 4a9c73d) the stand-in made 1 bit error in 32 at ff_hot at -55 dBm.
 
 Plots
 -----

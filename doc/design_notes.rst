@@ -295,6 +295,223 @@ before its last change, a deck not kept) showed the switch's own gate edge lifti
 half-size dummy on pd at the pin takes the feedthrough back; the pd and wake benches then
 print 1.8, 1.62 and 1.98 V at tt, ss_cold and ff_hot (to the 10 uV that the figures carry).
 
+Signal-to-noise at 85 C
+-----------------------
+
+The specification binds the output noise at tt, and the amplitude row counts the signal
+alone. At 85 C both move the wrong way: the detector's square law goes as 1/U_T, every noise
+source of the detector and the op-amp as U_T over the square root of its current, and the RF
+amplifier's gm as its current over U_T. The pattern record of commit 4a9c73d made 1 bit error
+in 32 at ff_hot at -55 dBm.
+
+Budget before design, at -55 dBm (1.125 mVp of source EMF), from the circuits of commit
+4a9c73d: the s11 bench's carrier per volt of source at the tank and at lna_out (datasheet runs
+of 4a9c73d), the detector gate from AC runs of the noise deck (a scratch copy, not kept), the
+drop from the model bench's front end (CI of 9eb0b74), the band-pass gain from the bandpass
+bench and the output and its noise from the chain and noise benches (CI of f8a9066):
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - tt
+     - ff_hot
+   * - carrier at the tank (lna_in)
+     - 3.53 mVp
+     - 3.44 mVp
+   * - carrier at lna_out
+     - 3.72 mVp
+     - 3.55 mVp
+   * - carrier at the detector gate
+     - 3.45 mVp
+     - 3.23 mVp
+   * - drop, det_p - det_n
+     - 41.5 uV
+     - 32.8 uV
+   * - 125 kHz fundamental at det_p (2/pi of the drop)
+     - 26.4 uV
+     - 20.9 uV
+   * - band-pass gain at 125 kHz
+     - 8.93
+     - 8.56
+   * - output
+     - 230.0 uVp
+     - 176.0 uVp
+   * - output noise, 117 to 133 kHz
+     - 67.9 uVrms
+     - 73.3 uVrms
+   * - noise referred to det_p
+     - 7.60 uVrms
+     - 8.56 uVrms
+   * - amplitude over noise
+     - 3.39 (10.6 dB)
+     - 2.40 (7.6 dB)
+
+The noise bench's listing, grouped by ``analysis/noise_budget.py`` (the noise runs of
+``make pattern`` on commit 4a9c73d), in uVrms at the output and as a share of the power; at
+ff_hot each divides by 8.56 to refer it to det_p:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - tt
+     - ff_hot
+     - ff_hot at det_p
+   * - op-amp input pair
+     - 32.9 (23%)
+     - 37.3 (26%)
+     - 4.36
+   * - detector follower
+     - 31.7 (22%)
+     - 33.7 (21%)
+     - 3.94
+   * - replica followers
+     - 19.9 (9%)
+     - 21.1 (8%)
+     - 2.46
+   * - detector current source and its resistor
+     - 19.6 (8%)
+     - 20.6 (8%)
+     - 2.40
+   * - op-amp common-gate sinks
+     - 18.0 (7%)
+     - 20.5 (8%)
+     - 2.39
+   * - Rg
+     - 20.1 (9%)
+     - 20.0 (7%)
+     - 2.33
+   * - R1
+     - 18.8 (8%)
+     - 18.7 (7%)
+     - 2.18
+   * - op-amp mirror load
+     - 15.2 (5%)
+     - 17.2 (6%)
+     - 2.01
+   * - replica current sources
+     - 12.3 (3%)
+     - 12.9 (3%)
+     - 1.50
+   * - R2
+     - 10.8 (3%)
+     - 11.4 (2%)
+     - 1.33
+   * - vb line
+     - 10.0 (2%)
+     - 11.4 (2%)
+     - 1.33
+   * - nb reference, pb line, chip reference
+     - 8.0 (1%)
+     - 9.6 (2%)
+     - 1.12
+   * - RF amplifier
+     - 0.6
+     - 0.5
+     - 0.05
+
+No source stands out: the op-amp is 39% of the power at ff_hot, the detector and replica
+with their sources and Rg 48%. Noise-side levers each move the total by a few tenths of a dB
+and cost current at tt, where the supply row has 0.4 uA left. The carrier is the lever: the
+envelope goes with its square and the RF amplifier adds no noise, so 1 dB of carrier is 2 dB
+of signal-to-noise.
+
+The carrier at 868 MHz. The amplifier's gain from the tank to lna_out is about 1 (0.27 dB at
+ff_hot): its 207 uS of gm (6.2 uA at tt) works into about 37 fF on lna_out. Of these, 10 fF are
+the top level's wiring estimate and about 15 fF the path through Cc into the detector gate.
+What each change did, from AC and noise runs of scratch copies of the noise deck with wur_det
+and wur_bbamp extracted (decks not kept):
+
+- The wiring estimate alone is worth 2.7 dB at lna_out at tt. It stays: the RF amplifier is
+  not drawn, and only what a drawn cell contains leaves the estimate.
+- Current: 1.1 uA more in the amplifier at ff_hot gave 1.0 dB of carrier; the supply row at tt
+  has 0.4 uA to spare.
+- Widths: the PMOS from 8 to 20 um and the NMOS from 3 to 6 um moved the carrier by 0.2 dB at
+  most. With the drain junctions counted the wider pair lost 0.16 dB at tt in the chain.
+- The tank pin's ESD junction: taking it out moved the carrier by less than 0.01 dB once the
+  trim had re-centred. It is not a lever.
+
+Attempt 1, an amplifier current that rises with temperature (not kept):
+
+- More header units (128 and 256 at a deeper degeneration) left the ff_hot current at 7.2 uA:
+  pb's diode is in moderate inversion, so the drop across rh is not proportional to U_T.
+- Short header units (l = 0.15 to 0.35 um) raised the ff_hot current by 23 to 48% over tt, but
+  at the tt process at 85 C by 4.5% only (6.80 against 6.51 uA): the rise is the fast short
+  device's threshold, not temperature, and would turn into a loss at the slow process.
+- rh in xhigh_po (tc1 of -1.47e-3 per K) gave 5% more current at ff_hot and 0.35 dB of carrier;
+  Rf in xhigh_po gave 0.9 dB more at ff_hot. Both were dropped: the kit's xhigh_po body is a
+  resistor whose value depends on its voltage, and ngspice's .noise gives such a resistor no
+  noise, so its heads alone appear in the listing and the silent-resistor row cannot see it. A
+  trial with Rg in xhigh_po read 70.5 against 73.2 uVrms for that reason.
+
+Attempt 2, the feedback resistor (kept). The kit puts half of a poly resistor's capacitance at
+each end; Rf of one 160 um segment put about 2 fF on lna_out. Rf is now four segments of 80 um
+joined by metal (358 kOhm), so lna_out carries an eighth of the poly's capacitance, and twice
+the resistance loads lna_out and the tank half as much. Its noise reaches the detector only
+through the 40 MHz high-pass of Cc and Rg. The chain with its own noise (``signoff sim`` on
+commit e8a2daf, wur_det and wur_bbamp extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - output at -55 dBm, before (CI of f8a9066)
+     - 230.0 uVp
+     - 260.0 uVp
+     - 176.0 uVp
+   * - output at -55 dBm
+     - 248.3 uVp
+     - 284.8 uVp
+     - 188.0 uVp
+   * - output noise
+     - 67.85 uVrms
+     - 62.35 uVrms
+     - 73.25 uVrms
+   * - signal-to-noise
+     - 3.66 (11.27 dB)
+     - 4.57 (13.19 dB)
+     - 2.57 (8.19 dB)
+
+Attempt 3, a narrower detector (measured, not landed). The follower's gate is most of the
+15 fF that Cc hangs on lna_out. The detector follower and the replica units at w = 5 instead
+of 10 um, edited into the extracted netlist of wur_det, gave 210.7 uVp and 74.03 uVrms at
+ff_hot (2.85, 9.09 dB) and 285.0 uVp and 68.98 uVrms at tt: the carrier gains more than the
+follower's flicker noise and its weaker square law cost. It needs wur_det redrawn, extracted
+and signed off, and its noise at ff_hot sits 1 uVrms under the limit. Cc at 14 um (0.2 dB at
+the gate) and Rg at 30 um (0.21 dB at the gate, 0.15 dB more noise) were measured the same way.
+
+Pattern record. ``make pattern`` on commit e8a2daf (the model refitted on that commit, each
+corner's own noise density) decodes at -55 dBm at every corner. The weakest powers that decode
+are -56, -58 and -55 dBm at tt, ss_cold and ff_hot, with the smallest bit over the corner's
+noise at 3.04, 2.46 and 2.64 there; tt failed at -57 dBm at about 2.7 (the -56 dBm ratio less
+1 dB). The decision depends
+on the one noise draw as much as on the ratio, so the signal-to-noise row takes the largest
+of the three, 3.04 (9.65 dB), and 1 dB over it: at least 10.66 dB. ff_hot reads 8.19 dB
+and the row stands in signoff/pending; the
+1.6 dB beyond attempt 3 needs the wiring estimate on lna_out gone, so the RF amplifier drawn
+beside the detector.
+
+A corner that the locked set does not have. The tt process at 85 C and 1.8 V (a scratch copy
+of the noise deck) gives 78.0 uVrms, above the 75 uVrms limit, and 9.53 dB of carrier per volt
+of source at lna_out against 9.98 dB at ff_hot: the weakest signal-to-noise at 85 C is at the
+typical or slow process, which the locked corners do not include. The project's rows hold at
+the locked corners only, and this is not checked by any row.
+
+Two faults of the chain deck's noise analysis:
+
+- ngspice refuses .noise with KLU, and after the transient, with ``option sparse`` and a
+  ``reset``, the operating point of the noise analysis did not converge. The chain deck now
+  selects the sparse solver for the whole run and runs .noise before the transient, on the
+  same circuit and mismatch sample. A 1.5 us run at tt took 30.2 s with sparse against 30.5 s
+  with KLU (each with the same failed noise analysis after it); the tt chain gave 230.0 uVp
+  with either, and its noise the noise bench's 67.90 uVrms.
+- The deck's save list starves .noise of its vectors. The noise block deletes the list and
+  sets it again before the transient.
+
 Sequencer and always-on control
 -------------------------------
 

@@ -224,8 +224,8 @@ Review of the RF pins, the second band and CI
 Two readers who had no part in the design read the landed macro (commit 4d05509) and the plan
 for the RF pins, the 433 MHz band and CI, by hand calculation, with nothing simulated. R23
 comes from a timed CI run of commit 4d05509 and R26 from transient runs of the chain deck with
-ripple on vdd. R24 (signal-to-noise at 85 C) is covered by work of its own and is not listed
-here.
+ripple on vdd. R24 (signal-to-noise at 85 C) was taken up by work of its own after the others
+and is listed with its runs.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +301,22 @@ here.
        7 us front end, the flow on one core, and the listening decks keep ngspice's default
        trtol beside the event-driven sequencer. The chain's window and step are unchanged.
      - the CPU ledger in the design notes, with a ``.ci/run`` restricted to two cores
+   * - R24
+     - The signal-to-noise at ff_hot was short before the pins cost anything: 176 to 184 uVp
+       against 75.6 uVrms, and the pattern record made 2 bit errors in 32 there at -55 dBm. A
+       detector gain that rises at 85 C scales every noise source after the RF amplifier with
+       the signal and buys nothing.
+     - serious
+     - Budgeted as its own figure, counting only carrier-side and noise-side levers (design
+       notes, Signal-to-noise at 85 C). The feedback resistor Rf is four segments at twice the
+       value, which takes 0.57 dB of output at ff_hot for no noise; the pattern now decodes at
+       -55 dBm at every corner. The project's signal-to-noise row (at least 10.66 dB, 1 dB over
+       the ratio at which the pattern record decoded) reads 8.19 dB at ff_hot and stands in
+       signoff/pending with three recorded attempts; the rest needs the 10 fF wiring estimate
+       on lna_out gone, that is the RF amplifier drawn beside the detector.
+     - ``noise`` at every corner (row ``noise_every_corner``), ``chain`` with its own .noise
+       (row ``snr``, pending at ff_hot), ``make pattern`` at every corner with each corner's
+       noise, ``make mismatch`` at ff_hot
    * - R25
      - A DC block on the board would charge through Rf from the amplifier's header, and
        lna_out would still be far from final at ready.
