@@ -111,12 +111,17 @@ def read_noise(path):
         raise AmplitudeError(f"cannot read the noise file: {error}") from None
     if len(fields) != 1:
         raise AmplitudeError(f"{path}: expected one number, found {len(fields)} fields")
+    return positive_noise(fields[0], path)
+
+
+def positive_noise(text, where):
+    """A noise figure in uVrms from its text; anything but a positive number is an error."""
     try:
-        noise = float(fields[0])
+        noise = float(text)
     except ValueError:
-        raise AmplitudeError(f"{path}: '{fields[0]}' is not a number") from None
+        raise AmplitudeError(f"{where}: '{text}' is not a number") from None
     if not math.isfinite(noise) or noise <= 0:
-        raise AmplitudeError(f"{path}: the noise {fields[0]} is not a positive number")
+        raise AmplitudeError(f"{where}: the noise {text} is not a positive number")
     return noise
 
 

@@ -227,15 +227,15 @@ the trim code before its own run. A figure is given at the corners where its ben
 
    * - run
      - what was run
-   * - CI 9eb0b74
-     - ``.ci/run`` in a clean clone of commit 9eb0b74 on two cores, the sign-off of the macro
+   * - CI aa6e051
+     - ``.ci/run`` in a clean clone of commit aa6e051 on two cores, the sign-off of the macro
        and of each drawn block (wur_bbamp's own configuration extracts the cell in full)
-   * - record 9eb0b74
-     - ``signoff sim --schematic`` on commit 9eb0b74, each bench at each corner, no mismatch
+   * - record aa6e051
+     - ``signoff sim --schematic`` on commit aa6e051, each bench at each corner, no mismatch
        samples
-   * - datasheet 4a9c73d
-     - the ``signoff sim`` runs of ``make datasheet`` on commit 4a9c73d, wur_det and wur_bbamp
-       extracted (its circuits and decks differ from 9eb0b74 in comments only)
+   * - datasheet aa6e051
+     - the ``signoff sim`` runs of ``make datasheet`` on commit aa6e051, wur_det and wur_bbamp
+       extracted
 
 .. list-table::
    :header-rows: 1
@@ -251,266 +251,301 @@ the trim code before its own run. A figure is given at the corners where its ben
    * - 125 kHz output at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 230.0
-     - 260.0
-     - 176.0
-     - CI 9eb0b74
+     - 248.3
+     - 284.8
+     - 188.0
+     - CI aa6e051
    * -
      -
      - schematic
-     - 299.9
-     - 341.6
-     - 226.4
-     - record 9eb0b74
+     - 326.4
+     - 378.4
+     - 243.2
+     - record aa6e051
    * - lowest of 5 mismatch samples at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 227.1
-     - 256.4
-     - 173.8
-     - CI 9eb0b74
+     - 242.3
+     - 276.5
+     - 183.9
+     - CI aa6e051
+   * - output noise of the same circuit, uVrms (chain)
+     -
+     - extracted
+     - 67.85
+     - 62.35
+     - 73.25
+     - CI aa6e051
+   * - signal-to-noise at -55 dBm, output over its noise, dB (chain)
+     - at least 10.66 (project row, pending at ff_hot)
+     - extracted
+     - 11.27
+     - 13.19
+     - 8.19
+     - CI aa6e051
+   * -
+     -
+     - schematic
+     - 13.60
+     - 15.61
+     - 10.39
+     - record aa6e051
+   * - lowest of 5 mismatch samples, signal-to-noise, dB (chain)
+     - (the row judges the nominal runs)
+     - extracted
+     - 11.06
+     - 12.94
+     - 8.00
+     - CI aa6e051
    * - output at -58 dBm, uVp (chain58, stretch)
      - at least 113
      - extracted
-     - 115.3
+     - 124.5
      -
      -
-     - CI 9eb0b74
+     - CI aa6e051
    * -
      -
      - schematic
-     - 150.4
-     - 171.3
-     - 113.5
-     - record 9eb0b74
+     - 163.7
+     - 189.7
+     - 121.9
+     - record aa6e051
    * - S11 at 868 MHz at the searched trim code, dB (s11)
      - at most -6; -10 at tt (stretch); -10 at every corner (project row)
      - extracted
-     - -29.5
-     - -15.3
+     - -30.3
      - -15.4
-     - CI 9eb0b74
+     - -15.7
+     - CI aa6e051
    * -
      -
      - schematic
-     - -29.7
-     - -15.4
-     - -15.4
-     - record 9eb0b74
+     - -30.5
+     - -15.5
+     - -15.7
+     - record aa6e051
    * - trim code picked by the search (s11 and every carrier deck)
      -
      - extracted
      - 3
      - 1
      - 5
-     - CI 9eb0b74
+     - CI aa6e051
    * - carrier at the tank pin per volt of source, dB (s11)
      -
      - extracted
-     - 9.93
-     - 9.96
-     - 9.71
-     - CI 9eb0b74
+     - 9.92
+     - 9.94
+     - 9.72
+     - CI aa6e051
    * - carrier at lna_out per volt of source, dB (s11)
      -
      - extracted
-     - 10.40
-     - 10.22
-     - 9.98
-     - CI 9eb0b74
+     - 10.80
+     - 10.70
+     - 10.33
+     - CI aa6e051
    * -
      -
      - schematic
-     - 11.36
-     - 11.22
-     - 10.88
-     - record 9eb0b74
+     - 11.78
+     - 11.72
+     - 11.23
+     - record aa6e051
    * - output noise from 117 to 133 kHz, uVrms (noise)
-     - at most 75 (tt)
+     - at most 75 (tt); at every corner (project row)
      - extracted
      - 67.9
-     -
-     -
-     - CI 9eb0b74
+     - 62.4
+     - 73.2
+     - CI aa6e051
    * -
      -
      - schematic
      - 68.2
-     - 62.8
-     - 73.6
-     - record 9eb0b74
+     - 62.7
+     - 73.5
+     - record aa6e051
    * - supply rejection, vdd to out, worst from 117 to 133 kHz, dB (psrr)
      - at least 40 (project row)
      - extracted
-     - 55.4
-     - 50.8
-     - 53.0
-     - CI 9eb0b74
+     - 55.6
+     - 49.7
+     - 53.2
+     - CI aa6e051
    * -
      -
      - schematic
-     - 62.0
-     - 52.8
-     - 61.7
-     - record 9eb0b74
+     - 61.5
+     - 51.4
+     - 61.2
+     - record aa6e051
    * - band-pass loop phase margin, deg (loop)
      - at least 55
      - extracted
-     - 77.6
+     - 77.7
      - 78.3
      - 77.3
-     - CI 9eb0b74
+     - CI aa6e051
    * -
      -
      - schematic
      - 79.7
-     - 79.6
+     - 79.7
      - 80.0
-     - record 9eb0b74
+     - record aa6e051
    * - band-pass loop phase margin of wur_bbamp alone, deg (bbloop)
      - at least 55
      - extracted
      - 78.1
-     - 78.7
-     - 77.7
-     - CI 9eb0b74
+     - 78.8
+     - 77.8
+     - CI aa6e051
    * -
      -
      - schematic
      - 79.7
-     - 79.6
+     - 79.7
      - 80.0
-     - record 9eb0b74
+     - record aa6e051
    * - RF amplifier loop phase margin, deg (rfloop)
      - at least 45
      - extracted
-     - 87.1
-     - 86.7
-     - 87.3
-     - CI 9eb0b74
+     - 84.7
+     - 84.1
+     - 85.1
+     - CI aa6e051
    * -
      -
      - schematic
-     - 87.2
-     - 86.9
-     - 87.4
-     - record 9eb0b74
+     - 84.9
+     - 84.2
+     - 85.3
+     - record aa6e051
    * - front-end conversion, drop of det_p against vb at -55 dBm CW, uV (detconv)
      - at least 21 (project row)
      - extracted
-     - 41.0
-     - 45.8
-     - 32.6
-     - CI 9eb0b74
+     - 45.0
+     - 51.2
+     - 35.3
+     - CI aa6e051
    * -
      -
      - schematic
-     - 53.3
-     - 59.8
-     - 41.8
-     - record 9eb0b74
+     - 58.7
+     - 67.1
+     - 45.4
+     - record aa6e051
    * - supply current when listening, bench reference excluded, uA (wake)
      - at most 18 (tt)
      - extracted
      - 17.6
      - 16.4
      - 18.9
-     - CI 9eb0b74
+     - CI aa6e051
    * -
      -
      - schematic
      - 17.7
      - 16.6
      - 19.0
-     - record 9eb0b74
+     - record aa6e051
    * - supply current in power-down, clock running, nA (pd)
      - at most 100 (ff_hot)
      - extracted
      - 0.73
      - 0.40
-     - 42.1
-     - CI 9eb0b74
+     - 42.05
+     - CI aa6e051
    * -
      -
      - schematic
      - 0.68
      - 0.38
-     - 42.1
-     - record 9eb0b74
+     - 42.10
+     - record aa6e051
    * - largest voltage across the iref switch, V (pd and wake)
      - at most 1.98 (project rows)
      - extracted
      - 1.8
      - 1.62
      - 1.98
-     - CI 9eb0b74
+     - CI aa6e051
    * - output baseline from ready, largest distance from final, uV (wake)
      - at most 50
      - extracted
      - 0.110
-     - 0.519
-     - 0.105
-     - CI 9eb0b74
+     - 0.539
+     - 0.106
+     - CI aa6e051
    * -
      -
      - schematic
      - 0.088
-     - 0.298
-     - 0.109
-     - record 9eb0b74
+     - 0.311
+     - 0.115
+     - record aa6e051
    * - RF amplifier current from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
      - 1.2e-05
      - 6.9e-06
      - 1.4e-05
-     - CI 9eb0b74
+     - CI aa6e051
    * -
      -
      - schematic
      - 1.2e-05
      - 7.3e-06
-     - 1.4e-05
-     - record 9eb0b74
+     - 1.5e-05
+     - record aa6e051
    * - lna_out level from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
-     - 2.3e-05
+     - 2.2e-05
      - 1.2e-05
-     - 0.0040
-     - CI 9eb0b74
+     - 0.0084
+     - CI aa6e051
    * -
      -
      - schematic
-     - 2.6e-05
-     - 1.3e-05
-     - 0.0040
-     - record 9eb0b74
+     - 2.5e-05
+     - 1.4e-05
+     - 0.0084
+     - record aa6e051
    * - band-pass gain at 125 kHz, replica as the source of R1 (bandpass)
      - at least 6.5 (project row)
      - extracted
      - 8.93
      - 9.09
      - 8.56
-     - CI 9eb0b74
+     - CI aa6e051
    * -
      -
      - schematic
      - 8.92
      - 9.09
      - 8.55
-     - record 9eb0b74
+     - record aa6e051
    * - envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB (model)
      - within 1.5
      - model against extracted
-     - +0.165
-     - +0.308
-     - +0.081
-     - CI 9eb0b74
+     - +0.415
+     - +0.660
+     - +0.267
+     - CI aa6e051
 
 The supply current row binds at tt. Away from tt the RF amplifier's current follows the
 thermal voltage by design (5.3 uA at ss_cold and 7.2 uA at ff_hot against 6.2 uA at tt), so
 the listening current is 18.9 uA at ff_hot.
+
+The signal-to-noise row is the project's: the 125 kHz output at -55 dBm over the output noise
+of the same circuit from 117 to 133 kHz, at least 10.66 dB, 1 dB over the ratio at which the
+pattern record decoded (Pattern result at 4 kbps). It is met at tt and ss_cold and not at
+ff_hot (8.19 dB), where it stands in the project's pending list; the schematic reaches
+10.39 dB there, and the design notes (section Signal-to-noise at 85 C) give the budget and
+what was tried.
 
 In the same runs fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every
 listening bench. The wake-up times are given under Power-down and wake-up. The chain's output
@@ -520,20 +555,20 @@ the Design notes (sections Mismatch record and Convergence of the chain figure).
 .. figure:: pictures/output_55dbm.png
    :alt: output waveform at -55 dBm
 
-   Output at -55 dBm, tt, extracted (chain, datasheet 4a9c73d). The keying starts at 2 us and
+   Output at -55 dBm, tt, extracted (chain, datasheet aa6e051). The keying starts at 2 us and
    the amplitude is fitted from 4 to 14 us.
 
 .. figure:: pictures/s11.png
    :alt: S11 against frequency
 
    Input reflection from 700 to 1050 MHz at the three corners, each at the trim code that its
-   search picked (3, 1 and 5), extracted (s11, datasheet 4a9c73d).
+   search picked (3, 1 and 5), extracted (s11, datasheet aa6e051).
 
 .. figure:: pictures/noise_density.png
    :alt: output noise density
 
    Output noise density with rf_in terminated in 50 Ohm, tt, extracted (noise,
-   datasheet 4a9c73d). The band of the noise row is shaded.
+   datasheet aa6e051). The band of the noise row is shaded.
 
 Tank trim
 ---------
@@ -593,7 +628,7 @@ When en rises, the macro wakes in this order:
 
 Each time below is taken where a signal crosses half of vdd (the switched rail at 0.9 of
 vdd), from en's crossing unless the table names the clear's release. The times come from the
-wake bench, run with wur_det and wur_bbamp extracted (CI 9eb0b74).
+wake bench, run with wur_det and wur_bbamp extracted (CI aa6e051).
 
 .. list-table::
    :header-rows: 1
@@ -621,10 +656,10 @@ wake bench, run with wur_det and wur_bbamp extracted (CI 9eb0b74).
      - 1.47
    * - clock gate open, from the clear's release (ns)
      - wake
-     - 52.1
+     - 42.1
      - 60.1
-     - 36.1
-     - 36.1
+     - 36.3
+     - 36.3
      - 60.1
    * - fs_bias falls, from the clear's release (us)
      - wake
@@ -688,7 +723,7 @@ falling delays were not measured, and shorter low pulses were not simulated.
 .. figure:: pictures/wake.png
    :alt: wake-up waveform
 
-   Wake-up at tt with no RF input, extracted (wake, datasheet 4a9c73d), the first 100 us of
+   Wake-up at tt with no RF input, extracted (wake, datasheet aa6e051), the first 100 us of
    the 120 us run. en rises at 5 us. Each logic line is drawn from vss to vdd.
 
 Envelope model
@@ -725,9 +760,9 @@ The parameters are fitted at each corner from two transistor benches of the list
 k_conv and p_comp, and an AC bench driven at det_p gives f_det and the band-pass. The
 sign-off's bench ``model`` then runs the model and the transistor chain with the same
 keying at -55 dBm and prints the difference of their 125 kHz amplitudes. In the 2-core CI run
-of commit 9eb0b74 the model gave 234.4, 269.4 and 177.7 uVp at tt, ss_cold and ff_hot against
-the extracted chain's 230.0, 260.0 and 176.0 uVp (each at its searched trim code), which is
-+0.17, +0.31 and +0.08 dB.
+of commit aa6e051 the model gave 260.5, 307.2 and 193.9 uVp at tt, ss_cold and ff_hot against
+the extracted chain's 248.3, 284.8 and 188.0 uVp (each at its searched trim code), which is
++0.41, +0.66 and +0.27 dB.
 
 .. list-table::
    :header-rows: 1

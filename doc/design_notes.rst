@@ -495,6 +495,14 @@ and the row stands in signoff/pending; the
 1.6 dB beyond attempt 3 needs the wiring estimate on lna_out gone, so the RF amplifier drawn
 beside the detector.
 
+Schematic against extracted. The schematic record of commit aa6e051 (``signoff sim
+--schematic``, every block from its schematic) gives 243.2 uVp, 73.52 uVrms and 10.39 dB at
+ff_hot, 326.4 uVp and 13.60 dB at tt: the drawn detector costs 2.2 dB of signal-to-noise at
+ff_hot for the same noise. Its extraction puts about 4 fF from the detector gate to vss and
+0.9 fF from the gate to lna_out (the wiring between Cc, Rg and the follower's gate), besides
+the devices' own capacitance, and the gate's capacitance reaches lna_out through Cc. That
+wiring is the next place to look, together with attempt 3, when wur_det is redrawn.
+
 A corner that the locked set does not have. The tt process at 85 C and 1.8 V (a scratch copy
 of the noise deck) gives 78.0 uVrms, above the 75 uVrms limit, and 9.53 dB of carrier per volt
 of source at lna_out against 9.98 dB at ff_hot: the weakest signal-to-noise at 85 C is at the
@@ -777,13 +785,16 @@ runs on one core in the sign-off (commit 006b1c5). A 2-core run is estimated as 
 CPU-minutes of every run in CI plus the longest single run, and the estimate must stay at
 100 minutes or less, which leaves room for the build and the unit tests.
 
-The ledger below is the CI run of commit 9eb0b74: ``.ci/run`` in a clean clone with an empty
-HOME, restricted to two cores with ``taskset -c 0,1``, so that the sign-off ran with ``-j 2``,
-on an 8-core machine (Intel Xeon at 2.0 GHz) whose other six cores ran the mismatch,
-crossings and tolerance records at the same time. Each run's time is taken from its folder's
+The ledger below is the CI run of commit aa6e051 (the feedback resistor in segments, the
+chain's own noise analysis with the sparse solver, the noise bench at every corner):
+``.ci/run`` in a clean clone with an empty HOME and a bare environment, restricted to two cores
+with ``taskset -c 0,1``, so that the sign-off ran with ``-j 2``, on an 8-core machine (Intel
+Xeon at 2.0 GHz) whose other six cores ran the end of the mismatch record, the schematic record
+and the datasheet's runs for the first 50 minutes. Each run's time is taken from its folder's
 files (first written to last written), which on two jobs for two cores is its CPU time; the
-sum agrees with ``/usr/bin/time`` (171.9 CPU-minutes for the whole run, build, unit tests,
-drawn checks and fault runs included). A tt chain run took 6.63 minutes in it.
+sum, 150.0, agrees with ``/usr/bin/time`` (150.7 CPU-minutes for the whole run, build, unit
+tests, drawn checks and fault runs included). A tt chain run took 5.06 minutes in it, its
+noise analysis included.
 
 .. list-table::
    :header-rows: 1
@@ -793,73 +804,77 @@ drawn checks and fault runs included). A tt chain run took 6.63 minutes in it.
      - runs in CI
      - CPU-minutes per run
      - CPU-minutes in all
-   * - chain
+   * - chain (with its noise)
      - ellwakerx
      - 18 (15 mismatch samples, 3 nominal)
-     - 6.11
-     - 109.9
+     - 5.17
+     - 93.1
    * - chain58
      - ellwakerx
      - 1
-     - 5.29
-     - 5.3
+     - 5.12
+     - 5.1
    * - model (front end, band-pass, model, chain)
      - ellwakerx
      - 3
-     - 7.96
-     - 23.9
+     - 7.59
+     - 22.8
    * - wake
      - ellwakerx
      - 3
-     - 7.01
-     - 21.0
+     - 6.42
+     - 19.3
    * - detconv
      - wur_det
      - 3
-     - 2.17
-     - 6.5
+     - 1.65
+     - 5.0
    * - seqflow
      - ellwakerx
      - 1
-     - 2.49
-     - 2.5
+     - 2.57
+     - 2.6
    * - pd
      - ellwakerx
      - 3
-     - 0.41
+     - 0.39
      - 1.2
-   * - rfloop, s11, loop, bandpass, psrr, noise, seqbench
+   * - rfloop, noise, s11, loop, bandpass, psrr, seqbench
      - ellwakerx
-     - 16
+     - 19
      - 0.05
-     - 0.8
+     - 0.9
    * - bbloop
      - wur_bbamp
      - 3
-     - 0.09
-     - 0.3
+     - 0.07
+     - 0.2
    * - build, unit tests, drawn checks and fault runs
      -
      -
      -
-     - 0.5
+     - 0.7
    * - total (``/usr/bin/time``)
      -
      -
      -
-     - 171.9
+     - 150.7
 
-The 2-core estimate is 171.9 / 2 + 8.55 (the longest run, the model bench at ff_hot) = 94.5
-minutes, within the 100 minutes allowed. The run itself took 89.3 minutes on the two cores.
-The chain and chain58 runs make 115.2 of the 171.9 CPU-minutes and the model bench, which
-runs a chain of its own, 23.9, so on a machine where a chain run is slower the estimate grows
-nearly in proportion: with a tt chain run of about 7.0 minutes instead of 6.6 it would reach
-100 minutes.
+The 2-core estimate is 150.7 / 2 + 8.07 (the longest run, the model bench at tt) = 83.4
+minutes, within the 100 minutes allowed. The run itself took 78.1 minutes on the two cores.
+The previous ledger, the CI run of commit 9eb0b74 on two cores beside six cores of records
+(mismatch, crossings and tolerance at once), gave 171.9 CPU-minutes, a tt chain run of 6.63
+minutes and an estimate of 94.5 minutes: the same work runs about 15% slower per run when
+the other cores are all busy; the noise bench, whose analysis the chain now repeats, takes
+under 0.1 minute by its folders' times. The chain, chain58 and model runs, which all run the
+transistor chain, make 121.0 of the 150.7 CPU-minutes, so the estimate grows nearly in
+proportion to a chain run's time: it would reach 100 minutes with a tt chain run of about
+6.3 minutes, 24% slower than in this run.
 
 On all eight cores, a clean-clone CI run of commit aca0105 (the same circuits but for the RF
 amplifier's header at 6.1 uA) took 33.0 minutes and 198.5 CPU-minutes: eight simulations side
-by side run slower each than two. The landing's last run, a clean clone of commit f8a9066
-(circuits and decks of 9eb0b74) beside the shared documents, ``.ci/run`` with an empty HOME and
+by side run slower each than two. The last run of the RF pins' landing, a clean clone of
+commit f8a9066 (circuits and decks of 9eb0b74) beside the shared documents, ``.ci/run`` with an empty HOME and
 a bare environment under ``/usr/bin/time`` with no other work on the machine, gave SIGNOFF PASS
 on all three configurations in 23.6 minutes and 141.0 CPU-minutes on eight cores (598% of a
 core on average).
@@ -1275,9 +1290,11 @@ Mismatch record
 
 ``make mismatch`` runs the chain and the loop bench at ff_hot, the corner with the least
 output, with 30 fixed-seed mismatch samples each, on the merged extractions of the drawn
-cells (``mismatch/ellwakerx_mismatch.toml``). Each chain sample searches its own trim code,
-and every sample picked code 5. The record below was run on commit 9eb0b74 (the RF pins, the
-trim and the supply-rejection changes) on 6 of the 8 cores, beside a CI run on the other two.
+cells (``mismatch/ellwakerx_mismatch.toml``). Each chain sample searches its own trim code
+and runs the output noise of its own circuit before the transient, and every sample picked
+code 5. The record below was run on commit e8a2daf (the feedback resistor in four segments,
+the chain's own noise) on 6 of the 8 cores, beside the crossings' chain and noise runs and
+then a 2-core CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1290,24 +1307,40 @@ trim and the supply-rejection changes) on 6 of the 8 cores, beside a CI run on t
      - highest
      - limit
    * - chain output at -55 dBm (uVp)
-     - 176.0
-     - 167.7 (sample 26)
-     - 178.2
-     - 6.31
-     - 195.8
+     - 188.0
+     - 175.0 (sample 18)
+     - 189.1
+     - 7.93
+     - 206.1
      - at least 113
+   * - output noise of the same sample (uVrms)
+     - 73.25
+     - 72.03
+     - 73.06
+     - 0.60
+     - 74.34 (sample 7)
+     - at most 75 (project row, nominal)
+   * - signal-to-noise (dB)
+     - 8.19
+     - 7.61 (sample 18)
+     - 8.25
+     - 0.36
+     - 8.93
+     - at least 10.66 (project row, pending)
    * - band-pass loop phase margin (deg)
      - 77.3
-     - 77.0 (sample 3)
-     - 77.4
-     - 0.25
-     - 77.8
+     - 76.9 (sample 18)
+     - 77.3
+     - 0.28
+     - 77.9
      - at least 55
 
-The lowest sample is 3.4 dB above the limit. The first record (commit b3e237e, before the
-RF pins) gave 182.8 uVp nominal, 160.8 lowest, a standard deviation of 12.5 uVp and a loop
-margin of 60.0 degrees at its lowest. The output's spread halved with the new front end and
-band-pass. Which devices set it was not analysed in either record.
+The lowest sample is 3.8 dB above the sensitivity limit. The mismatch configuration includes
+the macro's rows, so ``make mismatch`` ends with make's error on the signal-to-noise row, which
+stands in signoff/pending; every other row held. The record of commit 9eb0b74 (before the
+feedback resistor's change) gave 176.0 uVp nominal, 167.7 lowest and a standard deviation of
+6.31 uVp; the first record (commit b3e237e, before the RF pins) 182.8, 160.8 and 12.5 uVp and a
+loop margin of 60.0 degrees at its lowest. Which devices set the spread was not analysed.
 
 Front-end conversion row
 ------------------------

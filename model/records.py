@@ -181,12 +181,9 @@ def read_noise(path):
     if len(values) != 1:
         raise RecordError(f"{path}: expected one vn_out_uvrms line, found {len(values)}")
     try:
-        noise = float(values[0])
-    except ValueError:
-        raise RecordError(f"{path}: vn_out_uvrms '{values[0]}' is not a number") from None
-    if not math.isfinite(noise) or noise <= 0:
-        raise RecordError(f"{path}: vn_out_uvrms {values[0]} is not positive")
-    return noise
+        return amplitude.positive_noise(values[0], path)
+    except amplitude.AmplitudeError as error:
+        raise RecordError(str(error)) from None
 
 
 def main(argv=None):

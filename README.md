@@ -67,69 +67,81 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 
 ## Results
 
-The extracted figures below come from the CI run of commit 9eb0b74 (2026-12-21): `.ci/run`
-in a clean clone with an empty HOME, restricted to two cores of the machine
-(`taskset -c 0,1`), which runs `signoff run` on `signoff/wur_bbamp.toml`,
-`signoff/wur_det.toml` and `signoff/ellwakerx.toml` one after another and ended in SIGNOFF
-PASS on all three. In them wur_det and wur_bbamp are simulated from their extracted layouts
-(Magic extractions with parallel units merged, by `layout/extract.py`; wur_bbamp's own
-configuration uses the sign-off's full extraction), and every other block from its schematic
-with estimated wire loads, with the board of `benches/board.inc` around the RF pins. The
-schematic figures beside them come from `signoff sim` with `--schematic` on the same commit
-(each bench at each corner, no mismatch samples). Corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The model row
-compares the envelope model, fitted in the same run, with the extracted transistor chain; the
-sequencer's rows come from its RTL in Icarus and from the routed block.
+The extracted figures below come from the CI run of commit aa6e051 (2026-12-22): `.ci/run`
+in a clean clone with an empty HOME and a bare environment, restricted to two cores of the
+machine (`taskset -c 0,1`), which runs `signoff run` on `signoff/wur_bbamp.toml`,
+`signoff/wur_det.toml` and `signoff/ellwakerx.toml` one after another. It ended in SIGNOFF
+PASS on the two drawn blocks and in SIGNOFF OPEN on the macro: every row was met but the
+project's signal-to-noise row at ff_hot, which stands in `signoff/pending`. In it wur_det and
+wur_bbamp are simulated from their extracted layouts (Magic extractions with parallel units
+merged, by `layout/extract.py`; wur_bbamp's own configuration uses the sign-off's full
+extraction), and every other block from its schematic with estimated wire loads, with the
+board of `benches/board.inc` around the RF pins. The schematic figures beside them come from
+`signoff sim` with `--schematic` on the same commit (each bench at each corner, no mismatch
+samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
+high) and ff_hot (1.98 V, 85 C, low). The model row compares the envelope model, fitted in the
+same run, with the extracted transistor chain; the sequencer's rows come from its RTL in
+Icarus and from the routed block.
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function: 125 kHz output at -55 dBm (uVp) | chain | at least 113 | extracted | 230.0 | 260.0 | 176.0 |
-| | | | schematic | 299.9 | 341.6 | 226.4 |
-| sensitivity: lowest of 5 mismatch samples (uVp) | chain | at least 113 | extracted | 227.1 | 256.4 | 173.8 |
-| output at -58 dBm, stretch (uVp) | chain58 | at least 113 | extracted | 115.3 |  |  |
-| | | | schematic | 150.4 |  |  |
-| S11 at 868 MHz at the searched trim code (dB) | s11 | at most -6 (-10 at tt, stretch; -10 at every corner, project row) | extracted | -29.5 | -15.3 | -15.4 |
-| | | | schematic | -29.7 | -15.4 | -15.4 |
-| trim code picked by the search | s11, chain and the other carrier decks | | extracted | 3 | 1 | 5 |
-| output noise, 117 to 133 kHz, from .noise (uVrms) | noise | at most 75 | extracted | 67.9 |  |  |
-| | | | schematic | 68.2 | 62.8 | 73.6 |
-| supply rejection, vdd to out, worst from 117 to 133 kHz (dB, project row) | psrr | at least 40 | extracted | 55.4 | 50.8 | 53.0 |
-| | | | schematic | 62.0 | 52.8 | 61.7 |
-| band-pass loop phase margin (deg) | loop | at least 55 | extracted | 77.6 | 78.3 | 77.3 |
-| | | | schematic | 79.7 | 79.6 | 80.0 |
-| band-pass loop phase margin, wur_bbamp alone (deg) | bbloop | at least 55 | extracted | 78.1 | 78.7 | 77.7 |
-| | | | schematic | 79.7 | 79.6 | 80.0 |
-| RF amplifier loop phase margin (deg) | rfloop | at least 45 | extracted | 87.1 | 86.7 | 87.3 |
-| | | | schematic | 87.2 | 86.9 | 87.4 |
-| front-end conversion, drop of det_p against vb (uV) | detconv | at least 21 | extracted | 41.0 | 45.8 | 32.6 |
-| | | | schematic | 53.3 | 59.8 | 41.8 |
-| enable to ready (us) | wake | at most 100 | extracted | 58.5 | 58.5 | 57.5 |
+| 125 kHz output at -55 dBm, uVp | chain | at least 113 | extracted | 248.3 | 284.8 | 188.0 |
+| | | | schematic | 326.4 | 378.4 | 243.2 |
+| lowest of 5 mismatch samples at -55 dBm, uVp | chain | at least 113 | extracted | 242.3 | 276.5 | 183.9 |
+| output noise of the same circuit, uVrms | chain | | extracted | 67.85 | 62.35 | 73.25 |
+| signal-to-noise at -55 dBm, output over its noise, dB | chain | at least 10.66 (project row, pending at ff_hot) | extracted | 11.27 | 13.19 | 8.19 |
+| | | | schematic | 13.60 | 15.61 | 10.39 |
+| lowest of 5 mismatch samples, signal-to-noise, dB | chain | (the row judges the nominal runs) | extracted | 11.06 | 12.94 | 8.00 |
+| output at -58 dBm, uVp, stretch | chain58 | at least 113 | extracted | 124.5 | | |
+| | | | schematic | 163.7 | 189.7 | 121.9 |
+| S11 at 868 MHz at the searched trim code, dB | s11 | at most -6; -10 at tt (stretch); -10 at every corner (project row) | extracted | -30.3 | -15.4 | -15.7 |
+| | | | schematic | -30.5 | -15.5 | -15.7 |
+| trim code picked by the search | s11 and every carrier deck | | extracted | 3 | 1 | 5 |
+| carrier at the tank pin per volt of source, dB | s11 | | extracted | 9.92 | 9.94 | 9.72 |
+| carrier at lna_out per volt of source, dB | s11 | | extracted | 10.80 | 10.70 | 10.33 |
+| | | | schematic | 11.78 | 11.72 | 11.23 |
+| output noise from 117 to 133 kHz, uVrms | noise | at most 75 (tt); at every corner (project row) | extracted | 67.9 | 62.4 | 73.2 |
+| | | | schematic | 68.2 | 62.7 | 73.5 |
+| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr | at least 40 (project row) | extracted | 55.6 | 49.7 | 53.2 |
+| | | | schematic | 61.5 | 51.4 | 61.2 |
+| band-pass loop phase margin, deg | loop | at least 55 | extracted | 77.7 | 78.3 | 77.3 |
+| | | | schematic | 79.7 | 79.7 | 80.0 |
+| band-pass loop phase margin of wur_bbamp alone, deg | bbloop | at least 55 | extracted | 78.1 | 78.8 | 77.8 |
+| | | | schematic | 79.7 | 79.7 | 80.0 |
+| RF amplifier loop phase margin, deg | rfloop | at least 45 | extracted | 84.7 | 84.1 | 85.1 |
+| | | | schematic | 84.9 | 84.2 | 85.3 |
+| front-end conversion, drop of det_p against vb at -55 dBm CW, uV | detconv | at least 21 (project row) | extracted | 45.0 | 51.2 | 35.3 |
+| | | | schematic | 58.7 | 67.1 | 45.4 |
+| enable to ready, us | wake | at most 100 | extracted | 58.5 | 58.5 | 57.5 |
 | | | | schematic | 58.5 | 58.5 | 57.5 |
-| output baseline from ready, largest distance from final (uV) | wake | at most 50 | extracted | 0.110 | 0.519 | 0.105 |
-| | | | schematic | 0.088 | 0.298 | 0.109 |
-| RF amplifier current from ready, largest distance from final (%) | wake | at most 5 | extracted | 1.2e-05 | 6.9e-06 | 1.4e-05 |
-| | | | schematic | 1.2e-05 | 7.3e-06 | 1.4e-05 |
-| lna_out level from ready, largest distance from final (%) | wake | at most 5 | extracted | 2.3e-05 | 1.2e-05 | 0.0040 |
-| | | | schematic | 2.6e-05 | 1.3e-05 | 0.0040 |
-| supply current when listening, bench reference excluded (uA) | wake | at most 18 at tt | extracted | 17.6 | 16.4 | 18.9 |
+| supply current when listening, bench reference excluded, uA | wake | at most 18 (tt) | extracted | 17.6 | 16.4 | 18.9 |
 | | | | schematic | 17.7 | 16.6 | 19.0 |
-| supply current in power-down, clock running (nA) | pd | at most 100 at ff_hot | extracted | 0.73 | 0.40 | 42.1 |
-| | | | schematic | 0.68 | 0.38 | 42.1 |
-| largest voltage across the iref switch, power-down and wake-up (V, project rows) | pd, wake | at most 1.98 | extracted | 1.8 | 1.62 | 1.98 |
-| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm (dB) | model | within 1.5 | model against extracted | +0.165 | +0.308 | +0.081 |
-| band-pass gain at 125 kHz, replica as the source of R1 (project row) | bandpass | at least 6.5 | extracted | 8.93 | 9.09 | 8.56 |
-| sequencer testbench failures | seqbench | 0 | RTL, Icarus | 0 |  |  |
-| unknown outputs after reset | seqbench | 0 | RTL, Icarus | 0 |  |  |
-| worst setup slack after routing, slow Liberty, 5% derate (ns) | seqflow | at least 0 | routed block | 19.43 |  |  |
-| worst hold slack after routing, fast Liberty, 5% derate (ns) | seqflow | at least 0 | routed block | 0.217 |  |  |
-| routing DRC violations and unrouted nets | seqflow | 0 | routed block | 0 |  |  |
+| supply current in power-down, clock running, nA | pd | at most 100 (ff_hot) | extracted | 0.73 | 0.40 | 42.05 |
+| | | | schematic | 0.68 | 0.38 | 42.10 |
+| largest voltage across the iref switch, V | pd and wake | at most 1.98 (project rows) | extracted | 1.8 | 1.62 | 1.98 |
+| output baseline from ready, largest distance from final, uV | wake | at most 50 | extracted | 0.110 | 0.539 | 0.106 |
+| | | | schematic | 0.088 | 0.311 | 0.115 |
+| RF amplifier current from ready, largest distance from final, % | wake | at most 5 | extracted | 1.2e-05 | 6.9e-06 | 1.4e-05 |
+| | | | schematic | 1.2e-05 | 7.3e-06 | 1.5e-05 |
+| lna_out level from ready, largest distance from final, % | wake | at most 5 | extracted | 2.2e-05 | 1.2e-05 | 0.0084 |
+| | | | schematic | 2.5e-05 | 1.4e-05 | 0.0084 |
+| band-pass gain at 125 kHz, replica as the source of R1 | bandpass | at least 6.5 (project row) | extracted | 8.93 | 9.09 | 8.56 |
+| | | | schematic | 8.92 | 9.09 | 8.55 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model | within 1.5 | model against extracted | +0.415 | +0.660 | +0.267 |
+| sequencer testbench failures | seqbench | 0 | RTL, Icarus | 0 | | |
+| unknown outputs after reset | seqbench | 0 | RTL, Icarus | 0 | | |
+| worst setup slack after routing, slow Liberty, 5% derate, ns | seqflow | at least 0 | routed block | 19.43 | | |
+| worst hold slack after routing, fast Liberty, 5% derate, ns | seqflow | at least 0 | routed block | 0.217 | | |
+| routing DRC violations and unrouted nets | seqflow | 0 | routed block | 0 | | |
 
 The supply current is bound at tt only; at ff_hot the RF amplifier's header raises its
 current with temperature by design (the design notes' section RF pins and tank trim). The
-project's other rows were all met in the same run: the switched rail is at 0.999 of vdd or
-more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us or
-more from the clear's release (at least 30), the clock gate's enable follows the clear's
-release by 52.1, 60.1 and 36.1 ns at tt, ss_cold and ff_hot (at least 20), fs_bias and fs_bb
+signal-to-noise row is the project's, set 1 dB over the ratio at which the pattern record
+decoded; it is met at tt and ss_cold and not at ff_hot (design notes, Signal-to-noise at 85 C).
+The project's other rows were all met in the same run: the switched rail is at 0.999 of vdd
+or more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us
+or more from the clear's release (at least 30), the clock gate's enable follows the clear's
+release by 42.1, 60.1 and 36.3 ns at tt, ss_cold and ff_hot (at least 20), fs_bias and fs_bb
 stay below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly
 resistor makes noise in the noise bench. The four planted faults are caught: a shared n-well
 under the follower row in wur_det's layout script by LVS, a series capacitor in the match
@@ -137,15 +149,18 @@ drawn a tenth of its width by the S11 row, R2 of the band-pass a decade short in
 layout by the band-pass gain row, and fs_bb released with fs_bias in the RTL by the
 sequencer's testbench.
 
-The 30-sample mismatch record at ff_hot (lowest sample 167.7 uVp), the convergence check at
-every corner, the CPU ledger and the budget of the RF pins are in `doc/design_notes.rst`; the
-crossings and the inductor and pad tolerance record are in `doc/crossings.rst`. Every row is
-met at the crossings and over the tolerances.
+The 30-sample mismatch record at ff_hot (lowest sample 175.0 uVp, signal-to-noise 7.61 to
+8.93 dB), the convergence check at every corner, the CPU ledger, the budget of the RF pins and
+the signal-to-noise budget are in `doc/design_notes.rst`; the crossings and the inductor and
+pad tolerance record are in `doc/crossings.rst`. At the crossings the noise at ff_rc_high
+(83.45 uVrms) and the signal-to-noise at ff_rc_high and ff_hot_lowv miss, listed in
+`signoff/pending`; every other row checked there was met. `make pattern` decodes the 4 kbps
+wake-up pattern at -55 dBm at every corner (doc/datasheet.rst, Pattern result at 4 kbps).
 
-The CI run above took 89 minutes on two cores and 172 CPU-minutes (`/usr/bin/time`), with six
-simulations of the records running on the machine's other cores. One tt chain run took
-6.6 minutes in it. The ledger's 2-core estimate, half the CPU-minutes plus the longest run (a
-model bench, 8.6 minutes), is 94.5 minutes.
+The CI run above took 78.1 minutes on two cores and 150.7 CPU-minutes (`/usr/bin/time`), with
+the records running on the machine's other cores for part of it. One tt chain run took
+5.1 minutes in it. The ledger's 2-core estimate, half the CPU-minutes plus the longest run (a
+model bench, 8.1 minutes), is 83.4 minutes.
 
 ## Set-up
 
@@ -197,7 +212,7 @@ outside CI, each written up in `doc/` with the run that made it:
 | `model/` | the Verilog-A envelope model, its fit, its command bench and the transfer and pattern records |
 | `synth/` | Yosys scripts and the scripts that turn their output into SPICE and XSPICE netlists |
 | `benches/` | ngspice decks, one a bench, with the board around the RF pins (`board.inc`) and the trim search (`trim.inc`) that they include |
-| `analysis/` | amplitude fit, settling fit, noise listing, convergence check and the datasheet's plots |
+| `analysis/` | amplitude fit (and the signal-to-noise ratio), settling fit, noise listing, noise budget by source, convergence check and the datasheet's plots |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (the macro, and each drawn block), the specification's limits and the pending list |
 | `crossings/`, `mismatch/`, `tolerance/` | configurations of the records outside CI, which include the macro's |
