@@ -877,7 +877,11 @@ by side run slower each than two. The last run of the RF pins' landing, a clean 
 commit f8a9066 (circuits and decks of 9eb0b74) beside the shared documents, ``.ci/run`` with an empty HOME and
 a bare environment under ``/usr/bin/time`` with no other work on the machine, gave SIGNOFF PASS
 on all three configurations in 23.6 minutes and 141.0 CPU-minutes on eight cores (598% of a
-core on average).
+core on average). The signal-to-noise landing's last run, a clean clone of commit 1fa971a
+(circuits and decks of aa6e051; the chain's post and the pattern record share one check of the
+noise figure) run the same way on all eight cores with no other work, gave SIGNOFF PASS on
+wur_bbamp and wur_det and SIGNOFF OPEN on the macro, whose one failing row is the pending
+signal-to-noise row, in 27.7 minutes and 164.4 CPU-minutes.
 
 The first timings of the changes below were taken bench by bench, alone at tt with
 ``signoff sim CONFIG BENCH --corner tt --samples 0`` under ``/usr/bin/time`` (user plus system
