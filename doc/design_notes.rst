@@ -428,7 +428,8 @@ and wur_bbamp extracted (decks not kept):
 - Current: 1.1 uA more in the amplifier at ff_hot gave 1.0 dB of carrier; the supply row at tt
   has 0.4 uA to spare.
 - Widths: the PMOS from 8 to 20 um and the NMOS from 3 to 6 um moved the carrier by 0.2 dB at
-  most. With the drain junctions counted the wider pair lost 0.16 dB at tt in the chain.
+  most. With the drain junctions counted the wider pair lost 0.16 dB at tt in the chain (both
+trials with rh in xhigh_po, attempt 1 below).
 - The tank pin's ESD junction: taking it out moved the carrier by less than 0.01 dB once the
   trim had re-centred. It is not a lever.
 
@@ -482,7 +483,9 @@ of 10 um, edited into the extracted netlist of wur_det, gave 210.7 uVp and 74.03
 ff_hot (2.85, 9.09 dB) and 285.0 uVp and 68.98 uVrms at tt: the carrier gains more than the
 follower's flicker noise and its weaker square law cost. It needs wur_det redrawn, extracted
 and signed off, and its noise at ff_hot sits 1 uVrms under the limit. Cc at 14 um (0.2 dB at
-the gate) and Rg at 30 um (0.21 dB at the gate, 0.15 dB more noise) were measured the same way.
+the gate) and Rg at 30 um (0.21 dB at the gate, 0.15 dB more noise) were measured the same way,
+on a front end that still had rh and Rf in xhigh_po from attempt 1, so they are estimates for
+the landed circuit.
 
 Pattern record. ``make pattern`` on commit e8a2daf (the model refitted on that commit, each
 corner's own noise density) decodes at -55 dBm at every corner. The weakest powers that decode
