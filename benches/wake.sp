@@ -33,7 +33,7 @@ cload out 0 10p
 .ic v(xdut.vdd_seq)=0
 
 .save v(vdd) v(out) v(ready) v(en) i(vdd) v(xdut.rail_good) v(xdut.vdd_seq) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb)
-.save v(xdut.xcore.xaon.gate_en)
+.save v(xdut.clk_seq)
 .save v(xdut.xcore.nb) v(xdut.xcore.pb) v(xdut.xcore.vb) v(xdut.xcore.lna_out) v(xdut.xcore.det_p) v(xdut.xcore.det_n)
 .save v(iref)
 .save v(xdut.xseq.count_0) v(xdut.xseq.count_1) v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
@@ -57,7 +57,6 @@ meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_clear when v(xdut.rail_good)=$&half rise=1
 meas tran t_fs when v(xdut.xcore.fs_bias)=$&half fall=1
 meas tran t_fsbb when v(xdut.xcore.fs_bb)=$&half fall=1
-meas tran t_gate when v(xdut.xcore.xaon.gate_en)=$&half rise=1
 
 if t_en > 0 & t_ready > t_en
   let t_ready_us = (t_ready - t_en) * 1e6
@@ -85,12 +84,16 @@ else
   echo "wake: rail_good never rose after en"
 end
 
-* clock gate's enable after the clear's release, so that no clock edge meets the release
+* the gated clock's first rising edge after the clear's release, so that no clock edge meets
+* the release
+if t_clear > t_en & t_en > 0
+  meas tran t_gate when v(xdut.clk_seq)=$&half rise=1 td=$&t_clear
+end
 if t_gate > t_clear & t_clear > t_en & t_en > 0
   let clock_gate_lag_ns = (t_gate - t_clear) * 1e9
   echo "clock_gate_lag_ns = $&clock_gate_lag_ns"
 else
-  echo "wake: the clock gate's enable never rose after the clear released"
+  echo "wake: the gated clock never rose after the clear released"
 end
 
 * fast-settle phase from the clear's release to fs_bias falling

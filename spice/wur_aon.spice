@@ -37,11 +37,8 @@ xact_nr active_foot rail_good vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 xact_n active active_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xact_p active active_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four gates and the clock gate's delay
 
-* clock gate enable, active delayed by 36 ns at ff_hot to 60 ns at ss_cold
-* the sequencer's clear releases with active, so an undelayed gate opening while clk is high
-* hands every flip-flop a rising edge at the release of its set or reset (a recovery violation;
-* fs_bias and fs_bb fell at ff, 1.62 v, 85 c). delayed, the first edge comes that long after
-* the release, and a short first pulse meets flip-flops whose d equals q
+* clock gate enable, active delayed by 36 ns at ff_hot to 60 ns at ss_cold, so the enable
+* never rises with the sequencer's clear, which releases with active
 xgdel_r active gate_rc vss sky130_fd_pr__res_high_po_0p35 l=100 $ 112 kohm
 xgdel_c gate_rc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf
 xgtrig_p1 gtrig_p gate_rc vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ schmitt as for rail_good: a clean edge from the slow ramp
@@ -50,15 +47,33 @@ xgtrig_pf gtrig_p gate_en_n vss vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad
 xgtrig_n1 gtrig_n gate_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgtrig_n2 gate_en_n gate_rc gtrig_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgtrig_nf gtrig_n gate_en_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgen_n gate_en gate_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two gates
-xgen_p gate_en gate_en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* clock gate latch: gate_on sets only while clk is low, so the gated clock starts with a whole
+* rising edge of clk, never with the schmitt's edge while clk is high
+* set = nor(gate_en_n, clk, gate_on): a pulse that gate_on ends, so clk moves only a cut stack
+* while listening and in power-down and draws no crossover current at its 10 ns edges
+xgset_po gset_o gate_on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgset_pe gset_p gate_en_n gset_o vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgset_pc gate_set clk gset_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgset_ne gate_set gate_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds set low in power-down
+xgset_nc gate_set clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgset_no gate_set gate_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds set low while listening
+* nor latch: gate_en_n clears it at once, gate_set sets it; both nors are still in power-down
+xgon_pr gon_p gate_en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgon_pq gate_on gate_on_n gon_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgon_nr gate_on gate_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgon_nq gate_on gate_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgonb_ps gonb_p gate_set vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgonb_pq gate_on_n gate_on gonb_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgonb_ns gate_on_n gate_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgonb_nq gate_on_n gate_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clock gate
-* gate_en sits next to the output, so the stack node stays still while clk runs in power-down.
+* gate_on sits next to the output, so the stack node stays still while clk runs in power-down.
 * long clk devices cut the crossover current of the 10 ns clock edges
 xgate_pc clk_n clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgate_pa clk_n gate_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgate_na clk_n gate_en gate_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_pa clk_n gate_on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_na clk_n gate_on gate_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_nc gate_foot clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclk_n clk_seq clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten flip-flop clock pins
 xclk_p clk_seq clk_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
