@@ -131,6 +131,53 @@ ff_rc_high, with fast devices at 85 C and the capacitors high, gives the least o
 high corner while the RF amplifier's gain is at its lowest, and S11 its least margin. The
 search picks code 1 there.
 
+Wake-up with the latched clock gate, commit f086bbc
+---------------------------------------------------
+
+The wake bench alone was run at the three crossings on commit f086bbc, after the clock gate
+gained its latch, with ``signoff sim crossings/ellwakerx_crossings.toml wake --corner
+ff_hot_lowv,ss_rc_low,ff_rc_high --samples 0``, wur_det and wur_bbamp extracted. Every row
+of the macro's wake checks held at all three; the listening current row binds at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_lowv
+     - ss_rc_low
+     - ff_rc_high
+   * - enable to ready, us
+     - at most 100
+     - 58.49
+     - 58.49
+     - 58.49
+   * - fs_bias held from the clear, us
+     - at least 30
+     - 31.75
+     - 31.59
+     - 31.27
+   * - gated clock's first edge from the clear, ns
+     - at least 20
+     - 748.1
+     - 589.4
+     - 272.0
+   * - output baseline from ready, uV
+     - at most 50
+     - 0.087
+     - 0.047
+     - 0.375
+   * - listening supply current, uA
+     - at most 18 at tt
+     - 18.77
+     - 18.20
+     - 16.95
+   * - switched rail at the clear, fraction of vdd
+     - at least 0.95
+     - 0.9988
+     - 1.0000
+     - 0.9995
+
 Chain and noise at the crossings, commit e8a2daf
 ------------------------------------------------
 
@@ -196,10 +243,11 @@ high, so the clock gate opened and gave the flip-flops a rising edge at the same
 their asynchronous set and reset released, a recovery violation in silicon as well. The
 clock gate's enable now lags the clear's release through an RC and a Schmitt inverter in
 wur_aon (36 ns at ff_hot, 60 ns at ss_cold in the CI run of commit 9eb0b74). At ff_hot_lowv
-the delayed enable rises while clk is high, so the gate makes an edge between the bench's
-clock-edge points, and whether the synchroniser's first flip-flop takes that edge has
-differed from run to run; the sequence runs whole either way, one cycle apart. A latch in the
-clock gate would make every first edge a clock edge; it is not built. The case is kept as the
+the delayed enable rose while clk was high, so the gate made an edge between the bench's
+clock-edge points, and whether the synchroniser's first flip-flop took that edge differed
+from run to run; the sequence ran whole either way, one cycle apart. The CI run of commit
+46e3479 then lost fs_bias at such an edge at ff_hot, and a latch in the clock gate now makes
+every first edge a clock edge (commit f086bbc, section below). The case is kept as the
 row ``wake_fast_settle_held`` of the macro's configuration, which the crossings configuration
 includes. In that first run S11 kept only 0.7 dB of margin at the two passive crossings,
 which the tank trim has since removed as a concern.

@@ -621,8 +621,9 @@ When en rises, the macro wakes in this order:
    Schmitt inverter. en AND rail_good releases the sequencer's clear and the isolation
    together. The sequencer leaves its clear with fs_bias and fs_bb high and ready low, the
    levels that the isolation held.
-3. The clock gate opens behind a second RC delay, so no clock edge meets the release of the
-   flip-flops' set and reset.
+3. The clock gate's enable rises behind a second RC delay, and a latch opens the gate at the
+   clock's next low phase, so the gated clock starts with a whole rising edge of clk and no
+   clock edge meets the release of the flip-flops' set and reset.
 4. After two cycles of its reset synchroniser the sequencer counts 30 clock cycles and
    lowers fs_bias, 6 more and lowers fs_bb, and 20 more and raises ready.
 
@@ -654,7 +655,7 @@ wake bench, run with wur_det and wur_bbamp extracted (CI aa6e051).
      - 0.71
      - 0.71
      - 1.47
-   * - clock gate open, from the clear's release (ns)
+   * - gated clock's first edge, from the clear's release (ns)
      - wake
      - 42.1
      - 60.1
@@ -691,8 +692,8 @@ wake bench, run with wur_det and wur_bbamp extracted (CI aa6e051).
      - 58.49
 
 The specification's limit is 100 us from en to ready. The project's own rows hold fs_bias
-for at least 30 us from the clear's release and the clock gate's enable at least 20 ns after
-it. The sequence counts whole clock cycles from the first clock edge after the gate
+for at least 30 us from the clear's release and the gated clock's first edge at least 20 ns
+after it. The sequence counts whole clock cycles from the first clock edge after the gate
 opens, so the time to ready moves by one cycle with the clear's place in the clock period
 (57.5 us at ff_hot against 58.5 us at tt and ss_cold in this bench).
 

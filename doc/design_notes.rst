@@ -562,6 +562,31 @@ Sequencer and always-on control
   in the CI run of commit 15fbbe9, and 48.9, 60.1 and 38.9 ns in the datasheet's wake runs of
   commit 4bf5bbc, while every other wake figure agrees to its last digit. The cause was not
   analysed. Every figure is well above the row's 20 ns.
+- The CI run of commit 46e3479 failed the row ``wake_fast_settle_held`` at ff_hot with
+  0.036 us: fs_bias fell 36 ns after the clear's release, at the gated clock's first edge.
+  The delayed enable had risen while clk was high, so the NAND opened at once and the gated
+  clock started with the Schmitt's own edge, which ngspice crossed in one step of about 1 ns
+  with trapezoidal ringing (clk_seq 0, 1.83, 2.07, 1.92 V in an 8 us deck of the same
+  circuits), and the flip-flops took it as a clock edge at the release of their set and
+  reset. The same deck on the working machine held fs_bias, and where the release fell moved
+  by about 10 ns with the step size, which is also the spread of the lag in the note above.
+  Cause: a clock gate that can open while the clock is high starts the clock with an edge
+  that belongs to neither the clock nor the clear. Fix (commit f086bbc): a NOR latch after
+  the Schmitt drives the NAND. gate_en_n clears it at once; NOR(gate_en_n, clk, gate_on)
+  sets it, so it opens only while clk is low and the gated clock's first edge is always a
+  whole rising edge of clk, at least half a period after the enable. gate_on cuts the set
+  NOR's PMOS stack while listening and gate_en_n cuts it in power-down, so clk's 10 ns edges
+  draw no crossover current there: a two-input set NOR without gate_on drew 19.01 uA
+  listening at ff_hot, the three-input one 18.92 uA (schematic wake runs on the working
+  tree, not kept). The wake bench now times the gated clock's first rising edge from the
+  release (row ``wake_clock_gate_lag``, still at least 20 ns). ``signoff sim`` of the wake
+  bench on commit f086bbc, wur_det and wur_bbamp extracted, one run per corner: the first
+  edge 491, 1013 and 776 ns after the release at tt, ss_cold and ff_hot, fs_bias held 31.49,
+  32.01 and 31.78 us, ready 58.49, 59.49 and 58.49 us after en, listening current 17.59,
+  16.44 and 18.92 uA; the pd bench at ff_hot gave 42.07 nA (42.05 nA before). ready now rises
+  on the same count at ff_hot as at tt, where the ungated first edge had made it one cycle
+  early; at ss_cold the clear releases in the clock's high phase, so the first edge is the
+  next period's and ready is one cycle later.
 - Yosys scripts do not expand environment variables, so the build links the kit's Liberty
   into ``build/seq``.
 
@@ -1582,8 +1607,8 @@ Sequencer verification and flow
 -------------------------------
 
 ``rtl/tb/wur_seq_tb.sv`` drives the sequencer as wur_aon does: rail_good 1 us after en, the
-clock gated by en AND rail_good delayed by 40 ns, and the gate opening both while clk is high
-and while it is low. Counted in gated clock edges from the clear's release, fs_bias falls at
+clock gated by en AND rail_good delayed by 40 ns, its enable rising both while clk is high
+and while it is low, and a latch that opens the gate only while clk is low, as wur_aon's does. Counted in gated clock edges from the clear's release, fs_bias falls at
 edge 32 (30 cycles and the synchroniser's two), fs_bb 6 edges later and ready 20 edges after
 that. The bench makes 241 checks: each phase's length, every output changing once, ready low
 whenever en is low, outputs at 1, 1, 0 while the clear is held, en falling in every phase and
@@ -1599,13 +1624,15 @@ counts unknown outputs after the clear acts, before its release, one cycle after
 both (command bench ``seqbench``). In the CI run of commit 392122d they made 241 checks with
 no failure and saw no unknown output and no differing copy. The logic fault drops the else
 before the fs_bb branch, so fs_bb falls with fs_bias; in the same run's fault check the bench
-reported 20 failures.
+reported 20 failures. With the latched gate (commit f086bbc) both benches, run by
+``python3 benches/seqbench.py`` on the working tree, gave no failure and no unknown output, and
+the fault patch applied to a copy gave 20 failures.
 
 ``flow/seqflow.py`` runs the stock OpenROAD flow on sky130hd from an empty folder under
 ``build/seqflow`` up to the final report, with the slow (ss, -40 C, 1.60 V) and fast (ff,
 100 C, 1.95 V) Liberty, a 1000 ns clock, a 5% derate and a hold margin of 0.1 ns. en and
-rail_good reach only the set and reset pins. Because the clock gate opens at least 20 ns
-after the clear's release (row ``wake_clock_gate_lag``), the SDC places them 20 ns from the
+rail_good reach only the set and reset pins. Because the gated clock's first edge comes at
+least 20 ns after the clear's release (row ``wake_clock_gate_lag``), the SDC places them 20 ns from the
 clock edges on either side, so the flow times recovery and removal at every flip-flop. The
 worst setup-type slack is therefore that recovery check, 19.43 ns at the slow corner. The
 worst hold slack is 0.217 ns at the fast corner, and routing leaves no DRC violation,
