@@ -236,6 +236,13 @@ the trim code before its own run. A figure is given at the corners where its ben
    * - datasheet aa6e051
      - the ``signoff sim`` runs of ``make datasheet`` on commit aa6e051, wur_det and wur_bbamp
        extracted
+   * - CI f8e1003
+     - ``.ci/run`` in a clean clone of commit f8e1003 (the clock gate's latch, a change to
+       wur_aon alone) on two cores, the sign-off of the macro and of each drawn block; the
+       rows of the wake and pd benches are given from it
+   * - record f8e1003
+     - ``signoff sim --schematic`` on commit f8e1003, each bench at each corner, no mismatch
+       samples
 
 .. list-table::
    :header-rows: 1
@@ -443,77 +450,77 @@ the trim code before its own run. A figure is given at the corners where its ben
      - 17.6
      - 16.4
      - 18.9
-     - CI aa6e051
+     - CI f8e1003
    * -
      -
      - schematic
      - 17.7
      - 16.6
      - 19.0
-     - record aa6e051
+     - record f8e1003
    * - supply current in power-down, clock running, nA (pd)
      - at most 100 (ff_hot)
      - extracted
      - 0.73
      - 0.40
-     - 42.05
-     - CI aa6e051
+     - 42.07
+     - CI f8e1003
    * -
      -
      - schematic
-     - 0.68
-     - 0.38
-     - 42.10
-     - record aa6e051
+     - 0.70
+     - 0.37
+     - 42.12
+     - record f8e1003
    * - largest voltage across the iref switch, V (pd and wake)
      - at most 1.98 (project rows)
      - extracted
      - 1.8
      - 1.62
      - 1.98
-     - CI aa6e051
+     - CI f8e1003
    * - output baseline from ready, largest distance from final, uV (wake)
      - at most 50
      - extracted
      - 0.110
-     - 0.539
-     - 0.106
-     - CI aa6e051
+     - 0.444
+     - 0.105
+     - CI f8e1003
    * -
      -
      - schematic
      - 0.088
-     - 0.311
-     - 0.115
-     - record aa6e051
+     - 0.241
+     - 0.114
+     - record f8e1003
    * - RF amplifier current from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
      - 1.2e-05
      - 6.9e-06
-     - 1.4e-05
-     - CI aa6e051
+     - 1.5e-05
+     - CI f8e1003
    * -
      -
      - schematic
      - 1.2e-05
      - 7.3e-06
      - 1.5e-05
-     - record aa6e051
+     - record f8e1003
    * - lna_out level from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
      - 2.2e-05
      - 1.2e-05
-     - 0.0084
-     - CI aa6e051
+     - 0.0082
+     - CI f8e1003
    * -
      -
      - schematic
      - 2.5e-05
      - 1.4e-05
-     - 0.0084
-     - record aa6e051
+     - 0.0082
+     - record f8e1003
    * - band-pass gain at 125 kHz, replica as the source of R1 (bandpass)
      - at least 6.5 (project row)
      - extracted
@@ -629,7 +636,7 @@ When en rises, the macro wakes in this order:
 
 Each time below is taken where a signal crosses half of vdd (the switched rail at 0.9 of
 vdd), from en's crossing unless the table names the clear's release. The times come from the
-wake bench, run with wur_det and wur_bbamp extracted (CI aa6e051).
+wake bench, run with wur_det and wur_bbamp extracted (CI f8e1003).
 
 .. list-table::
    :header-rows: 1
@@ -657,45 +664,45 @@ wake bench, run with wur_det and wur_bbamp extracted (CI aa6e051).
      - 1.47
    * - gated clock's first edge, from the clear's release (ns)
      - wake
-     - 42.1
-     - 60.1
-     - 36.3
-     - 36.3
-     - 60.1
+     - 491.4
+     - 1013.0
+     - 775.7
+     - 491.4
+     - 1013.0
    * - fs_bias falls, from the clear's release (us)
      - wake
      - 31.49
-     - 31.01
-     - 30.78
-     - 30.78
+     - 32.01
+     - 31.78
      - 31.49
+     - 32.01
    * - fs_bias falls, from en (us)
      - wake
      - 32.49
+     - 33.49
      - 32.49
-     - 31.49
-     - 31.49
      - 32.49
+     - 33.49
    * - fs_bb falls, from en (us)
      - wake
      - 38.49
+     - 39.49
      - 38.49
-     - 37.49
-     - 37.49
      - 38.49
+     - 39.49
    * - ready rises, from en (us)
      - wake
      - 58.49
+     - 59.49
      - 58.49
-     - 57.49
-     - 57.49
      - 58.49
+     - 59.49
 
 The specification's limit is 100 us from en to ready. The project's own rows hold fs_bias
 for at least 30 us from the clear's release and the gated clock's first edge at least 20 ns
 after it. The sequence counts whole clock cycles from the first clock edge after the gate
 opens, so the time to ready moves by one cycle with the clear's place in the clock period
-(57.5 us at ff_hot against 58.5 us at tt and ss_cold in this bench).
+(59.5 us at ss_cold against 58.5 us at tt and ff_hot in this run).
 
 What en low does depends on the phase that it meets:
 

@@ -813,16 +813,15 @@ runs on one core in the sign-off (commit 006b1c5). A 2-core run is estimated as 
 CPU-minutes of every run in CI plus the longest single run, and the estimate must stay at
 100 minutes or less, which leaves room for the build and the unit tests.
 
-The ledger below is the CI run of commit aa6e051 (the feedback resistor in segments, the
-chain's own noise analysis with the sparse solver, the noise bench at every corner):
-``.ci/run`` in a clean clone with an empty HOME and a bare environment, restricted to two cores
-with ``taskset -c 0,1``, so that the sign-off ran with ``-j 2``, on an 8-core machine (Intel
-Xeon at 2.0 GHz) whose other six cores ran the end of the mismatch record, the schematic record
-and the datasheet's runs for the first 50 minutes. Each run's time is taken from its folder's
-files (first written to last written), which on two jobs for two cores is its CPU time; the
-sum, 150.0, agrees with ``/usr/bin/time`` (150.7 CPU-minutes for the whole run, build, unit
-tests, drawn checks and fault runs included). A tt chain run took 5.06 minutes in it, its
-noise analysis included.
+The ledger below is the CI run of commit f8e1003 (the clock gate's latch, a change to
+wur_aon alone): ``.ci/run`` in a clean clone with an empty HOME and a bare environment,
+restricted to two cores with ``taskset -c 0,1``, so that the sign-off ran with ``-j 2``, on an
+8-core machine (AMD EPYC) with no other work on it. It gave SIGNOFF PASS on wur_bbamp and
+wur_det and SIGNOFF OPEN on the macro, whose one failing row is the pending signal-to-noise
+row, in 44.6 minutes. Each run's time is taken from its folder's files (first written to last
+written), which on two jobs for two cores is its CPU time; the sum, 84.8, agrees with
+``/usr/bin/time`` (85.5 CPU-minutes for the whole run, build, unit tests, drawn checks and
+fault runs included). A tt chain run took 3.00 minutes in it, its noise analysis included.
 
 .. list-table::
    :header-rows: 1
@@ -835,48 +834,48 @@ noise analysis included.
    * - chain (with its noise)
      - ellwakerx
      - 18 (15 mismatch samples, 3 nominal)
-     - 5.17
-     - 93.1
+     - 3.06
+     - 55.1
    * - chain58
      - ellwakerx
      - 1
-     - 5.12
-     - 5.1
+     - 2.81
+     - 2.8
    * - model (front end, band-pass, model, chain)
      - ellwakerx
      - 3
-     - 7.59
-     - 22.8
+     - 4.36
+     - 13.1
    * - wake
      - ellwakerx
      - 3
-     - 6.42
-     - 19.3
+     - 2.61
+     - 7.8
    * - detconv
      - wur_det
      - 3
-     - 1.65
-     - 5.0
+     - 1.26
+     - 3.8
    * - seqflow
      - ellwakerx
      - 1
-     - 2.57
-     - 2.6
+     - 1.15
+     - 1.2
    * - pd
      - ellwakerx
      - 3
-     - 0.39
-     - 1.2
+     - 0.17
+     - 0.5
    * - rfloop, noise, s11, loop, bandpass, psrr, seqbench
      - ellwakerx
      - 19
-     - 0.05
-     - 0.9
+     - 0.02
+     - 0.5
    * - bbloop
      - wur_bbamp
      - 3
-     - 0.07
-     - 0.2
+     - 0.04
+     - 0.1
    * - build, unit tests, drawn checks and fault runs
      -
      -
@@ -886,18 +885,34 @@ noise analysis included.
      -
      -
      -
-     - 150.7
+     - 85.5
 
-The 2-core estimate is 150.7 / 2 + 8.07 (the longest run, the model bench at tt) = 83.4
-minutes, within the 100 minutes allowed. The run itself took 78.1 minutes on the two cores.
-The previous ledger, the CI run of commit 9eb0b74 on two cores beside six cores of records
+The 2-core estimate is 85.5 / 2 + 4.50 (the longest run, the model bench at ss_cold) = 47.2
+minutes, within the 100 minutes allowed; the run itself took 44.6 minutes. This machine runs
+a tt chain in 3.00 minutes against 5.06 on the Intel Xeon at 2.0 GHz of the ledger before, so
+scaled by that ratio the estimate is about 80 minutes there. The wake bench fell further than
+the chain, from 6.42 to 2.61 minutes a run (4.40 scaled); the clock gate's latch is the only
+change to its circuits, and the cause was not analysed. The same commit on
+all eight cores of the machine with no other work took 14.8 minutes and 86.4 CPU-minutes
+(tt chain 3.22 minutes), with every figure as in the 2-core run but for the last digit of the
+model row at ss_cold (+0.660 against +0.659 dB) and of a few listening-bench residues.
+
+The ledger before this one was the CI run of commit aa6e051 (the feedback resistor in
+segments, the chain's own noise analysis with the sparse solver, the noise bench at every
+corner) on two cores of the Intel Xeon machine, whose other six cores ran records for the
+first 50 minutes: 150.7 CPU-minutes (chain 93.1, chain58 5.1, model 22.8, wake 19.3, detconv
+5.0, seqflow 2.6, pd 1.2, the short benches 1.1, build and checks 0.7), a tt chain run of
+5.06 minutes, an estimate of 150.7 / 2 + 8.07 (the model bench at tt) = 83.4 minutes and a
+run of 78.1 minutes.
+
+The ledger before that, the CI run of commit 9eb0b74 on two cores beside six cores of records
 (mismatch, crossings and tolerance at once), gave 171.9 CPU-minutes, a tt chain run of 6.63
 minutes and an estimate of 94.5 minutes: the same work runs about 15% slower per run when
 the other cores are all busy; the noise bench, whose analysis the chain now repeats, takes
 under 0.1 minute by its folders' times. The chain, chain58 and model runs, which all run the
-transistor chain, make 121.0 of the 150.7 CPU-minutes, so the estimate grows nearly in
-proportion to a chain run's time: it would reach 100 minutes with a tt chain run of about
-6.3 minutes, 24% slower than in this run.
+transistor chain, made 121.0 of the 150.7 CPU-minutes of the aa6e051 run (71.0 of 85.5 in
+the f8e1003 run), so the estimate grows nearly in proportion to a chain run's time: in the
+aa6e051 run it would have reached 100 minutes with a tt chain run of about 6.3 minutes.
 
 On all eight cores, a clean-clone CI run of commit aca0105 (the same circuits but for the RF
 amplifier's header at 6.1 uA) took 33.0 minutes and 198.5 CPU-minutes: eight simulations side

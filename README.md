@@ -67,7 +67,7 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 
 ## Results
 
-The extracted figures below come from the CI run of commit aa6e051 (2026-12-22): `.ci/run`
+The extracted figures below come from the CI run of commit f8e1003 (2026-12-22): `.ci/run`
 in a clean clone with an empty HOME and a bare environment, restricted to two cores of the
 machine (`taskset -c 0,1`), which runs `signoff run` on `signoff/wur_bbamp.toml`,
 `signoff/wur_det.toml` and `signoff/ellwakerx.toml` one after another. It ended in SIGNOFF
@@ -78,7 +78,7 @@ merged, by `layout/extract.py`; wur_bbamp's own configuration uses the sign-off'
 extraction), and every other block from its schematic with estimated wire loads, with the
 board of `benches/board.inc` around the RF pins. The schematic figures beside them come from
 `signoff sim` with `--schematic` on the same commit (each bench at each corner, no mismatch
-samples). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
+samples, and detconv and bbloop from the drawn blocks' own configurations). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
 high) and ff_hot (1.98 V, 85 C, low). The model row compares the envelope model, fitted in the
 same run, with the extracted transistor chain; the sequencer's rows come from its RTL in
 Icarus and from the routed block.
@@ -112,22 +112,22 @@ Icarus and from the routed block.
 | | | | schematic | 84.9 | 84.2 | 85.3 |
 | front-end conversion, drop of det_p against vb at -55 dBm CW, uV | detconv | at least 21 (project row) | extracted | 45.0 | 51.2 | 35.3 |
 | | | | schematic | 58.7 | 67.1 | 45.4 |
-| enable to ready, us | wake | at most 100 | extracted | 58.5 | 58.5 | 57.5 |
-| | | | schematic | 58.5 | 58.5 | 57.5 |
+| enable to ready, us | wake | at most 100 | extracted | 58.5 | 59.5 | 58.5 |
+| | | | schematic | 58.5 | 59.5 | 58.5 |
 | supply current when listening, bench reference excluded, uA | wake | at most 18 (tt) | extracted | 17.6 | 16.4 | 18.9 |
 | | | | schematic | 17.7 | 16.6 | 19.0 |
-| supply current in power-down, clock running, nA | pd | at most 100 (ff_hot) | extracted | 0.73 | 0.40 | 42.05 |
-| | | | schematic | 0.68 | 0.38 | 42.10 |
+| supply current in power-down, clock running, nA | pd | at most 100 (ff_hot) | extracted | 0.73 | 0.40 | 42.07 |
+| | | | schematic | 0.70 | 0.37 | 42.12 |
 | largest voltage across the iref switch, V | pd and wake | at most 1.98 (project rows) | extracted | 1.8 | 1.62 | 1.98 |
-| output baseline from ready, largest distance from final, uV | wake | at most 50 | extracted | 0.110 | 0.539 | 0.106 |
-| | | | schematic | 0.088 | 0.311 | 0.115 |
-| RF amplifier current from ready, largest distance from final, % | wake | at most 5 | extracted | 1.2e-05 | 6.9e-06 | 1.4e-05 |
+| output baseline from ready, largest distance from final, uV | wake | at most 50 | extracted | 0.110 | 0.444 | 0.105 |
+| | | | schematic | 0.088 | 0.241 | 0.114 |
+| RF amplifier current from ready, largest distance from final, % | wake | at most 5 | extracted | 1.2e-05 | 6.9e-06 | 1.5e-05 |
 | | | | schematic | 1.2e-05 | 7.3e-06 | 1.5e-05 |
-| lna_out level from ready, largest distance from final, % | wake | at most 5 | extracted | 2.2e-05 | 1.2e-05 | 0.0084 |
-| | | | schematic | 2.5e-05 | 1.4e-05 | 0.0084 |
+| lna_out level from ready, largest distance from final, % | wake | at most 5 | extracted | 2.2e-05 | 1.2e-05 | 0.0082 |
+| | | | schematic | 2.5e-05 | 1.4e-05 | 0.0082 |
 | band-pass gain at 125 kHz, replica as the source of R1 | bandpass | at least 6.5 (project row) | extracted | 8.93 | 9.09 | 8.56 |
 | | | | schematic | 8.92 | 9.09 | 8.55 |
-| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model | within 1.5 | model against extracted | +0.415 | +0.660 | +0.267 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model | within 1.5 | model against extracted | +0.415 | +0.659 | +0.267 |
 | sequencer testbench failures | seqbench | 0 | RTL, Icarus | 0 | | |
 | unknown outputs after reset | seqbench | 0 | RTL, Icarus | 0 | | |
 | worst setup slack after routing, slow Liberty, 5% derate, ns | seqflow | at least 0 | routed block | 19.43 | | |
@@ -139,9 +139,9 @@ current with temperature by design (the design notes' section RF pins and tank t
 signal-to-noise row is the project's, set 1 dB over the ratio at which the pattern record
 decoded; it is met at tt and ss_cold and not at ff_hot (design notes, Signal-to-noise at 85 C).
 The project's other rows were all met in the same run: the switched rail is at 0.999 of vdd
-or more and the counter at zero when the synchroniser clear releases, fs_bias is held 30.8 us
-or more from the clear's release (at least 30), the clock gate's enable follows the clear's
-release by 42.1, 60.1 and 36.3 ns at tt, ss_cold and ff_hot (at least 20), fs_bias and fs_bb
+or more and the counter at zero when the synchroniser clear releases, fs_bias is held 31.49 us
+or more from the clear's release (at least 30), the gated clock's first edge follows the
+clear's release by 491, 1013 and 776 ns at tt, ss_cold and ff_hot (at least 20), fs_bias and fs_bb
 stay below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly
 resistor makes noise in the noise bench. The four planted faults are caught: a shared n-well
 under the follower row in wur_det's layout script by LVS, a series capacitor in the match
@@ -157,10 +157,11 @@ pad tolerance record are in `doc/crossings.rst`. At the crossings the noise at f
 `signoff/pending`; every other row checked there was met. `make pattern` decodes the 4 kbps
 wake-up pattern at -55 dBm at every corner (doc/datasheet.rst, Pattern result at 4 kbps).
 
-The CI run above took 78.1 minutes on two cores and 150.7 CPU-minutes (`/usr/bin/time`), with
-the records running on the machine's other cores for part of it. One tt chain run took
-5.1 minutes in it. The ledger's 2-core estimate, half the CPU-minutes plus the longest run (a
-model bench, 8.1 minutes), is 83.4 minutes.
+The CI run above took 44.6 minutes on two cores and 85.5 CPU-minutes (`/usr/bin/time`), with
+nothing else running on the machine. One tt chain run took 3.0 minutes in it. The ledger's
+2-core estimate, half the CPU-minutes plus the longest run (a model bench, 4.5 minutes), is
+47.2 minutes on this machine and about 80 minutes scaled to the slower machine of the
+earlier ledgers, whose tt chain run took 5.1 minutes.
 
 ## Set-up
 
