@@ -11,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).absolute().parent.parent
 DESIGN = ["rtl/wur_seq.sv"]
+# the always-on block's clock gate, which both testbenches drive the sequencer through
+MODELS = ["rtl/tb/wur_aon_gate_model.sv"]
 
 
 class BenchError(Exception):
@@ -20,7 +22,7 @@ class BenchError(Exception):
 class Bench:
     def __init__(self, top, source, counts):
         self.top = top
-        self.sources = DESIGN + [source]
+        self.sources = DESIGN + MODELS + [source]
         self.counts = counts
         self.marker = f"end of {top}"
 

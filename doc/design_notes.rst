@@ -563,30 +563,34 @@ Sequencer and always-on control
   commit 4bf5bbc, while every other wake figure agrees to its last digit. The cause was not
   analysed. Every figure is well above the row's 20 ns.
 - The CI run of commit 46e3479 failed the row ``wake_fast_settle_held`` at ff_hot with
-  0.036 us: fs_bias fell 36 ns after the clear's release, at the gated clock's first edge.
-  The delayed enable had risen while clk was high, so the NAND opened at once and the gated
-  clock started with the Schmitt's own edge, which ngspice crossed in one step of about 1 ns
-  with trapezoidal ringing (clk_seq 0, 1.83, 2.07, 1.92 V in an 8 us deck of the same
-  circuits), and the flip-flops took it as a clock edge at the release of their set and
-  reset. The same deck on the working machine held fs_bias, and where the release fell moved
-  by about 10 ns with the step size, which is also the spread of the lag in the note above.
-  Cause: a clock gate that can open while the clock is high starts the clock with an edge
-  that belongs to neither the clock nor the clear. Fix (commit f086bbc): a NOR latch after
-  the Schmitt drives the NAND. gate_en_n clears it at once; NOR(gate_en_n, clk, gate_on)
-  sets it, so it opens only while clk is low and the gated clock's first edge is always a
-  whole rising edge of clk, at least half a period after the enable. gate_on cuts the set
-  NOR's PMOS stack while listening and gate_en_n cuts it in power-down, so clk's 10 ns edges
-  draw no crossover current there: a two-input set NOR without gate_on drew 19.01 uA
-  listening at ff_hot, the three-input one 18.92 uA (schematic wake runs on the working
-  tree, not kept). The wake bench now times the gated clock's first rising edge from the
-  release (row ``wake_clock_gate_lag``, still at least 20 ns). ``signoff sim`` of the wake
-  bench on commit f086bbc, wur_det and wur_bbamp extracted, one run per corner: the first
+  0.036 us: fs_bias fell 36 ns after the clear's release, at the gated clock's first edge. The
+  delayed enable had risen while clk was high, so the NAND opened at once and the gated clock
+  started with the Schmitt's own edge, which ngspice crossed in one step of about 1 ns with
+  trapezoidal ringing (clk_seq 0, 1.83, 2.07, 1.92 V at successive steps in 8 us scratch decks
+  of the same circuits at ff_hot, schematic of wur_aon, not kept), and the flip-flops took it
+  as a clock edge at the release of their set and reset. The same deck on the working machine
+  held fs_bias, and where the release fell moved by about 10 ns with the step size, which is of
+  the order of the spread of the lag in the note above. Cause: a clock gate that can open while
+  the clock is high starts the clock with an edge that belongs to neither the clock nor the
+  clear. Fix (commit f086bbc): a NOR latch after the Schmitt drives the NAND. gate_en_n clears
+  it at once; NOR(gate_en_n, clk, gate_on) sets it, so it opens only while clk is low and the
+  gated clock's first edge is always a whole rising edge of clk. gate_on cuts the set NOR's
+  PMOS stack while listening and gate_en_n cuts it in power-down, so clk's 10 ns edges draw no
+  crossover current there: a two-input set NOR without gate_on drew 19.01 uA listening at
+  ff_hot, the three-input one 18.92 uA (wake runs on the working tree with wur_det and
+  wur_bbamp extracted, not kept). The wake bench now times the gated clock's first rising edge
+  from the release (row ``wake_clock_gate_lag``, still at least 20 ns). ``signoff sim`` of the
+  wake bench on commit f086bbc, wur_det and wur_bbamp extracted, one run per corner: the first
   edge 491, 1013 and 776 ns after the release at tt, ss_cold and ff_hot, fs_bias held 31.49,
-  32.01 and 31.78 us, ready 58.49, 59.49 and 58.49 us after en, listening current 17.59,
-  16.44 and 18.92 uA; the pd bench at ff_hot gave 42.07 nA (42.05 nA before). ready now rises
-  on the same count at ff_hot as at tt, where the ungated first edge had made it one cycle
-  early; at ss_cold the clear releases in the clock's high phase, so the first edge is the
-  next period's and ready is one cycle later.
+  32.01 and 31.78 us, ready 58.49, 59.49 and 58.49 us after en, listening current 17.59, 16.44
+  and 18.92 uA; the pd bench at ff_hot gave 42.07 nA (42.05 nA before). ready now rises on the
+  same count at ff_hot as at tt, where the ungated first edge had made it one cycle early; at
+  ss_cold the clear releases in the clock's high phase, so the first edge is the next period's
+  and ready is one cycle later. One window is left, as in any latch clock gate: an enable that
+  rises within a gate delay of clk's rising edge can leave a runt set pulse and a short first
+  clock pulse. It comes at least the enable's RC and Schmitt delay (36 ns at ff_hot) after the
+  clear's release, where the flip-flops other than the synchroniser's first hold D equal to Q,
+  so at worst the sequence starts one cycle earlier or later. It was not simulated.
 - Yosys scripts do not expand environment variables, so the build links the kit's Liberty
   into ``build/seq``.
 
@@ -1623,7 +1627,8 @@ Sequencer verification and flow
 
 ``rtl/tb/wur_seq_tb.sv`` drives the sequencer as wur_aon does: rail_good 1 us after en, the
 clock gated by en AND rail_good delayed by 40 ns, its enable rising both while clk is high
-and while it is low, and a latch that opens the gate only while clk is low, as wur_aon's does. Counted in gated clock edges from the clear's release, fs_bias falls at
+and while it is low, and a latch that opens the gate only while clk is low, as wur_aon's does
+(``rtl/tb/wur_aon_gate_model.sv``, shared by both benches). Counted in gated clock edges from the clear's release, fs_bias falls at
 edge 32 (30 cycles and the synchroniser's two), fs_bb 6 edges later and ready 20 edges after
 that. The bench makes 241 checks: each phase's length, every output changing once, ready low
 whenever en is low, outputs at 1, 1, 0 while the clear is held, en falling in every phase and

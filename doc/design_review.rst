@@ -100,7 +100,8 @@ Plan review
      - iref is opened by a series switch and the bench reference has a compliance clamp. The
        clock gate's latch (S3) is a static NOR pair that gate_en_n holds cleared in
        power-down, with its set stack cut there, so it adds only the leakage of its devices:
-       42.07 nA at ff_hot against 42.05 nA without it (``signoff sim`` pd, commit f086bbc).
+       42.07 nA at ff_hot with it (pd, extracted, CI run of commit f8e1003) against 42.05 nA
+       without it (pd, extracted, CI run of commit aa6e051).
      - ``pd`` at ff_hot (row ``powerdown_current``)
 
 Second review
@@ -147,12 +148,12 @@ crossings run.
        168 uV from final.
      - serious
      - The gate's enable is en AND rail_good through about 112 kOhm and 0.45 pF and a Schmitt
-       inverter, and a latch opens the gate only while clk is low, so the first edge is a
-       whole clock edge at least half a period after the enable: 776 ns after the release at
-       ff_hot and 272 ns at ff_rc_high (wake runs of commit f086bbc, design notes and
-       crossings record). The enable alone, opening while clk was high, started the clock
-       with the Schmitt's edge 36 ns after the release, and the CI run of commit 46e3479 lost
-       fs_bias there.
+       inverter, and a latch opens the gate only while clk is low, so the first edge is a whole
+       clock edge: 776 ns after the release at ff_hot (wake, extracted, CI run of commit
+       f8e1003) and 272 ns at ff_rc_high (wake, extracted, the crossings record's run of commit
+       f086bbc). The enable alone, opening while clk was high, started the clock with the
+       Schmitt's edge 36 ns after the release, and the CI run of commit 46e3479 lost fs_bias
+       there.
      - ``wake`` at every corner and at the crossings (``make crossings``): row
        ``wake_fast_settle_held`` (fs_bias held at least 30 us from the release) and
        ``wake_clock_gate_lag`` (the gated clock's first edge at least 20 ns after the release)

@@ -13,8 +13,6 @@ module wur_seq_reset_tb;
   logic clk = 1'b0;
   logic en;
   logic rail_good;
-  logic gate_en;
-  logic gate_on = 1'b0;
   wire active;
   wire clk_seq;
 
@@ -32,14 +30,11 @@ module wur_seq_reset_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   assign active = en & rail_good;
-  // the always-on block's clock gate: a latch that sets only while clk is low, so the
-  // gated clock starts with a whole clock edge
-  always @(active) gate_en <= #GATE_LAG active;
-  always @(clk or gate_en) begin
-    if (gate_en !== 1'b1) gate_on = 1'b0;
-    else if (clk === 1'b0) gate_on = 1'b1;
-  end
-  assign clk_seq = clk & gate_on;
+  wur_aon_gate_model #(.GATE_LAG(GATE_LAG)) gate (
+      .clk(clk),
+      .active(active),
+      .clk_seq(clk_seq)
+  );
 
   // start values for every trial from one seed, drawn before any trial takes its own
   logic [31:0] start [TRIALS];

@@ -19,8 +19,6 @@ module wur_seq_tb;
   logic en;
   logic rail_drop = 1'b0;
   logic slow_rail_fall = 1'b0;
-  logic gate_en;
-  logic gate_on = 1'b0;
   wire sense_fast;
   wire sense_slow;
   wire rail_ok;
@@ -46,14 +44,11 @@ module wur_seq_tb;
   assign rail_good = (slow_rail_fall ? sense_slow : sense_fast) & rail_ok;
   assign active = en & rail_good;
 
-  // the always-on block's clock gate: a latch that sets only while clk is low, so the
-  // gated clock starts with a whole clock edge
-  always @(active) gate_en <= #GATE_LAG active;
-  always @(clk or gate_en) begin
-    if (gate_en !== 1'b1) gate_on = 1'b0;
-    else if (clk === 1'b0) gate_on = 1'b1;
-  end
-  assign clk_seq = clk & gate_on;
+  wur_aon_gate_model #(.GATE_LAG(GATE_LAG)) gate (
+      .clk(clk),
+      .active(active),
+      .clk_seq(clk_seq)
+  );
 
   wur_seq dut (
       .clk(clk_seq),
