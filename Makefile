@@ -63,13 +63,15 @@ signoff: seq layout
 
 converge: seq layout
 	$(PYTHON) analysis/converge.py $(CONFIG)
+	$(PYTHON) analysis/converge.py $(CONFIG) --bench chain433 --folder build/converge433
 
 crossings: seq layout
 	$(SIGNOFF) sim crossings/ellwakerx_crossings.toml s11 rfloop loop psrr wake pd detconv chain \
-		--corner ff_hot_lowv,ss_rc_low,ff_rc_high --samples 0 -j $(JOBS) --out build/crossings
+		s11_433 rfloop433 psrr433 wake433 pd433 noise433 chain433 --corner ff_hot_lowv,ss_rc_low,ff_rc_high \
+		--samples 0 -j $(JOBS) --out build/crossings
 
 mismatch: seq layout
-	$(SIGNOFF) sim mismatch/ellwakerx_mismatch.toml chain loop --corner ff_hot --samples 30 -j $(JOBS) \
+	$(SIGNOFF) sim mismatch/ellwakerx_mismatch.toml chain chain433 loop --corner ff_hot --samples 30 -j $(JOBS) \
 		--out build/mismatch
 
 # each sign-off corner with the inductor at plus and minus 2% and the pads at plus and minus 20%
@@ -81,26 +83,35 @@ tolerance: seq layout
 		-j $(JOBS) --out build/tolerance
 
 MODELFIT := build/modelfit/spec/modelfit
+MODELFIT433 := build/modelfit/spec/modelfit433
 
-$(MODELFIT)/tt/model_parameters.txt: $(MODEL)/ellwakerx_env.osdi model/bench.py model/fit.py \
-		benches/frontend.inc benches/bandpass.inc $(wildcard spice/*.spice) | seq layout
-	$(SIGNOFF) sim model/ellwakerx_model.toml modelfit --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
-		--out build/modelfit
+# both bands in one run, because signoff sim empties its --out folder first
+$(MODELFIT)/tt/model_parameters.txt $(MODELFIT433)/tt/model_parameters.txt &: $(MODEL)/ellwakerx_env.osdi \
+		model/bench.py model/fit.py benches/frontend.inc benches/bandpass.inc benches/band.inc \
+		benches/board.inc benches/trim.inc $(wildcard spice/*.spice) | seq layout
+	$(SIGNOFF) sim model/ellwakerx_model.toml modelfit modelfit433 --corner tt,ss_cold,ff_hot --samples 0 \
+		-j 3 --out build/modelfit
 
-modelfit: $(MODELFIT)/tt/model_parameters.txt
+modelfit: $(MODELFIT)/tt/model_parameters.txt $(MODELFIT433)/tt/model_parameters.txt
 
 transfer: modelfit
-	$(PYTHON) model/records.py transfer $(MODELFIT) --out $(MODEL)/transfer.txt
+	$(PYTHON) model/records.py transfer $(MODELFIT) --band 868 --out $(MODEL)/transfer.txt
+	$(PYTHON) model/records.py transfer $(MODELFIT433) --band 433 --out $(MODEL)/transfer_433.txt
 
 MODELNOISE := build/modelnoise/spec/noise
+MODELNOISE433 := build/modelnoise/spec/noise433
 
 # signoff sim exits with 1 here, because the noise row, which the specification binds at tt
 # only, reads above its limit at ff_hot. records.py fails on any density file that is missing
-$(MODELNOISE)/tt/noise_density.txt: benches/noise.sp $(wildcard spice/*.spice) | seq layout
-	-$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/modelnoise
+$(MODELNOISE)/tt/noise_density.txt $(MODELNOISE433)/tt/noise_density.txt &: benches/noise.sp \
+		benches/noise433.sp benches/noise.inc benches/band.inc benches/board.inc benches/trim.inc \
+		$(wildcard spice/*.spice) | seq layout
+	-$(SIGNOFF) sim $(CONFIG) noise noise433 --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/modelnoise
 
-pattern: modelfit $(MODELNOISE)/tt/noise_density.txt
-	$(PYTHON) model/records.py pattern $(MODELFIT) --noise $(MODELNOISE) --out $(MODEL)/pattern.txt
+pattern: modelfit $(MODELNOISE)/tt/noise_density.txt $(MODELNOISE433)/tt/noise_density.txt
+	$(PYTHON) model/records.py pattern $(MODELFIT) --band 868 --noise $(MODELNOISE) --out $(MODEL)/pattern.txt
+	$(PYTHON) model/records.py pattern $(MODELFIT433) --band 433 --noise $(MODELNOISE433) \
+		--out $(MODEL)/pattern_433.txt
 
 DATASHEET_JOBS ?= 3
 

@@ -65,6 +65,7 @@ def fine_run(run, init, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("config", help="the sign-off configuration")
+    parser.add_argument("--bench", default="chain", help="the chain bench, chain or chain433")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot", help="corners, with commas between them")
     parser.add_argument("--folder", default="build/converge")
     options = parser.parse_args(argv)
@@ -78,7 +79,7 @@ def main(argv=None):
     lines = []
     failed = False
     try:
-        subprocess.run(["signoff", "sim", options.config, "chain", "--corner", ",".join(corners), "--samples", "0",
+        subprocess.run(["signoff", "sim", options.config, options.bench, "--corner", ",".join(corners), "--samples", "0",
                         "-j", str(len(corners)), "--out", str(normal_out)], check=True)
         init = normal_out / "spice"
         if not (init / ".spiceinit").is_file():
@@ -87,7 +88,7 @@ def main(argv=None):
         normal = {}
         started = {}
         for corner in corners:
-            run = normal_out / "spec" / "chain" / corner
+            run = normal_out / "spec" / options.bench / corner
             for needed in (run / "run.sp", run / "chain_out.txt"):
                 if not needed.is_file():
                     raise ConvergeError(f"{needed}: missing after the normal run")

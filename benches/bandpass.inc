@@ -1,4 +1,4 @@
-* band-pass stage at the listening operating point, driven at det_p
+* band-pass stage at the listening operating point of the deck's band, driven at det_p
 * a current into det_p moves det_p through the detector's own output impedance, so v(out) / v(det_p)
 * is the stage with the real replica source inside r1, and v(det_p) per ampere is the detector's
 * low-pass
@@ -9,18 +9,21 @@
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
 xref refrail iref chip_reference
-xtrim vdd trim0 trim1 trim2 trim_register
+xregister vdd trim0 trim1 trim2 band chip_register
 
 ven en 0 {vdd}
 vclk clk 0 0
-xboard 0 rf_in ind_tank ind_cold board
+xboard 0 rf_in ind_tank ind_cold rf_433 ind_tank_433 ind_cold_433 board
 
-xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready
++ rf_433 ind_tank_433 ind_cold_433 band ellwakerx_listening
 iprobe 0 xdut.xcore.det_p dc 0 ac 1
 
 * correlator load
 rload out 0 2meg
 cload out 0 10p
+
+.include band.inc
 
 .control
 op

@@ -1,4 +1,5 @@
-* receive chain at the power prf_dbm, set by the deck that includes this
+* receive chain at the power prf_dbm and the time step of the .tran line, both set by the deck
+* that includes this
 .include ../spice/ellwakerx.spice
 .include listening.inc
 .include board.inc
@@ -9,7 +10,7 @@
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
 xref refrail iref chip_reference
-xtrim vdd trim0 trim1 trim2 trim_register
+xregister vdd trim0 trim1 trim2 band chip_register
 
 * control
 ven en_src 0 {vdd}
@@ -21,21 +22,18 @@ rclk clk_src clk 500
 
 * carrier keyed by a 125 kHz square wave with 50 ns edges, behind the board's 50 ohm
 venv env 0 pulse(0 1 2u 50n 50n 3.95u 8u)
-brf rf_src 0 v = {vpk} * v(env) * sin(2 * pi * 868e6 * time)
-xboard rf_src rf_in ind_tank ind_cold board
+brf rf_src 0 v = {vpk} * v(env) * sin(2 * pi * {carrier} * time)
+xboard rf_src rf_in ind_tank ind_cold rf_433 ind_tank_433 ind_cold_433 board
 
-xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready
++ rf_433 ind_tank_433 ind_cold_433 band ellwakerx_listening
 
 * correlator load
 rload out 0 2meg
 cload out 0 10p
 
 .save v(vdd) v(out) v(ready) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb)
-* 14 us with the keying from 2 us and the fit over 4 to 14 us, because a fit over a single
-* keying period reads about 2% off. 60 ps is the coarsest step that make converge passes at tt,
-* ss_cold and ff_hot
-.tran 60p 14u 0 60p
-
+.include band.inc
 .include trim.inc
 
 .control

@@ -9,5 +9,9 @@ rnref nref 0 1k
 .control
 set chain_noise
 .endc
+* 14 us with the keying from 2 us and the fit over 4 to 14 us, because a fit over a single
+* keying period reads about 2% off. 60 ps is the coarsest step that make converge passes at tt,
+* ss_cold and ff_hot
+.tran 60p 14u 0 60p
 .include chain.inc
 .end

@@ -10,16 +10,17 @@ ellwakerx front-end conversion, det_p against vb for a cw carrier at 868 MHz
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
 xref refrail iref chip_reference
-xtrim vdd trim0 trim1 trim2 trim_register
+xregister vdd trim0 trim1 trim2 band chip_register
 
 ven en 0 {vdd}
 vclk clk 0 0
 
 * carrier from the operating point on, behind 50 ohm
 brf rf_src 0 v = {vpk} * sin(2 * pi * 868e6 * time)
-xboard rf_src rf_in ind_tank ind_cold board
+xboard rf_src rf_in ind_tank ind_cold rf_433 ind_tank_433 ind_cold_433 board
 
-xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready
++ rf_433 ind_tank_433 ind_cold_433 band ellwakerx_listening
 
 * correlator load
 rload out 0 2meg

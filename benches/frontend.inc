@@ -1,4 +1,5 @@
-* front-end conversion, det_p against available power at 868 mhz
+* front-end conversion, det_p against available power at the carrier of the deck's band
+* (benches/band.inc) and the time step of the deck's .tran line
 * five carrier bursts from -61 to -37 dbm in 6 db steps, 1 us on and 0.4 us off with 50 ns
 * edges, each read over its last 0.4 us against the quiet level before the first
 * the drop is read on det_p - vb. the carrier's edges step the rf amplifier's dc level, which
@@ -18,7 +19,7 @@
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
 xref refrail iref chip_reference
-xtrim vdd trim0 trim1 trim2 trim_register
+xregister vdd trim0 trim1 trim2 band chip_register
 
 ven en 0 {vdd}
 vclk clk 0 0
@@ -27,20 +28,18 @@ vclk clk 0 0
 venv env 0 pwl(0 0 0.4u 0 0.45u {vpk1} 1.4u {vpk1} 1.45u 0 1.8u 0 1.85u {vpk2} 2.8u {vpk2} 2.85u 0
 + 3.2u 0 3.25u {vpk3} 4.2u {vpk3} 4.25u 0 4.6u 0 4.65u {vpk4} 5.6u {vpk4} 5.65u 0
 + 6.0u 0 6.05u {vpk5} 7.0u {vpk5})
-brf rf_src 0 v = v(env) * sin(2 * pi * 868e6 * time)
-xboard rf_src rf_in ind_tank ind_cold board
+brf rf_src 0 v = v(env) * sin(2 * pi * {carrier} * time)
+xboard rf_src rf_in ind_tank ind_cold rf_433 ind_tank_433 ind_cold_433 board
 
-xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready ellwakerx_listening
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready
++ rf_433 ind_tank_433 ind_cold_433 band ellwakerx_listening
 
 * correlator load
 rload out 0 2meg
 cload out 0 10p
 
 .save v(xdut.xcore.det_p) v(xdut.xcore.det_n) v(xdut.xcore.vb) v(xdut.xcore.fs_bias) v(xdut.xcore.fs_bb) v(ready) v(vdd)
-* the chain's step, because trapezoidal integration overstates an off-resonance carrier as
-* the step grows
-.tran 60p 7u 0 60p
-
+.include band.inc
 .include trim.inc
 
 .control

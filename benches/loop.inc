@@ -5,21 +5,23 @@
 
 * the macro with its band-pass opened between out and the top of the feedback resistor
 .subckt loop_dut vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out fb en clk iref ready
++ rf_433 ind_tank_433 ind_cold_433 band
 xcore vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out fb en clk iref ready vdd_seq clk_seq rail_good seq_fs_bias
-+ seq_fs_bb seq_ready ellwakerx_core
++ seq_fs_bb seq_ready rf_433 ind_tank_433 ind_cold_433 band ellwakerx_core
 xseq clk_seq en rail_good seq_fs_bias seq_fs_bb seq_ready vdd_seq vss wur_seq_listening
 .ends loop_dut
 
 vdd vdd 0 {vdd}
 vref refrail 0 {vdd}
 xref refrail iref chip_reference
-xtrim vdd trim0 trim1 trim2 trim_register
+xregister vdd trim0 trim1 trim2 band chip_register
 
 ven en 0 {vdd}
 vclk clk 0 0
-xboard 0 rf_in ind_tank ind_cold board
+xboard 0 rf_in ind_tank ind_cold rf_433 ind_tank_433 ind_cold_433 board
 
-xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out fb en clk iref ready loop_dut
+xdut vdd 0 rf_in ind_tank ind_cold trim0 trim1 trim2 out fb en clk iref ready
++ rf_433 ind_tank_433 ind_cold_433 band loop_dut
 vprobe out fb dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 

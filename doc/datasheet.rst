@@ -1,14 +1,15 @@
 ellwakerx datasheet
 ===================
 
-ellwakerx is an 868 MHz on-off-keyed wake-up receiver macro for SKY130 with 1.8 V devices.
-A -55 dBm packet keyed on a 125 kHz subcarrier enters a 50 Ohm pin and leaves as at least
-113 uVp of 125 kHz baseband for the chip's pattern correlator, which loads the output with
-2 MOhm in parallel with 10 pF. The macro runs from 1.62 to 1.98 V over -20 to 85 C, draws
-under 18 uA when listening and under 100 nA in power-down, and is ready less than 100 us
-after its enable rises. The tank inductor is a board part between two pins, and a three-bit
-trim, set once per part by the chip, centres the tank. The 1 uA reference current and the
-1 MHz clock come from the chip.
+ellwakerx is an on-off-keyed wake-up receiver macro for SKY130 with 1.8 V devices, with an
+868 MHz and a 433.92 MHz band. A -55 dBm packet keyed on a 125 kHz subcarrier enters the
+selected band's 50 Ohm pin and leaves as at least 113 uVp of 125 kHz baseband for the chip's
+pattern correlator, which loads the output with 2 MOhm in parallel with 10 pF. The macro runs
+from 1.62 to 1.98 V over -20 to 85 C, draws under 18 uA when listening in either band and
+under 100 nA in power-down, and is ready less than 100 us after its enable rises. Each band's
+tank inductor is a board part between two pins, and a three-bit trim, set once per part and
+band by the chip, centres the selected band's tank. The band pin selects the band in
+power-down. The 1 uA reference current and the 1 MHz clock come from the chip.
 
 Block diagram
 -------------
@@ -16,15 +17,20 @@ Block diagram
 ::
 
                       board: 38 nH (Q 10)
-                 ind_tank ---LLL--- ind_cold                  wur_det                      wur_bbamp
+                 ind_tank ---LLL--- ind_cold                       wur_det                      wur_bbamp
                      |                 |
-   rf_in --[ wur_match ]-- lna_in --[ wur_lna ]-- lna_out --Cc--+-- detector --- det_p ----(+)\
-             series C, pads,   current reuse,                    Rg                             >-- out
-             trim, 20 pF block Rf self-bias           vb -------+-- replica ---- det_n --R1-C1--(-)/
-   trim2..0 --^                                                                       R2 from out
+   rf_in  --[ wur_match ]-- lna_in --[ wur_lna ]------ lna_out -----Cc--+-- follower 868 --+
+             series C, pads,   current reuse,                         Rg to vb or vdd       |
+             trim, 20 pF block Rf self-bias                                                 +- det_p --(+)\
+   rf_433 --[ wur_match ]-- lna_in_433 --[ wur_lna ]-- lna_out_433 -Cc--+-- follower 433 --+             >-- out
+             (433 values)  |                                          Rg to vb or vdd                   |
+                 ind_tank_433 ---LLL--- ind_cold_433    vb -------------+-- replica ------- det_n --R1-C1--(-)/
+                      board: 104 nH (Q 10)                                                   R2 from out
+   trim2..0 --> both matches
    iref --[ wur_bias ]-- nb, pb, vb to every block, power-down and fast-settle switches
-   en ----+-- wur_aon: pd, header, rail_good, clock gate, isolation ------------> every block
-   clk ---+-- wur_seq on the switched rail ---------------------------------------> fs_bias, fs_bb, ready
+   en ----+-- wur_aon: pd, header, rail_good, clock gate, isolation, band select -----> every block
+   band --+   sel_868, sel_433: which header and which Rg return are live
+   clk ---+-- wur_seq on the switched rail ---------------------------------------------> fs_bias, fs_bb, ready
 
 The match (wur_match) tunes the amplifier's input with a series MIM capacitor and a 38 nH
 inductor on the board between the pins ind_tank and ind_cold. ind_tank is the amplifier's
@@ -36,9 +42,20 @@ devices sharing 6.2 uA at tt, self-biased through 358 kOhm of feedback. Its head
 degenerated, so its current follows the thermal voltage: 5.3 uA at ss_cold and 7.2 uA at
 ff_hot, where the carrier is shortest.
 
-The detector (wur_det) takes lna_out through Cc and Rg, a 40 MHz high-pass, onto a
-weak-inversion PMOS follower, and a replica follower on the same bias gives the reference
-det_n. The band-pass amplifier (wur_bbamp) is a two-stage op-amp, compensated through
+The 433 MHz band has a front end of its own: the same match with a larger series capacitor
+and trim units and a 104 nH inductor on the pins ind_tank_433 and ind_cold_433, and the same
+amplifier at half the header current (3.2 uA at tt), because lna_out's capacitance costs half
+the gain at half the carrier. Both trim banks follow trim2 to trim0, so the chip writes the
+selected band's code.
+
+The detector (wur_det) takes each band's lna_out through its own Cc and Rg, a 40 MHz
+high-pass, onto a weak-inversion PMOS follower. The two followers share det_p, its current
+source and its capacitor, and a replica follower on the same bias gives the reference det_n.
+The band pin sets which band is live through two static select lines from wur_aon: the live
+band's amplifier header takes pb and its follower's Rg returns to vb. The idle band's header
+gate is parked at vdd with the pair's source clamped to vss, and its follower's Rg returns to
+vdd, which cuts that follower off. Two held-off units on det_n balance the idle follower's
+coupling from vdd, so supply ripple still cancels between det_p and det_n. The band-pass amplifier (wur_bbamp) is a two-stage op-amp, compensated through
 common-gate buffers so that its output device follows the supply, in a non-inverting
 band-pass with a gain of about nine, whose low corner is set by C1 (68 pF). The bias tree
 (wur_bias) mirrors the reference into the lines nb, pb and vb, with pb cascoded and fed the
@@ -54,7 +71,7 @@ The pads and ESD clamps are estimates (see External parts and pins).
 .. list-table::
    :header-rows: 1
 
-   * - wur_det, 101 by 34 um
+   * - wur_det, 113 by 34 um
      - wur_bbamp, 191 by 232 um
    * - .. image:: pictures/wur_det.png
           :width: 320px
@@ -80,13 +97,24 @@ Pins
      - 868 MHz from a 50 Ohm source, no DC path to the amplifier
    * - ind_tank
      - analog
-     - tank end of the inductor, the amplifier's input
+     - tank end of the 868 MHz inductor, that amplifier's input
    * - ind_cold
      - analog
-     - other end of the inductor, on the 20 pF DC block inside the macro
+     - other end of that inductor, on the 20 pF DC block inside the macro
+   * - rf_433
+     - input
+     - 433.92 MHz from a 50 Ohm source, no DC path to the amplifier
+   * - ind_tank_433, ind_cold_433
+     - analog
+     - the 433 MHz inductor's pins, as ind_tank and ind_cold
+   * - band
+     - input
+     - band select, vdd logic, low for 868 MHz and high for 433.92 MHz. Changed only while en
+       is low (see Power-down and wake-up)
    * - trim2, trim1, trim0
      - input
-     - tank trim code, vdd logic, trim2 the most significant, may change while en is high
+     - tank trim code of the selected band, vdd logic, trim2 the most significant, may change
+       while en is high
    * - out
      - output
      - 125 kHz baseband to the correlator, DC level near det_p when listening
@@ -115,11 +143,14 @@ External parts and pins
    * - tank inductor between ind_tank and ind_cold
      - 38 nH, plus or minus 2%, Q at least 10 at 868 MHz (modelled as Q 10, a series loss of
        20.7 Ohm)
-   * - bond and package, each RF pin (rf_in, ind_tank, ind_cold)
+   * - tank inductor between ind_tank_433 and ind_cold_433
+     - 104 nH, plus or minus 2%, Q at least 10 at 433.92 MHz (modelled as Q 10, a series loss
+       of 28.4 Ohm)
+   * - bond and package, each RF pin (rf_in, ind_tank, ind_cold and the 433 MHz three)
      - 1 nH assumed in every bench
-   * - pad and ESD at rf_in and at ind_cold
+   * - pad and ESD at rf_in, rf_433, ind_cold and ind_cold_433
      - about 250 fF of junction (estimate)
-   * - pad and ESD at ind_tank
+   * - pad and ESD at ind_tank and ind_tank_433
      - about 50 fF of junction and 32 fF of pad (estimate), plus or minus 20%
    * - reference at iref
      - 1 uA from a source whose compliance ends at vdd, such as a PMOS mirror on vdd. In
@@ -585,27 +616,41 @@ corners), the pad junctions and the inductor's tolerance, so each part is trimme
 code on trim2, trim1 and trim0 (trim2 the most significant) switches 0 to 7 units of about
 48 fF onto the tank pin. Code 0 is the least capacitance and the highest centre frequency.
 
-Per-part procedure, at the chip's production test:
+The 433 MHz tank carries about 1.3 pF against about 0.9 pF at 868 MHz, so its trim units are
+larger (about 80 fF a code at tt) to cover the same spread. Both banks follow the same three
+pins, and each band needs a code of its own.
 
-1. Power the macro up with en high and wait for ready.
-2. Apply an 868 MHz carrier at rf_in, keyed at 125 kHz, at -55 dBm or stronger but below
-   -40 dBm, where the detector is still square-law.
+Per-part procedure, at the chip's production test, once for each band:
+
+1. With en low, set band for the band to be trimmed. Raise en and wait for ready.
+2. Apply that band's carrier (868 MHz at rf_in or 433.92 MHz at rf_433), keyed at 125 kHz, at
+   -55 dBm or stronger but below -40 dBm, where the detector is still square-law.
 3. For each code from 0 to 7, set the code, wait 20 us for the output to settle, and measure
    the 125 kHz amplitude at out with the chip's correlator.
-4. Store the code with the largest amplitude and apply it whenever the macro is enabled.
+4. Store the code with the largest amplitude for that band, and apply it whenever the macro
+   is enabled in that band.
 
 The code may change while en is high. The benches choose the code the same way, on the
-carrier at lna_out in an AC step at 868 MHz, which the output follows as its square. At the
-sign-off corners they pick codes 3 (tt), 1 (ss_cold) and 5 (ff_hot); over the inductor's
-plus and minus 2% and the pads' plus and minus 20% the codes range from 1 to 6 (Crossings
-record).
+carrier at the selected band's lna_out in an AC step at its carrier, which the output follows
+as its square. At the sign-off corners they pick codes 3 (tt), 1 (ss_cold) and 5 (ff_hot) in
+either band; over the 868 MHz inductor's plus and minus 2% and the pads' plus and minus 20%
+the codes range from 1 to 6 (Crossings record). The tolerance record was not run in the
+433 MHz band.
 
 Power-down and wake-up
 ----------------------
 
-en low holds the macro in power-down. To wake it, raise en and wait for ready. The output
-carries the received baseband from ready onwards, with its baseline settled. Lowering en
-returns the macro to power-down at once, from any phase.
+en low holds the macro in power-down. To wake it, set band and the trim code of that band,
+raise en and wait for ready. The output carries the received baseband from ready onwards,
+with its baseline settled. Lowering en returns the macro to power-down at once, from any
+phase.
+
+band may change only while en is low. Its select lines are static logic on vdd and settle
+within nanoseconds, and in power-down pb at vdd and vb at vss hold both bands' amplifiers and
+followers off whatever band says, so every wake-up starts in the band that it listens in and
+runs the same sequence in either band. A change of band while en is high was not simulated:
+the newly live amplifier and follower would start without the fast-settle phase, and the
+output baseline would step.
 
 In power-down, pd is high and the always-on control holds every other block off:
 

@@ -523,6 +523,101 @@ Two faults of the chain deck's noise analysis:
 - The deck's save list starves .noise of its vectors. The noise block deletes the list and
   sets it again before the transient.
 
+433 MHz band
+------------
+
+The second band is a second front end beside the first, and everything from det_p and det_n
+on is shared. The band pin picks the live front end through two static lines from wur_aon,
+sel_868 and sel_433. The live band's amplifier header takes pb and its follower's Rg returns
+to vb. The idle band's header gate sits at vdd, its pair's source (head) is clamped to vss,
+and its follower's Rg returns to vdd, which holds that follower off. Every switch sits on a
+node that carries no carrier: the header gate, head (an RF ground on its 1.9 pF
+decoupling capacitor) and the foot of Rg (grounded for the carrier by vb's 2 pF).
+
+Match and amplifier. The 433 MHz match is ``wur_match`` with a 22 um series capacitor
+(about 1 pF) and trim units of 6.5 um (about 80 fF a code at tt against 48 fF at 868 MHz). The board's
+inductor is 104 nH with Q 10 at 433.92 MHz (28.4 Ohm in series, about 2.8 kOhm across the
+tank). The tank carries about 1.3 pF, so the 868 MHz trim units would have covered about
+half of the spread over corners: with 5 um units and 108 nH the search picked codes 1, 4 and 7
+at ss_cold, tt and ff_hot, the end of the range at ff_hot, and the carrier at lna_out there
+was 1 dB below the centred tank. With 6.5 um units and 104 nH it picks 1, 3 and 5, as the
+868 MHz tank does (s11_433 on the schematic, working tree of this change). At 433 MHz
+lna_out's capacitance costs half the reactance, so the amplifier runs at half the header
+(32 units, rh twice as long, 3.2 uA at tt) and still puts 12.3 dB of carrier per volt of
+source at lna_out, against 11.8 dB for the 868 MHz amplifier at 6.2 uA (schematic, tt). The
+433 MHz band listens at 14.7 uA at tt against 17.7 uA (wake benches, schematic).
+
+The review of the plan (design review, Review of the 433 MHz front end) found three faults in
+the switches and one in the CPU count before the layout was drawn:
+
+- The header's pass device was planned as a pfet with its well on vdd. pb sits at 0.50 V at
+  ss_cold, where that pfet is nearly off, so the header gate kept vdd's ripple through its
+  own capacitance (psrr at ss_cold 40.9 dB on the schematic, 49.4 dB once the pass conducted)
+  and would have taken milliseconds to come down after power-down. An nfet pass with its gate on sel
+  has 1.1 V of gate drive there.
+- The idle follower's gate at vdd accumulates its channel over its well on det_p, about
+  28 to 33 fF from vdd to det_p by the kit's model, with nothing alike on det_n. Two
+  held-off units on det_n, gates on vdd, carry the same coupling into the branch of half the
+  impedance. The band-pass passes det_p alone at unity gain besides the difference, so units
+  somewhat wider than the followers take out the rest. Supply rejection on the schematic
+  (psrr bench, with an interim lvt pass on the header gate and the short pull-ups):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - held-off units
+       - tt (dB)
+       - ss_cold (dB)
+       - ff_hot (dB)
+     * - w = 10 um
+       - 50.5
+       - 49.4
+       - 48.1
+     * - w = 11.27 um
+       - 54.4
+       - 52.3
+       - 51.5
+     * - w = 12.5 um (kept)
+       - 57.1
+       - 56.0
+       - 54.1
+
+  With 14 and 16 um units the rejection fell again at tt and ff_hot (53.5 and 48.0 dB at
+  tt). With the final switches and 12.5 um units the schematic reads 57.2, 56.4 and 57.7 dB at
+  tt, ss_cold and ff_hot, and the extracted core 55.8, 53.2 and 53.2 dB (433 MHz band 56.3,
+  53.9 and 54.0 dB), against 55.6, 49.7 and 53.2 dB before the second band (CI run of
+  f8e1003). The units are drawn at 12.5 um in the follower row, in its centroid, and their
+  wells count in det_n's capacitance.
+- The pull-ups at the foot of Rg and on the header gate were planned as short pfets. At
+  ff_hot the selected band's pull-up leaks about 20 nA into vb, which lifts vb with vdd (the
+  psrr bench read 54.1 dB at ff_hot with them and 57.7 dB with the long hvt devices that
+  replaced them, schematic). At the plan's w = 1 um the review's operating point with en low
+  drew 95.7 nA at ff_hot, against 42.2 nA before. The pull-ups are pfet_01v8_hvt with
+  w = 0.5 and l = 0.5 um.
+
+Three faults came up in the benches themselves:
+
+- The board passes the bench's signal to the selected band's 50 Ohm source through a
+  behavioural source whose gain is a parameter expression. ngspice put the expression's value
+  in as text, so ``{1 - band} * v(emf)`` became ``1 - (0) * v(emf)``: a constant 1 V with no
+  AC, and the trim search at 868 MHz found no code. The expression is now in parentheses.
+- With its header off, the idle amplifier's head, lna_in and lna_out floated on junction
+  leakage alone. ngspice's time step then collapsed at a clock edge: chain58 stopped at
+  5.25 us at tt with a time step too small, and chain433 at ss_cold wrote ten rows at one time
+  point at 2.25 us, which the amplitude fit refuses. Runs with 100 MOhm from head or from
+  lna_out to vss passed. The idle clamp on head (nfet, gate on the other band's line) gives
+  the idle amplifier a defined state in the circuit.
+- The listening decks choose the band with a control variable (``set band_433`` ahead of
+  ``benches/band.inc``), which sets the board's band parameter and the carrier, nodes and
+  sweep of the later analyses. ``benches/trim.inc`` searches at the carrier on the selected
+  band's lna_out, and ``tests/test_trim.py`` runs it on a 433 MHz tank beside an 868 MHz one.
+
+The band pin's own check is the bandsel bench: an operating point in each band, the idle
+amplifier's current, the live header gate against pb and det_n - det_p. A second live
+follower on det_p shares the detector's current and moves det_p by 34 to 41 mV (schematic,
+both followers returned to vb), so the offset row at 5 mV catches a select line of the wrong
+polarity (``tests/faults/band_select_polarity.patch``).
+
 Sequencer and always-on control
 -------------------------------
 
@@ -659,6 +754,10 @@ Before drawing, the wiring on the RF nodes inside wur_det was budgeted at 1 fF o
 - C1's bottom plates sit on det_n and add 486 fF to substrate there. The replica's output
   capacitor was reduced from 32 to 28.65 um square so that det_n with its wiring and that
   load stays at 2.1 times det_p with its wiring, which keeps the two branches' corners equal.
+  With the second band's follower on det_p and the two held-off units on det_n it is 28.7 um:
+  det_p then carries 1168 fF (MIM 985, wiring and wells 125, junctions 58.5) and det_n
+  2453 fF (MIM 1669, wiring and wells 179, junctions 119, C1's plates 486), 2.100 times, with
+  the junctions taken from the models' drain-junction capacitance at the tt operating point.
 - An extraction that keeps every unit and dummy as its own device cost 3.3 times the
   schematic's time per step of the chain (138 s against 42 s of CPU for the first 2 us of
   the tt chain deck, run side by side, on the first drawing of commit a13b56f's layout
@@ -676,9 +775,10 @@ Before drawing, the wiring on the RF nodes inside wur_det was budgeted at 1 fF o
   its routing, which LVS refuses. The circuit fault is now a slip in the match, which is
   still schematic.
 
-The drawn cells as they stand (layouts of commit 9eb0b74, ``signoff extract``) carry this
-wiring capacitance on the nodes that matter. Device capacitance is in the models and not
-counted here.
+The drawn cells as they stand (wur_det as redrawn for the second band, wur_bbamp of commit
+9eb0b74, Magic extractions by ``layout/extract.py``) carry this wiring capacitance on the
+nodes that matter. Device capacitance is in the models and not counted here. The gate of
+either band's follower has 0.25 fF to the other's, which the old cell did not have.
 
 .. list-table::
    :header-rows: 1
@@ -689,15 +789,21 @@ counted here.
    * - lna_out (wur_det)
      - 1.10
      - gate 0.89 (in parallel with Cc), vss 0.21
-   * - detector gate
-     - 5.27
-     - vss 4.00, lna_out 0.89, det_p 0.24, det_n 0.09, vb 0.06
+   * - lna_out_433 (wur_det)
+     - 1.10
+     - gate_433 0.89 (in parallel with its Cc), vss 0.21
+   * - detector gate, 868 MHz
+     - 5.46
+     - vss 3.80, lna_out 0.89, det_p 0.29, gate_433 0.25, det_n 0.13, vb 0.06
+   * - detector gate, 433 MHz
+     - 5.43
+     - vss 3.87, lna_out_433 0.89, gate 0.25, det_p 0.20, det_n 0.12, vb 0.06
    * - det_p (wur_det)
-     - 121.0
-     - vss 56.2 (with the shields), pb 14.5, sdet 12.3, det_n 11.7
+     - 124.8
+     - vss 59.3 (with the shields), pb 14.5, sdet 12.3, det_n 12.0, vdd 9.6
    * - det_n (wur_det)
-     - 169.8
-     - vss 64.3 (with the shields), pb 26.0, srep2 21.6, srep1 17.8
+     - 178.7
+     - vss 71.5 (with the shields), pb 26.0, srep2 21.5, srep1 17.8, vdd 14.4
    * - det_n (wur_bbamp)
      - 1322
      - hold 836 (in parallel with C1), vss 486 (C1's bottom plates)

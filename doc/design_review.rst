@@ -338,3 +338,65 @@ and is listed with its runs.
        cascoded with a ripple feed, vb's source is degenerated and cascoded, and wur_det's
        output buses are shielded from the source buses (design notes, Supply rejection).
      - ``psrr`` at every corner (row ``psrr``, at least 40 dB from 117 to 133 kHz)
+
+Review of the 433 MHz front end
+-------------------------------
+
+One reader who had no part in the change worked the plan of the second band (its match,
+amplifier, band switches, the idle path on the 868 MHz path and the CPU count) before the
+layout was drawn. The reader ran small ngspice decks of the kit's devices and of the circuits
+of commit 717a005 with the extracted core (the band switch at ss_cold, the idle follower's
+capacitance, the pull-ups' leakage, the 433 MHz match by AC) and timed 2.5 us of the tt chain
+deck with and without the idle path. The band logic, the Rg-return pass (0.51 to 1.25 kOhm,
+3 to 6% of Rg, noise at ff_hot within 0.05 uVrms), det_p's added capacitance and the match
+held in that work. Four findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R27
+     - The header gate's pass was a pfet with its well on vdd. pb sits at 0.50 V at ss_cold,
+       so the pass is in deep subthreshold. After power-down the 868 MHz header gate was
+       still 153 mV above pb at ready, with the amplifier at 24.6% of its current, and came
+       within 5% only 2.65 ms after en. At the operating point the pull-up's leakage held the
+       gate 4 mV above pb, 0.39 dB of 868 MHz output at ss_cold.
+     - serious
+     - An nfet pass with its gate on the band's select line (1.1 V of gate drive at ss_cold).
+     - ``wake`` and ``wake433`` at every corner (rows ``lna_startup_current`` and
+       ``lna_startup_level`` in both bands); ``bandsel`` prints the live header gate against
+       pb (row ``band_header_gate``, at most 1 mV)
+   * - R28
+     - The idle follower's gate at vdd over its well on det_p couples 21 to 33 fF of vdd into
+       det_p, with nothing alike on det_n. With the idle follower alone the rejection fell
+       to 37.4, 38.4 and 36.4 dB at tt, ss_cold and ff_hot, against the 40 dB row, and the
+       plan had no rejection bench in the 433 MHz band.
+     - serious
+     - Two held-off units on det_n (gates on vdd) in the follower row's centroid, 12.5 um wide
+       so that the share the band-pass passes from det_p alone cancels too (design notes,
+       433 MHz band); xcrep is re-balanced for their wells.
+     - ``psrr`` and ``psrr433`` at every corner (rows ``psrr`` and ``psrr_433``); LVS of
+       wur_det
+   * - R29
+     - The pull-ups at the foot of Rg and on the header gate were short pfets. At ff_hot the
+       selected band's pull-up leaks 23 nA through the pass into vb, lifts vb by 6 mV and
+       carries vdd's ripple onto it (39.7 dB of rejection without an idle follower), and the
+       power-down current rose to 95.7 nA against the 100 nA limit.
+     - serious
+     - pfet_01v8_hvt pull-ups with w = 0.5 and l = 0.5 um, which leak pA at ff_hot.
+     - ``pd`` and ``pd433`` at ff_hot (rows ``powerdown_current`` and
+       ``powerdown_current_433``), ``psrr`` and ``psrr433`` at every corner
+   * - R30
+     - The CPU count left out the idle path's cost in every 868 MHz chain (8.5% more time
+       per step at tt, about 6 CPU-minutes over the chain, chain58 and model runs) and the
+       433 MHz mismatch samples, which as five samples a corner would add 25.5 CPU-minutes.
+     - minor
+     - The 433 MHz chain runs nominal at each corner in CI, and its mismatch is the 30-sample
+       record outside CI (``make mismatch``), as the review of the RF pins set out. The
+       ledger counts every run of the landing.
+     - the CPU ledger in the design notes, from a ``.ci/run`` restricted to two cores

@@ -10,7 +10,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "hvtp": (78, 44),
 }
 TEXT = {"met1": (68, 5), "met4": (71, 5)}
 
@@ -86,28 +86,29 @@ def contact_strip(x, y0, y1, metal=True):
         rect("met1", x - 0.13, low + 0.05, x + 0.13, high - 0.05)
 
 
-def follower(x, y, gate_top, gate_bottom, source_strap, drain_strap):
-    """pfet_01v8_lvt w=10 l=0.5 centred on (x, y), in its own n-well tapped beside the source.
+def follower(x, y, gate_top, gate_bottom, source_strap, drain_strap, width=10.0):
+    """pfet_01v8_lvt l=0.5 on x, in its own n-well tapped beside the source.
 
-    Source and drain are contacted over 3.3 and 2.6 um at opposite ends of the width, because
-    full-width contact strips add to the gate's capacitance to det_p and vss. The source span
-    is the longer one, so that it reaches both the det_p and the det_n strap.
+    The diffusion ends at y + 5 and a unit wider than 10 um grows downwards. Source and drain
+    are contacted over 3.3 and 2.6 um at opposite ends of the width, because full-width contact
+    strips add to the gate's capacitance to det_p and vss. The source span is the longer one,
+    so that it reaches both the det_p and the det_n strap.
     """
-    rect("diff", x - 0.54, y - 5, x + 0.54, y + 5)
-    rect("psdm", x - 0.665, y - 5.125, x + 0.665, y + 5.125)
-    rect("lvtn", x - 0.43, y - 5.18, x + 0.43, y + 5.18)
-    rect("poly", x - 0.25, y - 5.485, x + 0.25, y + 5.485)
-    rect("nwell", x - 1.35, y - 5.2, x + 0.72, y + 5.2)
+    low, high = y + 5 - width, y + 5
+    rect("diff", x - 0.54, low, x + 0.54, high)
+    rect("psdm", x - 0.665, low - 0.125, x + 0.665, high + 0.125)
+    rect("lvtn", x - 0.43, low - 0.18, x + 0.43, high + 0.18)
+    rect("poly", x - 0.25, low - 0.485, x + 0.25, high + 0.485)
+    rect("nwell", x - 1.35, low - 0.2, x + 0.72, high + 0.2)
 
     source, drain = x - 0.39, x + 0.39
     contact_strip(source, y + source_span[0], y + source_span[1], [(source_strap - 0.3, source_strap + 0.3)])
     contact_strip(drain, y + drain_span[0], y + drain_span[1], [(drain_strap - 0.6, drain_strap + 0.6)])
-    tap("n", x - 1.17, y - 5, x - 0.88, y + 5)
+    tap("n", x - 1.17, low, x - 0.88, high)
     rect("li", x - 1.17, y + source_span[0] + 0.1, source, y + source_span[1] - 0.1)
 
-    for side, used in ((1, gate_top), (-1, gate_bottom)):
+    for used, yc in ((gate_top, high + 0.32), (gate_bottom, low - 0.32)):
         if used:
-            yc = y + side * 5.32
             rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
             rect("li", x - 0.25, yc - 0.085, x + 0.25, yc + 0.085)
             rect("npc", x - 0.185, yc - 0.185, x + 0.185, yc + 0.185)
@@ -160,13 +161,65 @@ def resistor_implants(x0, y0, x1, y1):
     rect("psdm", x0 - 0.66, y0 - 0.66, x1 + 0.66, y1 + 0.66)
 
 
-def mim(x0, y0, size, contact, plate_down=0.14, plate_right=0.14):
+def mim(x0, y0, size, contact, plate_down=0.14):
     """cap_mim_m3_1 with its capm from (x0, y0); contact is the top plate's via3 field."""
     rect("capm", x0, y0, x0 + size, y0 + size)
-    rect("met3", x0 - 0.14, y0 - plate_down, x0 + size + plate_right, y0 + size + 0.14)
+    rect("met3", x0 - 0.14, y0 - plate_down, x0 + size + 0.14, y0 + size + 0.14)
     cx0, cy0, cx1, cy1 = contact
     rect("met4", cx0 - 0.1, cy0 - 0.1, cx1 + 0.1, cy1 + 0.1)
     cuts("via3", cx0, cy0, cx1, cy1)
+
+
+def band_switches(foot, side):
+    """xrgon over xrgoff beside an rg foot, side +1 to its right or -1 to its left.
+
+    The nmos source row lies under the vb rail. The pmos sits below it in its own n-well at
+    vdd, far enough from the held-off unit's well, and its gate turns up beside the nmos.
+    Returns the place of the shared gate's contact.
+    """
+    def at(offset):
+        return foot + side * offset
+
+    def span(near, far):
+        return sorted((at(near), at(far)))
+
+    # xrgon, w=2 along the rail
+    rect("diff", at(1.0), 0.55, at(3.0), 1.28)
+    rect("nsdm", at(0.875), 0.425, at(3.125), 1.405)
+    left, right = span(1.06, 2.94)
+    for low, high in ((0.61, 0.78), (1.05, 1.22)):
+        cuts("licon", left, low, right, high)
+        rect("li", left - 0.08, low, right + 0.08, high)
+        cuts("mcon", left, low, right, high)
+    rect("li", at(0), 0.61, at(1.0), 0.78)
+    rect("met1", at(0), 0.58, at(2.97), 0.81)
+
+    # xrgoff, w=0.5 l=0.5 hvt
+    # The p+ implant runs on into the ring's, because the gap between them would be under the
+    # implant spacing.
+    rect("diff", at(2.48), -1.2, at(2.98), -0.12)
+    rect("psdm", at(2.355), ring[3] - 0.125, at(3.105), 0.005)
+    rect("hvtp", at(2.3), -1.38, at(3.16), 0.06)
+    left, right = span(2.645, 2.815)
+    rect("licon", left, -1.14, right, -0.97)
+    rect("licon", left, -0.35, right, -0.18)
+    rect("li", at(0), -0.35, at(2.895), -0.18)
+    rect("li", at(2.045), -1.14, at(2.895), -0.97)
+    left, right = span(1.9, 2.19)
+    tap("n", left, -1.2, right, -0.75)
+    stack(at(2.045), -0.975, "li", "met2")
+    rect("nwell", at(1.72), -1.38, at(3.16), 0.06)
+
+    # shared gate
+    rect("poly", at(0.87), 0.84, at(3.305), 0.99)
+    rect("poly", at(2.35), -0.91, at(3.305), -0.41)
+    rect("poly", at(3.155), -0.91, at(3.305), 0.99)
+    gate = at(3.23)
+    rect("poly", gate - 0.135, 0.045, gate + 0.135, 0.375)
+    rect("licon", gate - 0.085, 0.125, gate + 0.085, 0.295)
+    rect("npc", gate - 0.185, 0.025, gate + 0.185, 0.395)
+    stack(gate, 0.21, "li", "met1")
+    return gate, 0.21
 
 
 # current source array
@@ -189,23 +242,29 @@ head_right = strip_end - 1.08
 ring = (strip_start - 0.77, strip_y["dummy_low"] - 0.945, strip_end + 0.77, strip_y["dummy_high"] + 0.945)
 ring_low, ring_high = ring[1] + 0.145, ring[3] - 0.145
 
-# followers, cc and rg
-xf, yf = 89.5, 7.0
+# followers, cc and rg, one of each per band
+xf, yf = 95.05, 7.0
 follower_pitch = 3.4
 source_span, drain_span = (-3.9, -0.6), (1.9, 4.5)
 det_p_bus = row_pitch + bus_offset["det_p"] + 0.15
 det_n_bus = bus_offset["det_n"] + 0.15
 vss_bus = yf + 3.2
-vb_line = yf - 5.915
-gate_stack = (xf, yf + 5.32)
-cc_x, cc_y, cc_size = xf - 1.65, 12.7, 10.0
-rg_x, rg_start, rg_length = 98.3, -0.62, 20.0
-rg_top = (rg_x, rg_start + rg_length + 3.08)
+vb_rail, vdd_rail = 1.135, -1.0
+row = [("dummy", -3.5), ("off", -2.5), ("rep", -1.5), ("det", -0.5),
+       ("det", 0.5), ("rep", 1.5), ("off", 2.5), ("dummy", 3.5)]
+off_width = 12.5
+bands = [("", -1), ("_433", 1)]
+cc_y, cc_size, cc_gap = 12.7, 10.0, 1.7
+rg_offset, rg_start, rg_length = 14.55, -0.62, 20.0
+rg_top = rg_start + rg_length + 3.08
 
 # output capacitors
+# crep is xcrep of the schematic. With the extracted wiring, n-wells and junctions at tt, det_n
+# comes to 2453 ff with c1's bottom plates and det_p to 1168 ff, a ratio of 2.1.
 crep_x, cdet_x, cout_y = 1.0, 35.6, -6.6
-crep_size, cdet_size = 28.65, 22.0
-crep_y = cout_y + 3.95
+crep_size, cdet_size = 28.7, 22.0
+crep_top = 26.0
+crep_y = crep_top - crep_size
 crep_tap, cdet_tap = 21.2, 4.7
 
 # current source array, one n-well at vdd
@@ -235,9 +294,9 @@ for r in range(rows):
     for net, offset in bus_offset.items():
         right = trunk[net] + 0.25
         if r == 1 and net == "det_p":
-            right = xf - 0.14
+            right = xf + 0.5 * follower_pitch - 0.14
         if r == 0 and net == "det_n":
-            right = xf + follower_pitch - 0.14
+            right = xf + 2.5 * follower_pitch - 0.14
         rect("met2", unit_pitch - 0.1, y + offset, right, y + offset + 0.3)
         via("via1", trunk[net], y + offset + 0.15)
 
@@ -281,37 +340,66 @@ for net in ("srep1", "sdet", "srep2"):
 rect("met1", strip_start + 0.01, strip_y["srep1"] - 0.16, strip_start + 0.31, -0.45)
 stack(strip_start + 0.16, -0.6, "li", "met1")
 
-# followers: dummy, replica, detector, replica, dummy
-for kind, k in [("dummy", -2), ("rep", -1), ("det", 0), ("rep", 1), ("dummy", 2)]:
+# followers, with the detector, replica and held-off pairs about one centre
+for kind, k in row:
     x = xf + k * follower_pitch
-    source_strap = {"det": det_p_bus, "rep": det_n_bus, "dummy": yf - 2.25}[kind]
-    source, drain = follower(x, yf, kind != "rep", kind == "rep", source_strap, vss_bus)
+    source_strap = {"det": det_p_bus, "rep": det_n_bus, "off": det_n_bus, "dummy": yf - 2.25}[kind]
+    width = off_width if kind == "off" else 10.0
+    source, drain = follower(x, yf, kind in ("det", "dummy"), kind in ("rep", "off"), source_strap, vss_bus, width)
     via("via1", drain, vss_bus)
     if kind != "dummy":
         via("via1", source, source_strap)
     if kind == "rep":
-        rect("li", x - 0.085, vb_line - 0.085, x + 0.085, yf - 5.235)
+        rect("li", x - 0.085, vb_rail, x + 0.085, yf - 5.235)
+        stack(x, vb_rail, "li", "met1")
+    if kind == "off":
+        stack(x, yf + 5 - width - 0.32, "li", "met2")
     if kind == "dummy":
         # gate, source, drain and well on vss, so that lvs drops it
         stack(x, yf + 5.32, "li", "met1")
         rect("met1", x - 0.16, yf + 5.16, drain + 0.13, yf + 5.48)
-        rect("met1", drain - 0.13, ring_high - 0.2, drain + 0.13, yf + 5.3)
+        rect("met1", drain - 0.13, source_strap - 0.15, drain + 0.13, yf + 5.3)
         rect("met1", source - 0.13, source_strap - 0.15, drain, source_strap + 0.15)
-        via("mcon", drain, ring_high)
-rect("met2", xf - 2 * follower_pitch - 0.55, vss_bus - 0.15, xf + 2 * follower_pitch + 0.55, vss_bus + 0.15)
-rect("li", xf - follower_pitch - 0.085, vb_line - 0.085, rg_x, vb_line + 0.085)
 
-# cc straight above the detector gate, rg beside it under the plate's edge
+# rails under the row
+# vdd comes from the array's bottom tap row, in li under the trunks, and runs on in met2 to the
+# held-off gates and both band switches
+foot_left, foot_right = xf - rg_offset, xf + rg_offset
+rect("li", array_right - 0.1, vdd_rail - 0.085, array_right + 0.2, -0.5)
+rect("li", array_right - 0.1, vdd_rail - 0.085, foot_left - 0.5, vdd_rail + 0.085)
+stack(foot_left - 0.65, vdd_rail, "li", "met2")
+rect("met2", foot_left - 0.835, vdd_rail - 0.15, foot_right - 1.86, vdd_rail + 0.15)
+rect("met1", foot_left + 1.0, vb_rail - 0.145, foot_right - 1.0, vb_rail + 0.145)
+
+# vss bus down to the ring, extended past the 433 mhz foot
+rect("met2", xf - 3.5 * follower_pitch - 0.55, vss_bus - 0.15, foot_right + 1.2, vss_bus + 0.15)
+via("via1", foot_right + 1.0, vss_bus)
+rect("met1", foot_right + 0.85, ring_high - 0.16, foot_right + 1.15, vss_bus + 0.2)
+tap("p", ring[2], ring[3] - 0.29, foot_right + 1.4, ring[3])
+via("mcon", foot_right + 1.0, ring_high)
+
+# cc straight above each detector gate, rg outside the row with its top strapped to the plate
 # The top plate is contacted on a small field at its top edge, because met4 over the
 # bottom plate and its fringe to the substrate are both charged to lna_out and gate.
-cc_contact = (cc_x + 4.0, cc_y + cc_size - 2.3, cc_x + 6.0, cc_y + cc_size - 0.3)
-mim(cc_x, cc_y, cc_size, cc_contact, plate_right=rg_x + 0.25 - cc_x - cc_size)
-stack(*gate_stack, "li", "met3")
-rect("met3", gate_stack[0] - 0.25, gate_stack[1] - 0.185, gate_stack[0] + 0.25, cc_y)
-resistor(rg_start, rg_x, rg_length, "y", metal=(True, False))
-resistor_implants(rg_x - 0.175, rg_start, rg_x + 0.175, rg_start + rg_length + 4.16)
-rect("psdm", rg_x - 0.835, ring[3], rg_x + 0.835, rg_start)
-stack(*rg_top, "li", "met3")
+select = {}
+for band, side in bands:
+    gate_x = xf + side * 0.5 * follower_pitch
+    cc_x = xf + cc_gap if side > 0 else xf - cc_gap - cc_size
+    contact = (cc_x + 4.0, cc_y + cc_size - 2.3, cc_x + 6.0, cc_y + cc_size - 0.3)
+    mim(cc_x, cc_y, cc_size, contact)
+    stack(gate_x, yf + 5.32, "li", "met3")
+    rect("met3", gate_x - 0.25, yf + 5.135, gate_x + 0.25, cc_y)
+    label("met4", "lna_out" + band, cc_x + cc_size / 2, cc_y + cc_size - 1.3)
+
+    rg_x = xf + side * rg_offset
+    resistor(rg_start, rg_x, rg_length, "y", metal=(True, False))
+    resistor_implants(rg_x - 0.175, rg_start, rg_x + 0.175, rg_start + rg_length + 4.16)
+    rect("psdm", rg_x - 0.835, ring[3], rg_x + 0.835, rg_start)
+    stack(rg_x, rg_top, "li", "met3")
+    plate_edge = cc_x + cc_size + 0.14 if side > 0 else cc_x - 0.14
+    rect("met3", rg_x + side * 0.25, rg_top - 0.25, plate_edge - side * 0.2, rg_top + 0.25)
+
+    select[band] = band_switches(rg_x, -side)
 
 # output capacitors over the array, bottom plates down to the ring
 # Their top plates are contacted on small fields too, which keeps the extracted wiring
@@ -332,8 +420,9 @@ stack(trunk["det_n"], crep_tap, "met1", "met4")
 rect("met4", crep_x + crep_size - 1.0, crep_tap - 0.25, trunk["det_n"] + 0.25, crep_tap + 0.25)
 
 # ports
-label("met4", "lna_out", cc_x + cc_size / 2, cc_y + cc_size - 1.3)
-label("met1", "vb", rg_x, rg_start + 1.0)
+label("met1", "vb", xf, vb_rail)
+label("met1", "sel_868", *select[""])
+label("met1", "sel_433", *select["_433"])
 label("met1", "det_p", trunk["det_p"], 2.0)
 label("met1", "det_n", trunk["det_n"], 10.0)
 label("met1", "pb", trunk["pb"], 8.0)

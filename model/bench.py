@@ -28,6 +28,16 @@ BAND_HZ = (1e3, 1e6)
 KEYING_START_S = 2e-6
 FIT_START_S = 4e-6
 RUN_S = 14e-6
+FRONTEND_S = 7e-6
+
+# the front end runs at the chain's step, because trapezoidal integration overstates an
+# off-resonance carrier as the step grows. each is the coarsest step that make converge passes
+# at tt, ss_cold and ff_hot at that carrier
+BANDS = {
+    "868": {"carrier": "868 mhz", "step_ps": 60, "control": []},
+    "433": {"carrier": "433.92 mhz", "step_ps": 480, "control": [".control", "set band_433", ".endc"]},
+}
+
 
 class BenchError(Exception):
     pass
@@ -50,24 +60,34 @@ def check_listening(figures, deck):
                          f"ready {ready:.3g} of vdd)")
 
 
-def transistor_deck(title, header, netlist, body, params=()):
-    return [title, f".include {header}", f".include {netlist}", *params, f".include {ROOT / body}"]
+def transistor_deck(title, header, netlist, body, band, lines=()):
+    """The band's control block goes ahead of the body, because the body's include of
+    benches/band.inc reads it."""
+    return [title, f".include {header}", f".include {netlist}", *BANDS[band]["control"], *lines,
+            f".include {ROOT / body}"]
 
 
-def fit_corner(folder, header, netlist):
+def tran_line(band, stop_s):
+    step = BANDS[band]["step_ps"]
+    return f".tran {step}p {stop_s * 1e6:g}u 0 {step}p"
+
+
+def fit_corner(folder, header, netlist, band):
     """Runs the front-end and band-pass benches and returns the model's parameters."""
     front = envelope.run_deck(folder, "frontend", transistor_deck(
-        "ellwakerx front-end conversion", header, netlist, "benches/frontend.inc"))
+        f"ellwakerx front-end conversion at {BANDS[band]['carrier']}", header, netlist,
+        "benches/frontend.inc", band, [tran_line(band, FRONTEND_S)]))
     check_listening(front, "frontend")
     (trim_code,) = need(front, ["trim_code"], "frontend")
     names = [f"drop_uv_m{-power}" for power in POWERS_DBM]
     drops = np.array(need(front, names, "frontend")) * 1e-6
     k_conv, p_comp = fit.fit_conversion(fit.available_power(POWERS_DBM), drops)
 
-    band = envelope.run_deck(folder, "bandpass", transistor_deck(
-        "ellwakerx band-pass stage", header, netlist, "benches/bandpass.inc"))
-    check_listening(band, "bandpass")
-    (v_out,) = need(band, ["out_dc_v"], "bandpass")
+    stage_figures = envelope.run_deck(folder, "bandpass", transistor_deck(
+        f"ellwakerx band-pass stage, {BANDS[band]['carrier']} band", header, netlist,
+        "benches/bandpass.inc", band))
+    check_listening(stage_figures, "bandpass")
+    (v_out,) = need(stage_figures, ["out_dc_v"], "bandpass")
     frequency, gain, det_z = fit.read_bandpass(folder / "bandpass_ac.txt")
     inside = (frequency >= BAND_HZ[0] * 0.999) & (frequency <= BAND_HZ[1] * 1.001)
     stage = fit.fit_bandpass(frequency[inside], gain[inside], C1_F)
@@ -86,23 +106,26 @@ def run_model(folder, parameters):
     return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0]
 
 
-def run_chain(folder, header, netlist):
+def run_chain(folder, header, netlist, band):
     figures = envelope.run_deck(folder, "chain", transistor_deck(
-        "ellwakerx chain, -55 dbm ook at 868 mhz", header, netlist, "benches/chain.inc",
-        params=[".param prf_dbm=-55"]))
+        f"ellwakerx chain, -55 dbm ook at {BANDS[band]['carrier']}", header, netlist,
+        "benches/chain.inc", band, [".param prf_dbm=-55", tran_line(band, RUN_S)]))
     check_listening(figures, "chain")
     (trim_code,) = need(figures, ["trim_code"], "chain")
     time, value = amplitude.read_waveform(folder / "chain_out.txt")
     return amplitude.fit(time, value, start=FIT_START_S, reference=KEYING_START_S)[0], trim_code
 
 
-def write_parameters(path, parameters):
-    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+def write_parameters(path, parameters, band):
+    lines = [f"band {band}\n"] + [f"{name} {value:.9g}\n" for name, value in parameters.items()]
+    path.write_text("".join(lines))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit-only", action="store_true", help="fit the model, run no chain")
+    parser.add_argument("--band", choices=sorted(BANDS), default="868",
+                        help="carrier band in MHz (default 868)")
     args = parser.parse_args(argv)
 
     try:
@@ -119,10 +142,11 @@ def main(argv=None):
 
     # one ngspice at a time, because the sign-off counts this bench as one job of its -j
     try:
-        parameters, extra = fit_corner(folder, header, netlist)
-        write_parameters(folder / "model_parameters.txt", parameters)
+        parameters, extra = fit_corner(folder, header, netlist, args.band)
+        write_parameters(folder / "model_parameters.txt", parameters, args.band)
         model_v = run_model(folder, parameters)
-        chain_v, chain_code = (None, None) if args.fit_only else run_chain(folder, header, netlist)
+        chain_v, chain_code = (None, None) if args.fit_only else run_chain(folder, header, netlist,
+                                                                         args.band)
     except (BenchError, fit.FitError, amplitude.AmplitudeError, envelope.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -18,6 +18,7 @@ set ngbehavior=hsa
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 PARAMETERS = ("k_conv", "p_comp", "f_det", "r1", "r2", "c1", "f_loop", "q_loop", "v_out")
+BANDS = ("868", "433")
 
 
 class ModelError(Exception):
@@ -50,9 +51,11 @@ def run_deck(folder, name, lines):
     return figures
 
 
-def read_parameters(path):
-    """The parameter file that model/bench.py writes: a name and a value a line."""
+def read_parameters(path, band=None):
+    """The parameter file that model/bench.py writes: a name and a value a line, and the band
+    that they were fitted in. With `band` given, the file must name that band."""
     values = {}
+    fitted_band = None
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -60,6 +63,11 @@ def read_parameters(path):
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
+            continue
+        if fields[0] == "band":
+            if len(fields) != 2 or fields[1] not in BANDS or fitted_band is not None:
+                raise ModelError(f"{path}:{number}: not a band line of {', '.join(BANDS)}: {line!r}")
+            fitted_band = fields[1]
             continue
         if len(fields) != 2 or fields[0] not in PARAMETERS:
             raise ModelError(f"{path}:{number}: not a parameter line: {line!r}")
@@ -70,6 +78,9 @@ def read_parameters(path):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise ModelError(f"{path}: no {', '.join(missing)}")
+    if band is not None and fitted_band != band:
+        found = f"the {fitted_band} MHz band" if fitted_band else "no band"
+        raise ModelError(f"{path}: {found}, not the {band} MHz band (make modelfit)")
     return values
 
 

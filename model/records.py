@@ -45,11 +45,11 @@ class RecordError(Exception):
     pass
 
 
-def corner_parameters(fit_folder):
+def corner_parameters(fit_folder, band):
     parameters = {}
     for corner in CORNERS:
         path = Path(fit_folder) / corner / "model_parameters.txt"
-        parameters[corner] = envelope.read_parameters(path)
+        parameters[corner] = envelope.read_parameters(path, band)
     return parameters
 
 
@@ -190,17 +190,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["transfer", "pattern"])
     parser.add_argument("fit_folder", help="the modelfit runs, one folder per corner")
+    parser.add_argument("--band", choices=envelope.BANDS, default="868",
+                        help="carrier band in MHz that the fit and the noise runs were made in")
     parser.add_argument("--out", required=True, help="text file of the record")
     parser.add_argument("--work", default="build/model/records", help="folder for the model runs")
     parser.add_argument("--noise", help="the noise bench's runs, one folder per corner (pattern only)")
     args = parser.parse_args(argv)
 
+    work = Path(args.work) / args.band
     try:
-        parameters = corner_parameters(args.fit_folder)
+        parameters = corner_parameters(args.fit_folder, args.band)
         lines = []
         if args.record == "transfer":
             lines.append("# input_dbm " + " ".join(f"{corner}_uvp" for corner in CORNERS))
-            results = {corner: transfer(parameters[corner], Path(args.work) / corner) for corner in CORNERS}
+            results = {corner: transfer(parameters[corner], work / corner) for corner in CORNERS}
             for index, power in enumerate(TRANSFER_DBM):
                 values = " ".join(f"{results[corner][index][1] * 1e6:.5g}" for corner in CORNERS)
                 lines.append(f"{power} {values}")
@@ -213,7 +216,7 @@ def main(argv=None):
             for corner in CORNERS:
                 density = read_density(Path(args.noise) / corner / "noise_density.txt")
                 noise = read_noise(Path(args.noise) / corner / "run.log")
-                at_55, weakest = pattern(parameters[corner], Path(args.work) / corner, density)
+                at_55, weakest = pattern(parameters[corner], work / corner, density)
                 ratio = weakest[1] * 1e6 / noise
                 ratios.append(ratio)
                 lines.append(f"{corner} {noise:.4g} {at_55[0] * 1e6:.5g} {at_55[1]} {weakest[0]} "

@@ -1,4 +1,5 @@
-.subckt wur_aon en clk rail_good pd pdb vdd_seq clk_seq seq_fs_bias seq_fs_bb seq_ready fs_bias fs_bb ready vdd vss
+.subckt wur_aon en clk band rail_good pd pdb vdd_seq clk_seq seq_fs_bias seq_fs_bb seq_ready fs_bias fs_bb ready
++ sel_868 sel_433 vdd vss
 
 * power-down lines
 * logic gates use minimum nmos and hvt pmos for leakage unless noted
@@ -100,5 +101,13 @@ xready_ns ready_n seq_ready ready_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xready_na ready_foot active vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xready_n ready ready_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xready_p ready ready_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* band select
+* static, because band changes only while en is low. sel_433 follows band and sel_868 is its
+* complement
+xsel868_n sel_868 band vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel868_p sel_868 band vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel433_n sel_433 sel_868 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel433_p sel_433 sel_868 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends wur_aon

@@ -1,16 +1,32 @@
-.subckt wur_lna lna_in lna_out pb vdd vss
-xamp lna_in lna_out pb vdd vss wur_lna_amp
+* units sets the header's current, 64 for 868 mhz and 32 for 433 mhz, where lna_out's
+* capacitance costs half the gain and the tank's resistance is larger
+.subckt wur_lna lna_in lna_out pb sel sel_n vdd vss units=64
+xamp lna_in lna_out pb sel sel_n vdd vss wur_lna_amp units={units}
 xfb lna_out lna_in vss wur_lna_fb
 .ends wur_lna
 
-.subckt wur_lna_amp lna_in lna_out pb vdd vss
-* degenerated header, 6.2 uA at tt
-* 64 units of 4 by 1 um run at a quarter of the reference's current density, so about 90 mV
+.subckt wur_lna_amp lna_in lna_out pb sel sel_n vdd vss units=64
+
+* band switch on the header gate, a node that the header's own gate capacitance holds quiet
+* sel low parks the gate at vdd, so the idle band's amplifier draws nothing. the pass is an nfet,
+* because pb sits at 0.5 v at ss_cold, where a pfet pass is nearly off and the gate would take
+* milliseconds to come down from vdd after power-down. the pull-up is a long hvt device, because
+* a short one leaks about 20 na at ff_hot, which reaches pb and the power-down current
+xhon hgate sel pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhoff hgate sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* idle clamp on the pair's source
+* with the header off, head, lna_in and lna_out float on junction leakage alone, and ngspice's
+* time step collapsed at clock edges. the clamp holds head, and with it the pmos well, at vss
+xhclamp head sel_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* degenerated header, 6.2 uA at tt with 64 units
+* units of 4 by 1 um run at a quarter of the reference's current density, so about 90 mV
 * drops across rh and the current follows u_t: 15% more at 85 c and 14% less at -20 c. the
 * carrier at the detector goes with gm and the detected envelope with its square, and the
 * supply current row binds at 27 c only
-xrh vdd head_src vss sky130_fd_pr__res_high_po_0p35 l=14
-xhead head pb head_src vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrh vdd head_src vss sky130_fd_pr__res_high_po_0p35 l={14*64/units}
+xhead head hgate head_src vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m={units} ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * current-reuse pair
 * lvt because pfet_01v8 needs 0.83 V at ss_cold and pushes the header into triode at 1.62 V

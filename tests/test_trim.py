@@ -38,6 +38,7 @@ def run(name, folder):
         ("trim_tank_descending.sp", 5),
         ("trim_tank_low.sp", 1),
         ("trim_tank_low_descending.sp", 1),
+        ("trim_tank_433.sp", 2),
     ],
 )
 def test_best_code_in_either_order(name, best, tmp_path):

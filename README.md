@@ -1,18 +1,23 @@
 # ellwakerx
 
-ellwakerx is an 868 MHz on-off-keyed wake-up receiver macro for SKY130 with 1.8 V devices. A
--55 dBm packet keyed on a 125 kHz subcarrier enters a 50 Ohm pin and leaves as at least
-113 uVp of 125 kHz baseband for the chip's pattern correlator (2 MOhm in parallel with 10 pF).
-The macro runs from 1.62 to 1.98 V over -20 to 85 C, draws under 18 uA when listening, and an
-enable pin brings it out of power-down in a defined time. The tank inductor is a board part
-between two pins of the macro, and a three-bit trim, set per part by the chip, centres the
-tank. The reference current (1 uA) and the 1 MHz clock come from the chip.
+ellwakerx is an on-off-keyed wake-up receiver macro for SKY130 with 1.8 V devices, with an
+868 MHz and a 433.92 MHz band. A -55 dBm packet keyed on a 125 kHz subcarrier enters the
+band's 50 Ohm pin and leaves as at least 113 uVp of 125 kHz baseband for the chip's pattern
+correlator (2 MOhm in parallel with 10 pF). The macro runs from 1.62 to 1.98 V over -20 to
+85 C, draws under 18 uA when listening in either band, and an enable pin brings it out of
+power-down in a defined time. Each band's tank inductor is a board part between two pins of
+the macro, and a three-bit trim, set per part and band by the chip, centres the selected
+band's tank. A band pin, changed only in power-down, selects the band. The reference current
+(1 uA) and the 1 MHz clock come from the chip.
 
-The RF amplifier is a current-reuse pair (stacked NMOS and PMOS common-source devices sharing
-one bias current, with resistive feedback) behind an LC match whose inductor sits on the
-board. A weak-inversion PMOS follower detects the envelope against a replica, a two-stage
-op-amp with indirect (common-gate) compensation in a non-inverting band-pass amplifies it by
-about nine, and a bias tree with power-down and fast-settle switches feeds every block. A synthesised sequencer on a switched rail holds
+Each band's RF amplifier is a current-reuse pair (stacked NMOS and PMOS common-source devices
+sharing one bias current, with resistive feedback) behind an LC match whose inductor sits on
+the board. Each band has its own weak-inversion PMOS follower, and the two followers share
+det_p, its current source and its capacitor, where the envelope is detected against a
+replica. The idle band's amplifier header is off and its follower's gate returns to vdd, which
+cuts it off. A two-stage op-amp with indirect (common-gate) compensation in a non-inverting
+band-pass amplifies the envelope by about nine, and a bias tree with power-down and
+fast-settle switches feeds every block. A synthesised sequencer on a switched rail holds
 fast-settle for a counted number of clock cycles after enable and then raises ready.
 
 The detector and the band-pass amplifier are drawn by klayout.db scripts (`layout/`), clean in
@@ -20,34 +25,40 @@ the kit's KLayout DRC deck, Magic's full rules and LVS, and every bench of the m
 them from their extracted layout. The match with its pad and ESD estimates and the trim, the
 RF amplifier, the bias tree and the always-on control are schematics with estimated wire
 loads, and so are the routes between blocks. Every bench puts the board around the RF pins
-(`benches/board.inc`): the 50 Ohm source, 1 nH of bond and package at each RF pin, and the
-38 nH inductor with Q 10 at 868 MHz.
+(`benches/board.inc`): a 50 Ohm source at each band's RF pin, 1 nH of bond and package at
+each RF pin, the 38 nH inductor with Q 10 at 868 MHz and the 104 nH inductor with Q 10 at
+433.92 MHz.
 
 | wur_det | wur_bbamp |
 |---|---|
-| ![wur_det layout, 101 by 34 um](doc/pictures/wur_det.png) | ![wur_bbamp layout, 191 by 232 um](doc/pictures/wur_bbamp.png) |
+| ![wur_det layout, 113 by 34 um](doc/pictures/wur_det.png) | ![wur_bbamp layout, 191 by 232 um](doc/pictures/wur_bbamp.png) |
 
 The pictures are made by `make pictures` (`layout/picture.py`) from the built layouts.
 
 A Verilog-A envelope model (`model/ellwakerx_env.va`, compiled by OpenVAF) reproduces the
 listening macro's output from the carrier's envelope. Its parameters are fitted at each
-corner from transistor benches of the whole listening macro, and the sign-off compares it
-with the transistor chain at -55 dBm. The sequencer has a self-checking Icarus testbench and a
+corner and band from transistor benches of the whole listening macro, and the sign-off
+compares it with the transistor chain at -55 dBm in both bands. The sequencer has a self-checking Icarus testbench and a
 reset test, and goes through the stock OpenROAD flow on sky130hd. The datasheet
 (`doc/datasheet.rst`) gives the electrical characteristics, the power-down and wake-up
 procedure and the model.
 
 ```
                    board: 38 nH (Q 10)
-              ind_tank ---LLL--- ind_cold                  wur_det                      wur_bbamp
+              ind_tank ---LLL--- ind_cold                       wur_det                      wur_bbamp
                   |                 |
-rf_in --[ wur_match ]-- lna_in --[ wur_lna ]-- lna_out --Cc--+-- detector --- det_p ----(+)\
-          series C, pads,   current reuse,                    Rg                             >-- out
-          trim, 20 pF block Rf self-bias           vb -------+-- replica ---- det_n --R1-C1--(-)/
-trim2..0 --^                                                                       R2 from out
+rf_in  --[ wur_match ]-- lna_in --[ wur_lna ]------ lna_out -----Cc--+-- follower 868 --+
+          series C, pads,   current reuse,                         Rg to vb or vdd       |
+          trim, 20 pF block Rf self-bias                                                 +- det_p --(+)\
+rf_433 --[ wur_match ]-- lna_in_433 --[ wur_lna ]-- lna_out_433 -Cc--+-- follower 433 --+             >-- out
+          (433 values)  |                                          Rg to vb or vdd                   |
+              ind_tank_433 ---LLL--- ind_cold_433    vb -------------+-- replica ------- det_n --R1-C1--(-)/
+                   board: 104 nH (Q 10)                                                   R2 from out
+trim2..0 --> both matches
 iref --[ wur_bias ]-- nb, pb, vb to every block, power-down and fast-settle switches
-en ----+-- wur_aon: pd, header, rail_good, clock gate, isolation ------------> every block
-clk ---+-- wur_seq on the switched rail ---------------------------------------> fs_bias, fs_bb, ready
+en ----+-- wur_aon: pd, header, rail_good, clock gate, isolation, band select -----> every block
+band --+   sel_868, sel_433: which header and which Rg return are live
+clk ---+-- wur_seq on the switched rail ---------------------------------------------> fs_bias, fs_bb, ready
 ```
 
 ## Pins
@@ -56,9 +67,12 @@ clk ---+-- wur_seq on the switched rail --------------------------------------->
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rf_in | input | 868 MHz, 50 Ohm, no DC path to the amplifier |
-| ind_tank | analog | tank end of the board's inductor, the amplifier's input |
-| ind_cold | analog | other end of the inductor, on the 20 pF DC block inside the macro |
-| trim2, trim1, trim0 | input | tank trim code, vdd logic, set per part by the chip (trim2 the most significant) |
+| ind_tank | analog | tank end of the 868 MHz band's inductor, that amplifier's input |
+| ind_cold | analog | other end of that inductor, on the 20 pF DC block inside the macro |
+| rf_433 | input | 433.92 MHz, 50 Ohm, no DC path to the amplifier |
+| ind_tank_433, ind_cold_433 | analog | the 433 MHz band's inductor, as ind_tank and ind_cold |
+| band | input | band select, vdd logic: low selects 868 MHz, high 433 MHz; changed only while en is low |
+| trim2, trim1, trim0 | input | tank trim code of the selected band, vdd logic, set per part and band by the chip (trim2 the most significant) |
 | out | output | baseband to the correlator, DC level near det_p |
 | en | input | enable, active high; low is power-down |
 | clk | input | 1 MHz clock, may run in power-down |
