@@ -118,13 +118,15 @@ DATASHEET_JOBS ?= 3
 datasheet: seq layout transfer
 	$(SIGNOFF) sim $(CONFIG) s11 --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
 		--out build/datasheet/s11
+	$(SIGNOFF) sim $(CONFIG) s11_433 --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
+		--out build/datasheet/s11_433
 	$(SIGNOFF) sim $(CONFIG) noise chain --corner tt --samples 0 -j 2 --out build/datasheet/tt
 	@# signoff sim exits with 1 here, because the active current, which the specification binds
 	@# at tt only, reads above its limit at ff_hot. The plot step fails on any missing figure
 	-$(SIGNOFF) sim $(CONFIG) wake --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
 		--out build/datasheet/wake
 	$(PYTHON) analysis/datasheet_plots.py --runs build/datasheet --out doc/pictures \
-		--transfer $(MODEL)/transfer.txt
+		--transfer $(MODEL)/transfer.txt --transfer-433 $(MODEL)/transfer_433.txt
 
 seqbench:
 	mkdir -p build/seqbench

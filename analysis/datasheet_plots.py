@@ -23,6 +23,12 @@ FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 WAKE_SHOWN_US = 100
 
+# bench, carrier (MHz), input pin and picture of each band's S11
+S11_BANDS = (
+    ("s11", 868, "rf_in", "s11.png"),
+    ("s11_433", 433.92, "rf_433", "s11_433.png"),
+)
+
 # bench, printed figure, scale and unit of the wake-up table
 WAKE_FIGURES = (
     ("wake", "rail_rise_us", 1e3, "ns"),
@@ -127,24 +133,28 @@ def plot_output(runs, out):
     save(figure, out / "output_55dbm.png")
 
 
-def plot_s11(runs, out):
+def plot_s11(runs, out, bench, carrier, pin, name):
     figure, axes = new_figure()
+    lowest = 0.0
     for corner in CORNERS:
-        folder = run_folder(runs, "s11", corner)
-        at_868 = printed_figure(folder, "s11_db")
+        folder = run_folder(runs, bench, corner)
+        at_carrier = printed_figure(folder, "s11_db")
         frequency, (s11,) = vectors(folder / "s11_sweep.txt", 1)
+        if not frequency[0] <= carrier * 1e6 <= frequency[-1]:
+            raise PlotError(f"{folder / 's11_sweep.txt'}: the sweep misses {carrier:g} MHz")
+        lowest = min(lowest, np.min(s11))
         axes.plot(frequency / 1e6, s11, color=CORNER_COLOURS[corner],
-                  label=f"{corner}, {at_868:.1f} dB at 868 MHz")
-    axes.axvline(868, color="0.3", linestyle=":", linewidth=1)
+                  label=f"{corner}, {at_carrier:.1f} dB at {carrier:g} MHz")
+    axes.axvline(carrier, color="0.3", linestyle=":", linewidth=1)
     axes.axhline(-6, color="0.3", linestyle="--", linewidth=1, label="limit, -6 dB")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("S11 (dB)")
-    axes.set_title("Input reflection")
+    axes.set_title(f"Input reflection at {pin}")
     axes.set_xlim(frequency[0] / 1e6, frequency[-1] / 1e6)
-    axes.set_ylim(-24, 0)
-    axes.legend(loc="lower center", ncol=2, fontsize=8)
+    axes.set_ylim(min(-24, 6 * np.floor(lowest / 6)), 0)
+    axes.legend(loc="lower left", fontsize=8)
     axes.grid(alpha=0.3)
-    save(figure, out / "s11.png")
+    save(figure, out / name)
 
 
 def plot_noise(runs, out):
@@ -222,7 +232,7 @@ def transfer_curves(path):
     return data[:, 0], list(zip(labels, data[:, 1:].T))
 
 
-def plot_transfer(path, out):
+def plot_transfer(path, out, carrier, pin, name):
     if not path.is_file():
         raise PlotError(f"{path}: transfer data not found")
     power, curves = transfer_curves(path)
@@ -235,12 +245,12 @@ def plot_transfer(path, out):
                       label=label if len(curves) > 1 else None)
     axes.axhline(113, color="0.3", linestyle="--", linewidth=1, label="113 uVp")
     axes.axvline(-55, color="0.3", linestyle=":", linewidth=1, label="-55 dBm")
-    axes.set_xlabel("input power at rf_in (dBm)")
+    axes.set_xlabel(f"input power at {pin} (dBm)")
     axes.set_ylabel("125 kHz output (uVp)")
-    axes.set_title("Output amplitude against input power")
+    axes.set_title(f"Output amplitude against input power, {carrier:g} MHz")
     axes.legend(loc="upper left", fontsize=8)
     axes.grid(alpha=0.3, which="both")
-    save(figure, out / "transfer.png")
+    save(figure, out / name)
 
 
 def wake_table(runs):
@@ -260,24 +270,34 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc/pictures"),
                         help="folder for the PNG files (default doc/pictures)")
     parser.add_argument("--transfer", type=Path,
-                        help="input power (dBm) and output amplitude (uVp) columns, one a curve")
+                        help="868 MHz model: input power (dBm) and output amplitude (uVp) columns, "
+                             "one a curve")
+    parser.add_argument("--transfer-433", type=Path,
+                        help="433.92 MHz model, in the format of --transfer")
     args = parser.parse_args(argv)
+    transfers = (
+        ("--transfer", args.transfer, 868, "rf_in", "transfer.png"),
+        ("--transfer-433", args.transfer_433, 433.92, "rf_433", "transfer_433.png"),
+    )
 
     try:
         if not args.runs.is_dir():
             raise PlotError(f"{args.runs}: no such folder")
         if not args.out.is_dir():
             raise PlotError(f"{args.out}: no such folder")
-        if args.transfer is not None and not args.transfer.is_file():
-            raise PlotError(f"{args.transfer}: transfer data not found")
+        for _, path, *_ in transfers:
+            if path is not None and not path.is_file():
+                raise PlotError(f"{path}: transfer data not found")
         plot_output(args.runs, args.out)
-        plot_s11(args.runs, args.out)
+        for band in S11_BANDS:
+            plot_s11(args.runs, args.out, *band)
         plot_noise(args.runs, args.out)
         plot_wake(args.runs, args.out)
-        if args.transfer is not None:
-            plot_transfer(args.transfer, args.out)
-        else:
-            print("transfer: no --transfer given, transfer.png not drawn")
+        for option, path, carrier, pin, name in transfers:
+            if path is not None:
+                plot_transfer(path, args.out, carrier, pin, name)
+            else:
+                print(f"transfer: no {option} given, {name} not drawn")
         wake_table(args.runs)
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

@@ -17,11 +17,14 @@
 .subckt board rf_src rf_in ind_tank ind_cold rf_433 ind_tank_433 ind_cold_433
 
 * 50 ohm sources, the trim search's source in series with the bench's. the signal goes to the
-* selected band's pin, and the other pin sees its 50 ohm alone. the parentheses are needed,
-* because the parameter's value is put in as text
+* selected band's pin through 1 mohm and the other pin's source is held at ground through
+* 1 mohm, so each pin sees its 50 ohm. plain resistors, because a controlled source in this
+* place made ngspice's time step collapse at the envelope's corners in the front-end deck
 vsearch emf rf_src dc 0 ac {trim_ac}
-bsel emf_868 0 v = v(emf) * ({1 - band})
-bsel_433 emf_433 0 v = v(emf) * ({band})
+rsel emf emf_868 {1e-3 + 1e9 * band}
+roff emf_868 0 {1e9 - (1e9 - 1e-3) * band}
+rsel_433 emf emf_433 {1e9 - (1e9 - 1e-3) * band}
+roff_433 emf_433 0 {1e-3 + 1e9 * band}
 rsrc emf_868 rf_pcb 50
 rsrc_433 emf_433 rf_pcb_433 50
 

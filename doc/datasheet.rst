@@ -1007,17 +1007,19 @@ Plots
 -----
 
 The plots are drawn from the runs of ``make datasheet``, which runs ``make transfer`` and the
-benches s11, noise, chain and wake of the sign-off configuration with ``signoff sim`` into
-``build/datasheet``, and then draws every plot into ``doc/pictures``::
+benches s11, s11_433, noise, chain and wake of the sign-off configuration with ``signoff sim``
+into ``build/datasheet``, and then draws every plot into ``doc/pictures``::
 
    make datasheet
 
 The plot step alone is::
 
-   python3 analysis/datasheet_plots.py --runs build/datasheet --out doc/pictures --transfer build/model/transfer.txt
+   python3 analysis/datasheet_plots.py --runs build/datasheet --out doc/pictures \
+      --transfer build/model/transfer.txt --transfer-433 build/model/transfer_433.txt
 
 The wake run's ``signoff sim`` exits with 1, because the active current, which the
 specification binds at tt only, reads 18.9 uA at ff_hot; make goes on past it. The plot step
-needs matplotlib, stops with an error when a run, a figure or the named transfer file is
-missing, and prints the wake-up times over the three corners. Without ``--transfer`` the
-transfer plot is not drawn. The layout pictures are made by ``make pictures``.
+needs matplotlib and Pillow, stops with an error when a run, a figure or a named transfer file
+is missing, and prints the wake-up times over the three corners. Without ``--transfer`` or
+``--transfer-433`` that band's transfer plot is not drawn. The layout pictures are made by
+``make pictures``.

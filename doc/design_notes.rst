@@ -1442,6 +1442,51 @@ its own trim code):
 On commit ed9e782, the RF pins before the supply-rejection change, the same check gave +0.039,
 +0.022 and -0.087 dB. The 60 ps step stands.
 
+The 433 MHz chain (chain433) runs through the same script (``make converge`` runs it second,
+into ``build/converge433``). On the working tree of commit b62acbf before its step was set,
+with the drawn detector of that commit, it was run at 120 ps and, from copies of the tree
+whose chain433 deck had the coarser step, at 240, 480 and 960 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 120 ps (uVp)
+     - 60 ps, 1e-5 (uVp)
+     - 240 ps (uVp)
+     - 120 ps, 1e-5 (uVp)
+     - 480 ps (uVp)
+     - 240 ps, 1e-5 (uVp)
+   * - tt
+     - 291.29 (+0.060 dB)
+     - 293.31
+     - 287.54 (+0.151 dB)
+     - 292.58
+     - 285.53 (+0.214 dB)
+     - 292.65
+   * - ss_cold
+     - 355.78 (-0.001 dB)
+     - 355.76
+     - 352.25 (+0.067 dB)
+     - 355.00
+     - 349.11 (+0.146 dB)
+     - 355.03
+   * - ff_hot
+     - 209.72 (-0.033 dB)
+     - 208.93
+     - 208.16 (+0.025 dB)
+     - 208.75
+     - 206.83 (+0.081 dB)
+     - 208.76
+
+Every step passes at every corner. The 960 ps runs gave the 480 ps figures to the last digit,
+normal and finer: from about 480 ps up ngspice's own truncation-error control sets every step
+at this carrier (the 480 ps run averaged 170 ps a step), so a coarser limit changes nothing.
+The chain433 deck and the model's 433 MHz decks run at 480 ps. Its figures read low by 0.08 to
+0.21 dB against the finer runs, on the safe side for the sensitivity row. The 480 ps run took
+1.4 minutes at tt beside five others, against 1.8 minutes at 120 ps: below 480 ps the
+maximum step binds only part of the time.
+
 Mismatch record
 ---------------
 
@@ -1600,7 +1645,7 @@ source (env, in volts) and drives out into the correlator load. In signal order:
 decks through the sign-off's header and netlist, fits the parameters with
 ``model/fit.py`` and compares:
 
-- ``benches/frontend.inc``: the whole listening macro at the chain's 60 ps step with five
+- ``benches/frontend.inc``: the whole listening macro at the chain's step (60 ps) with five
   carrier bursts at -61, -55, -49, -43 and -37 dBm, each 1 us long and 0.4 us apart. The drop is read over the
   last 0.4 us of each burst against the quiet level. k_conv and p_comp are the straight line
   through P / drop against P, fitted by least squares. The amplifier's own rectification is
@@ -1613,6 +1658,23 @@ decks through the sign-off's header and netlist, fits the parameters with
   and c1 r2 reach the response; the fitted resistors carry the corner's capacitance.
 - the chain deck (``benches/chain.inc`` at -55 dBm), run after the fit, and the model with the
   chain's keying, both fitted by ``analysis/amplitude.py`` over the same 4 to 14 us.
+
+The model takes a parameter set per band. ``model/bench.py --band 433`` (the bench
+``model433``) runs the same three decks in the 433 MHz band, with the front end and the chain
+at 433.92 MHz, the chain at chain433's 480 ps step and the front end at 240 ps, and writes a
+``band`` line into its
+parameter file, which ``model/records.py`` checks, so that a record never mixes the bands.
+The band-pass and detector parameters come out the same in both bands within the fit's
+scatter, because the two bands share everything from det_p on. k_conv and p_comp differ:
+at tt on the schematic k_conv is 18.96 mV/uW at 868 MHz and 21.13 mV/uW at 433 MHz (model
+bench runs of the working tree before commit b62acbf, at 120 ps in the 433 MHz band).
+
+The front end ran at 480 ps at first, as the chain does. At ff_hot its -61 dBm burst read
+9.30 uV against 10.06 uV at 240 ps and 10.14 uV at 120 ps, so the drop grew faster than the
+square law between the two weakest bursts and the fit refused it (``make modelfit`` on commit
+b62acbf). The chain's amplitude converges at 480 ps because it is read at -55 dBm over ten
+microseconds, but the weakest burst reads a drop of 10 uV in 0.4 us, which the coarser
+steps' error reaches. The front end of the 433 MHz band runs at 240 ps since.
 
 Failures on the way to this bench:
 

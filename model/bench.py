@@ -30,12 +30,15 @@ FIT_START_S = 4e-6
 RUN_S = 14e-6
 FRONTEND_S = 7e-6
 
-# the front end runs at the chain's step, because trapezoidal integration overstates an
-# off-resonance carrier as the step grows. each is the coarsest step that make converge passes
-# at tt, ss_cold and ff_hot at that carrier
+# each band's chain runs at the coarsest step that make converge passes at tt, ss_cold and
+# ff_hot at its carrier. the front end runs at the chain's step at 868 mhz, because
+# trapezoidal integration overstates an off-resonance carrier as the step grows. at 433 mhz
+# it runs at 240 ps, because at 480 ps the -61 dbm burst read 9.30 uv at ff_hot against
+# 10.06 uv at 240 ps and 10.14 uv at 120 ps, and the fit refused the spurious expansion
 BANDS = {
-    "868": {"carrier": "868 mhz", "step_ps": 60, "control": []},
-    "433": {"carrier": "433.92 mhz", "step_ps": 480, "control": [".control", "set band_433", ".endc"]},
+    "868": {"carrier": "868 mhz", "step_ps": 60, "frontend_step_ps": 60, "control": []},
+    "433": {"carrier": "433.92 mhz", "step_ps": 480, "frontend_step_ps": 240,
+            "control": [".control", "set band_433", ".endc"]},
 }
 
 
@@ -67,8 +70,8 @@ def transistor_deck(title, header, netlist, body, band, lines=()):
             f".include {ROOT / body}"]
 
 
-def tran_line(band, stop_s):
-    step = BANDS[band]["step_ps"]
+def tran_line(band, stop_s, key="step_ps"):
+    step = BANDS[band][key]
     return f".tran {step}p {stop_s * 1e6:g}u 0 {step}p"
 
 
@@ -76,7 +79,7 @@ def fit_corner(folder, header, netlist, band):
     """Runs the front-end and band-pass benches and returns the model's parameters."""
     front = envelope.run_deck(folder, "frontend", transistor_deck(
         f"ellwakerx front-end conversion at {BANDS[band]['carrier']}", header, netlist,
-        "benches/frontend.inc", band, [tran_line(band, FRONTEND_S)]))
+        "benches/frontend.inc", band, [tran_line(band, FRONTEND_S, "frontend_step_ps")]))
     check_listening(front, "frontend")
     (trim_code,) = need(front, ["trim_code"], "frontend")
     names = [f"drop_uv_m{-power}" for power in POWERS_DBM]

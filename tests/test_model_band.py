@@ -23,10 +23,11 @@ def deck_text(band, lines=()):
 
 
 def test_433_deck_sets_the_band_ahead_of_the_body():
-    deck = deck_text("433", [bench.tran_line("433", bench.FRONTEND_S)])
+    deck = deck_text("433", [bench.tran_line("433", bench.FRONTEND_S, "frontend_step_ps")])
     assert deck.index("set band_433") < deck.index(".endc") < len(deck) - 1
     assert deck[-1].endswith("benches/frontend.inc")
-    assert ".tran 480p 7u 0 480p" in deck
+    assert ".tran 240p 7u 0 240p" in deck
+    assert bench.tran_line("433", bench.RUN_S) == ".tran 480p 14u 0 480p"
 
 
 def test_868_deck_has_no_band_block():

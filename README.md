@@ -181,8 +181,8 @@ earlier ledgers, whose tt chain run took 5.1 minutes.
 
 The tools are ngspice, OpenVAF, Magic, Netgen, KLayout with its Python module, Yosys (with
 read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts (`FLOW_HOME` names their
-`flow` folder), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
-The datasheet's plot script also needs matplotlib.
+`flow` folder), Python 3 with NumPy, pytest, matplotlib and Pillow (`.ci/run` installs the
+Python packages where they are missing), and `signoff`, the project's sign-off command.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the pending list.
 
@@ -207,14 +207,14 @@ outside CI, each written up in `doc/` with the run that made it:
 
 | target | what it runs |
 |---|---|
-| `make converge` | the chain at tt, ss_cold and ff_hot against half the time step and reltol ten times tighter; fails if the amplitude moves by 0.3 dB or more |
-| `make crossings` | s11, rfloop, loop, psrr, wake, pd, detconv and chain at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`); the slow and cold crossing is ss_cold, which the sign-off runs |
-| `make mismatch` | the chain and the loop bench at ff_hot with 30 fixed-seed mismatch samples (`mismatch/ellwakerx_mismatch.toml`) |
-| `make tolerance` | s11 and the chain with the inductor at plus and minus 2% and the pads at plus and minus 20% about tt, ss_cold and ff_hot (`tolerance/ellwakerx_tolerance.toml`), recorded in `doc/crossings.rst` |
-| `make modelfit` | the envelope model's fit at tt, ss_cold and ff_hot without the chain (`model/ellwakerx_model.toml`), into `build/modelfit` |
-| `make transfer` | the model's 125 kHz output from -70 to -30 dBm at each corner's parameters, into `build/model/transfer.txt` |
-| `make pattern` | a 4 kbps Manchester wake-up pattern on the model at each corner's parameters, with the noise bench's output noise at that corner and a plain correlator stand-in, into `build/model/pattern.txt` |
-| `make datasheet` | the s11, noise, chain and wake benches for the datasheet's plots, and the plots in `doc/pictures` |
+| `make converge` | the chain and chain433 at tt, ss_cold and ff_hot against half the time step and reltol ten times tighter; fails if the amplitude moves by 0.3 dB or more |
+| `make crossings` | s11, rfloop, loop, psrr, wake, pd, detconv and chain, and s11_433, rfloop433, psrr433, wake433, pd433, noise433 and chain433, at the crossings of the specification's ranges (`crossings/ellwakerx_crossings.toml`); the slow and cold crossing is ss_cold, which the sign-off runs |
+| `make mismatch` | the chain, chain433 and the loop bench at ff_hot with 30 fixed-seed mismatch samples (`mismatch/ellwakerx_mismatch.toml`) |
+| `make tolerance` | s11 and the chain with the 868 MHz inductor at plus and minus 2% and the pads at plus and minus 20% about tt, ss_cold and ff_hot (`tolerance/ellwakerx_tolerance.toml`), recorded in `doc/crossings.rst`; not run in the 433 MHz band |
+| `make modelfit` | the envelope model's fit at tt, ss_cold and ff_hot in both bands without the chain (`model/ellwakerx_model.toml`), into `build/modelfit` |
+| `make transfer` | the model's 125 kHz output from -70 to -30 dBm at each corner's parameters, into `build/model/transfer.txt` and, for 433 MHz, `transfer_433.txt` |
+| `make pattern` | a 4 kbps Manchester wake-up pattern on the model at each corner's parameters, with the noise bench's (or noise433's) output noise at that corner and a plain correlator stand-in, into `build/model/pattern.txt` and `pattern_433.txt` |
+| `make datasheet` | the s11, s11_433, noise, chain and wake benches for the datasheet's plots, and the plots in `doc/pictures` (S11 and transfer for each band) |
 
 ## Layout of the repository
 
@@ -226,15 +226,15 @@ outside CI, each written up in `doc/` with the run that made it:
 | `flow/` | the sequencer's OpenROAD flow configuration and the script that runs it |
 | `model/` | the Verilog-A envelope model, its fit, its command bench and the transfer and pattern records |
 | `synth/` | Yosys scripts and the scripts that turn their output into SPICE and XSPICE netlists |
-| `benches/` | ngspice decks, one a bench, with the board around the RF pins (`board.inc`) and the trim search (`trim.inc`) that they include |
+| `benches/` | ngspice decks, one a bench, with the board around the RF pins (`board.inc`), the band choice (`band.inc`) and the trim search (`trim.inc`) that they include; a bench that runs in both bands is an include with a deck for each band (`s11.inc` with `s11.sp` and `s11_433.sp`) |
 | `analysis/` | amplitude fit (and the signal-to-noise ratio), settling fit, noise listing, noise budget by source, convergence check and the datasheet's plots |
 | `tests/` | pytest cases; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (the macro, and each drawn block), the specification's limits and the pending list |
 | `crossings/`, `mismatch/`, `tolerance/` | configurations of the records outside CI, which include the macro's |
 | `doc/` | datasheet, design review, design notes, crossings record and pictures |
 
-The listening benches (chain, chain58, s11, noise, loop, rfloop, detconv, bbloop, bandpass and
-the model's transistor decks) replace the sequencer's
+The listening benches (chain, chain433, chain58, s11, s11_433, noise, noise433, loop, rfloop,
+rfloop433, psrr, psrr433, bandsel, detconv, bbloop, bandpass and the model's transistor decks) replace the sequencer's
 standard cells by an event-driven XSPICE model of the same RTL with its flip-flops preset to the
 listening state (`build/seq/wur_seq_listening.spice`, made by `make seq`). The wake and
-power-down benches simulate the synthesised standard cells.
+power-down benches (wake, wake433, pd and pd433) simulate the synthesised standard cells.
