@@ -597,10 +597,16 @@ the switches and one in the CPU count before the layout was drawn:
 
 Three faults came up in the benches themselves:
 
-- The board passes the bench's signal to the selected band's 50 Ohm source through a
-  behavioural source whose gain is a parameter expression. ngspice put the expression's value
+- The board first passed the bench's signal to the selected band's 50 Ohm source through a
+  behavioural source whose gain was a parameter expression. ngspice put the expression's value
   in as text, so ``{1 - band} * v(emf)`` became ``1 - (0) * v(emf)``: a constant 1 V with no
-  AC, and the trim search at 868 MHz found no code. The expression is now in parentheses.
+  AC, and the trim search at 868 MHz found no code. With parentheses the search worked, but
+  in the CI run of commit b62acbf the 868 MHz front-end deck of the model bench stopped with
+  a time step too small at the envelope's corners (4.2 us at ss_cold, 1.4 us at ff_hot). The
+  same deck passed with the signal wired straight to the 868 MHz source, or with the idle
+  amplifier removed, and failed with a linear controlled source in place of the behavioural
+  one. The selector is now four plain resistors of 1 mOhm and 1 GOhm set by the band
+  parameter, which passed the same deck. The whole CI was not rerun on it.
 - With its header off, the idle amplifier's head, lna_in and lna_out floated on junction
   leakage alone. ngspice's time step then collapsed at a clock edge: chain58 stopped at
   5.25 us at tt with a time step too small, and chain433 at ss_cold wrote ten rows at one time
