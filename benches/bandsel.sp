@@ -25,10 +25,12 @@ let offset_max = 0
 let header_max = 0
 let fs_max = 0
 let ready_min = 1
+let completed = 0
 foreach selected 0 1
   alterparam band = $selected
   reset
   op
+  let completed = completed + 1
   let live = @m.xdut.xcore.xlna.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
   let idle = @m.xdut.xcore.xlna_433.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
   let header_gate = v(xdut.xcore.xlna.xamp.hgate)
@@ -44,8 +46,7 @@ foreach selected 0 1
   end
   let live_ua = abs(live) * 1e6
   let idle_ua = abs(idle) * 1e6
-  * a second live follower on det_p shares the detector's current, so det_p sits about
-  * n u_t ln 2 (23 mv at 27 c) below det_n
+  * a second live follower on det_p shares the detector's current and pulls det_p below det_n
   let offset_mv = (v(xdut.xcore.det_n) - v(xdut.xcore.det_p)) * 1e3
   echo "band $selected: live amplifier $&live_ua uA, idle amplifier $&idle_ua uA, det_n - det_p $&offset_mv mV, header gate - pb $&header_mv mV"
   if idle_ua > idle_lna
@@ -68,11 +69,14 @@ foreach selected 0 1
     let ready_min = v(ready) / v(vdd)
   end
 end
-echo "idle_lna_ua = $&idle_lna"
-echo "live_lna_min_ua = $&live_lna_min"
-echo "det_offset_mv = $&offset_max"
-echo "header_gate_mv = $&header_max"
-echo "seq_fs_max_v = $&fs_max"
-echo "seq_ready_min_frac = $&ready_min"
+* figures only when both bands' operating points were solved, because the start values pass
+if completed = 2
+  echo "idle_lna_ua = $&idle_lna"
+  echo "live_lna_min_ua = $&live_lna_min"
+  echo "det_offset_mv = $&offset_max"
+  echo "header_gate_mv = $&header_max"
+  echo "seq_fs_max_v = $&fs_max"
+  echo "seq_ready_min_frac = $&ready_min"
+end
 .endc
 .end

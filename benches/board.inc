@@ -5,7 +5,7 @@
 .param ind_433_nh=104
 .param ind_scale=1
 
-* band, 0 for 868 mhz and 1 for 433 mhz, which benches/trim.inc sets for a deck that asks for
+* band, 0 for 868 mhz and 1 for 433 mhz, which benches/band.inc sets for a deck that asks for
 * 433 mhz, and the carrier of that band
 .param band=0
 .param carrier={868e6 + band * (433.92e6 - 868e6)}
@@ -16,17 +16,15 @@
 
 .subckt board rf_src rf_in ind_tank ind_cold rf_433 ind_tank_433 ind_cold_433
 
-* 50 ohm sources, the trim search's source in series with the bench's. the signal goes to the
-* selected band's pin through 1 mohm and the other pin's source is held at ground through
-* 1 mohm, so each pin sees its 50 ohm. plain resistors, because a controlled source in this
-* place made ngspice's time step collapse at the envelope's corners in the front-end deck
+* 50 ohm sources, the trim search's source in series with the bench's. each pin has 50 ohm to
+* the source or to ground and 1 gohm to the other, set by the band parameter, so the selected
+* pin sees the source and the idle pin a terminated 50 ohm. milliohm selector resistors, and
+* controlled sources, left ngspice's step control fragile at the clock's edges
 vsearch emf rf_src dc 0 ac {trim_ac}
-rsel emf emf_868 {1e-3 + 1e9 * band}
-roff emf_868 0 {1e9 - (1e9 - 1e-3) * band}
-rsel_433 emf emf_433 {1e9 - (1e9 - 1e-3) * band}
-roff_433 emf_433 0 {1e-3 + 1e9 * band}
-rsrc emf_868 rf_pcb 50
-rsrc_433 emf_433 rf_pcb_433 50
+rsrc emf rf_pcb {50 + band * (1e9 - 50)}
+roff rf_pcb 0 {1e9 - band * (1e9 - 50)}
+rsrc_433 emf rf_pcb_433 {1e9 - band * (1e9 - 50)}
+roff_433 rf_pcb_433 0 {50 + band * (1e9 - 50)}
 
 * 1 nh of bond and package at each rf pin
 lbond_rf rf_pcb rf_in 1n
@@ -48,7 +46,11 @@ rind_433 ind_loss_433 cold_pcb_433 {2*3.14159265*433.92e6*ind_433_nh*1e-9*ind_sc
 etrim0 trim0 0 vdd 0 {trim_code-2*floor(trim_code/2)}
 etrim1 trim1 0 vdd 0 {floor(trim_code/2)-2*floor(trim_code/4)}
 etrim2 trim2 0 vdd 0 {floor(trim_code/4)}
-eband band 0 vdd 0 {band}
+eband band_out 0 vdd 0 {band}
+
+* the register's output resistance on the band pin, which drives only gates. an ideal source
+* there left its near-zero branch current as the variable that stopped ngspice's step
+rband band_out band 1k
 .ends chip_register
 
 * the chip's 1 uA reference, a pmos mirror on its own rail at the supply voltage, so the pin can

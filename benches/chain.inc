@@ -61,5 +61,8 @@ end
 let ready_frac = ready_min / v(vdd)[0]
 echo "seq_fs_max_v = $&fs_max"
 echo "seq_ready_min_frac = $&ready_frac"
+* times to 16 digits, because the steps just after a breakpoint can be shorter than the last
+* digit of a 10-digit print
+set numdgt=15
 wrdata chain_out.txt v(out)
 .endc

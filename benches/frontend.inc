@@ -67,5 +67,8 @@ meas tran drop_uv_m55 avg drop from=2.4u to=2.8u
 meas tran drop_uv_m49 avg drop from=3.8u to=4.2u
 meas tran drop_uv_m43 avg drop from=5.2u to=5.6u
 meas tran drop_uv_m37 avg drop from=6.6u to=7.0u
+* times to 16 digits, because the steps just after a breakpoint can be shorter than the last
+* digit of a 10-digit print
+set numdgt=15
 wrdata frontend_out.txt v(xdut.xcore.det_p) v(xdut.xcore.vb) v(xdut.xcore.det_n)
 .endc

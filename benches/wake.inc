@@ -145,6 +145,9 @@ let idd_active_ua = -idd_avg * 1e6
 echo "idd_active_ua = $&idd_active_ua"
 
 let lna_idd = $header_id
+* times to 16 digits, because the steps just after a breakpoint can be shorter than the last
+* digit of a 10-digit print
+set numdgt=15
 wrdata wake_out.txt v(out) v(ready) v($lna_out) lna_idd
 
 * phase times from en, for the datasheet

@@ -602,11 +602,38 @@ Three faults came up in the benches themselves:
   in as text, so ``{1 - band} * v(emf)`` became ``1 - (0) * v(emf)``: a constant 1 V with no
   AC, and the trim search at 868 MHz found no code. With parentheses the search worked, but
   in the CI run of commit b62acbf the 868 MHz front-end deck of the model bench stopped with
-  a time step too small at the envelope's corners (4.2 us at ss_cold, 1.4 us at ff_hot). The
-  same deck passed with the signal wired straight to the 868 MHz source, or with the idle
-  amplifier removed, and failed with a linear controlled source in place of the behavioural
-  one. The selector is now four plain resistors of 1 mOhm and 1 GOhm set by the band
-  parameter, which passed the same deck. The whole CI was not rerun on it.
+  a time step too small at the envelope's corners (4.2 us at ss_cold, 1.4 us at ff_hot). A
+  linear controlled source failed the same way. Four resistors of 1 mOhm and 1 GOhm set by
+  the band parameter (commit 42ad2b6) passed that deck here, but the CI run of commit 9e48369
+  on the landing machine stopped the 868 MHz model chain at tt with a time step too small, and
+  chain58 at tt wrote rows whose times no longer increased at the 11 digits that ngspice
+  prints. chain58 at tt repeated the second fault here with the sign-off's own start-up file
+  (one thread): at 2.74999986 us, 139 fs ahead of the clock's falling edge, the step fell
+  from 60 ps to 4e-18 s and then grew back. The deck is deterministic on one machine, but a
+  different processor rounds the last bits differently, so the step sequence, and with it
+  the place where a collapse can start, moves between machines. To judge a selector, the
+  deck was therefore run three times, at the 60 ps limit, at 59.9 ps and at reltol
+  0.99e-4 (chain58 at tt, sign-off start-up file):
+
+  ==========================================  =========================================
+  selector                                    result of the three runs
+  ==========================================  =========================================
+  1 mOhm and 1 GOhm resistors                 one stopped at 10.26 us, one wrote 24
+                                              steps under 10 fs, one clean
+  behavioural source (gain 1 - band)          the base run stopped at 6 us
+  signal wired to the 868 MHz pin, no band    three clean
+  50 Ohm and 1 GOhm, no milliohm              three clean
+  the same, with 1 kOhm on the band pin       three clean
+  ==========================================  =========================================
+
+  Each run that stopped named the band pin's ideal source (``eband``) as the trouble node:
+  its branch current is near zero, so its convergence test is held to abstol alone, and at a
+  step of attoseconds the gate charge of the band inverters moves it by more than that. The
+  1 mOhm resistors, at 1000 S, put the largest entries in the matrix. The board now gives
+  each pin 50 Ohm to the source or to ground and 1 GOhm to the other, and the register drives
+  the band pin through 1 kOhm, as a register's output would. A netlist ``.if`` on the band
+  parameter was tried as well and stopped ngspice at read-in, because the kit's parameters
+  were then undefined.
 - With its header off, the idle amplifier's head, lna_in and lna_out floated on junction
   leakage alone. ngspice's time step then collapsed at a clock edge: chain58 stopped at
   5.25 us at tt with a time step too small, and chain433 at ss_cold wrote ten rows at one time

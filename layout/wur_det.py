@@ -259,8 +259,8 @@ rg_offset, rg_start, rg_length = 14.55, -0.62, 20.0
 rg_top = rg_start + rg_length + 3.08
 
 # output capacitors
-# crep is xcrep of the schematic. With the extracted wiring, n-wells and junctions at tt, det_n
-# comes to 2453 ff with c1's bottom plates and det_p to 1168 ff, a ratio of 2.1.
+# crep is xcrep of the schematic, sized with the extracted wiring, n-wells and junctions for
+# about twice det_p's capacitance on det_n, as the replica's half impedance needs
 crep_x, cdet_x, cout_y = 1.0, 35.6, -6.6
 crep_size, cdet_size = 28.7, 22.0
 crep_top = 26.0

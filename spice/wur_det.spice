@@ -30,12 +30,11 @@ xmrep1 vss vb det_n det_n sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 p
 xmrep2 vss vb det_n det_n sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * held-off twins on det_n
-* the idle follower's gate sits at vdd over its own well, about 40 ff of accumulated channel
+* the idle follower's gate sits at vdd over its own well, tens of ff of accumulated channel
 * that couples supply ripple into det_p, and the selected band's pass device couples a little
 * more into vb. two units with their gates on vdd put the like on det_n, whose impedance is
 * half. w=12.5 rather than 10 also takes out the share that the band-pass passes from det_p
-* alone: the supply rejection of the schematic then reads 57.1, 56.0 and 54.1 db at tt, ss_cold
-* and ff_hot, against 50.5, 49.4 and 48.1 with w=10
+* alone
 xmoff1 vss vdd det_n det_n sky130_fd_pr__pfet_01v8_lvt w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xmoff2 vss vdd det_n det_n sky130_fd_pr__pfet_01v8_lvt w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 

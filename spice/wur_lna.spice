@@ -16,8 +16,8 @@ xhon hgate sel pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xhoff hgate sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * idle clamp on the pair's source
-* with the header off, head, lna_in and lna_out float on junction leakage alone, and ngspice's
-* time step collapsed at clock edges. the clamp holds head, and with it the pmos well, at vss
+* with the header off, head, lna_in and lna_out would float on junction leakage alone. the
+* clamp holds head, and with it the pmos well, at vss, so the idle amplifier has a defined state
 xhclamp head sel_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * degenerated header, 6.2 uA at tt with 64 units

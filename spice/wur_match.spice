@@ -1,7 +1,7 @@
 * cser sets the series capacitor's side and unit the trim capacitors' side, 17.14 and 5 um for
 * 868 mhz, 22 and 6.5 um for 433 mhz. there the board's inductor is 104 nh, the tank's
 * resistance about 2.8 kohm and its capacitance about 40% larger, so the same spread over
-* corners (codes 1, 3 and 5 at ss_cold, tt and ff_hot) needs larger trim steps
+* corners needs larger trim steps
 .subckt wur_match rf_in lna_in ind_cold trim0 trim1 trim2 vdd vss cser=17.14 unit=5
 
 * rf_in pad and esd clamp estimate, 250 fF of n+ to p-well junction
