@@ -19,7 +19,7 @@
 * 50 ohm sources, the trim search's source in series with the bench's. each pin has 50 ohm to
 * the source or to ground and 1 gohm to the other, set by the band parameter, so the selected
 * pin sees the source and the idle pin a terminated 50 ohm. milliohm selector resistors, and
-* controlled sources, left ngspice's step control fragile at the clock's edges
+* controlled sources, left ngspice's step control fragile at the fast edges
 vsearch emf rf_src dc 0 ac {trim_ac}
 rsrc emf rf_pcb {50 + band * (1e9 - 50)}
 roff rf_pcb 0 {1e9 - band * (1e9 - 50)}
@@ -41,15 +41,17 @@ rind_433 ind_loss_433 cold_pcb_433 {2*3.14159265*433.92e6*ind_433_nh*1e-9*ind_sc
 
 .ends board
 
-* the chip's register, trim code and band as logic levels on the macro's supply
+* the chip's register, trim code and band as logic levels on the macro's supply, each through
+* a register output's 1 kohm. the pins drive only gates, and an ideal source there left its
+* near-zero branch current as the variable that stopped ngspice's step at the fast edges
 .subckt chip_register vdd trim0 trim1 trim2 band
-etrim0 trim0 0 vdd 0 {trim_code-2*floor(trim_code/2)}
-etrim1 trim1 0 vdd 0 {floor(trim_code/2)-2*floor(trim_code/4)}
-etrim2 trim2 0 vdd 0 {floor(trim_code/4)}
+etrim0 trim0_out 0 vdd 0 {trim_code-2*floor(trim_code/2)}
+etrim1 trim1_out 0 vdd 0 {floor(trim_code/2)-2*floor(trim_code/4)}
+etrim2 trim2_out 0 vdd 0 {floor(trim_code/4)}
 eband band_out 0 vdd 0 {band}
-
-* the register's output resistance on the band pin, which drives only gates. an ideal source
-* there left its near-zero branch current as the variable that stopped ngspice's step
+rtrim0 trim0_out trim0 1k
+rtrim1 trim1_out trim1 1k
+rtrim2 trim2_out trim2 1k
 rband band_out band 1k
 .ends chip_register
 

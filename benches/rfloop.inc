@@ -17,8 +17,8 @@ xcore vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 rf_end out en clk iref r
 xmatch rf_in lna_in ind_cold trim0 trim1 trim2 vdd vss wur_match
 xamp lna_in lna_out pb sel_868 sel_433 vdd vss wur_lna_amp
 xfb lna_out rf_end vss wur_lna_fb
-xmatch_433 rf_433 lna_in_433 ind_cold_433 trim0 trim1 trim2 vdd vss wur_match cser=22 unit=6.5
-xamp_433 lna_in_433 lna_out_433 pb sel_433 sel_868 vdd vss wur_lna_amp units=32
+xmatch_433 rf_433 lna_in_433 ind_cold_433 trim0 trim1 trim2 vdd vss wur_match cser={cser_433} unit={unit_433}
+xamp_433 lna_in_433 lna_out_433 pb sel_433 sel_868 vdd vss wur_lna_amp units={units_433}
 xfb_433 lna_out_433 rf_end_433 vss wur_lna_fb
 xdet lna_out lna_out_433 vb det_p det_n pb sel_868 sel_433 vdd vss wur_det
 xbb det_p det_n out out nb fs_bb vdd vss wur_bbamp

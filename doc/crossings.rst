@@ -232,6 +232,131 @@ Two misses, listed in signoff/pending as the project's own row ``crossing_noise`
 - The signal-to-noise at ff_rc_high is 5.99 dB and at ff_hot_lowv 8.02 dB, below the project's
   10.66 dB, as at ff_hot (the design notes' section Signal-to-noise at 85 C).
 
+Both bands at the crossings, commit 000b424
+-------------------------------------------
+
+With the second band the crossings were run again on commit 000b424 (the board of both
+bands, with each pin at 50 Ohm and 1 GOhm and the register on 1 kOhm at the band pin) by
+``make crossings``, wur_det and wur_bbamp extracted, no mismatch samples, on 3 of the
+machine's 8 cores beside a 2-core CI run and the 30-sample mismatch record. The 433 MHz
+benches are chain433, s11_433, rfloop433, psrr433, wake433, pd433 and noise433. Each band
+searched its own trim code at each crossing, and both picked the same codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (bench)
+     - limit
+     - ff_hot_lowv
+     - ss_rc_low
+     - ff_rc_high
+   * - output at -55 dBm, 868 MHz, uVp (chain)
+     - at least 113
+     - 183.3
+     - 318.5
+     - 164.7
+   * - output at -55 dBm, 433.92 MHz, uVp (chain433)
+     - at least 113
+     - 204.1
+     - 336.6
+     - 212.2
+   * - trim code picked, both bands
+     -
+     - 5
+     - 5
+     - 1
+   * - output noise of the chain, 868 MHz, uVrms (chain)
+     - at most 75 (project, sign-off corners)
+     - 73.30
+     - 53.95
+     - 83.52
+   * - output noise, 433.92 MHz, uVrms (noise433)
+     - at most 75
+     - 73.32
+     - 53.97
+     - 83.56
+   * - signal-to-noise at -55 dBm, 868 MHz, dB (chain)
+     - at least 10.66 (project)
+     - 7.96
+     - 15.42
+     - 5.90
+   * - S11 at 868 MHz, dB (s11)
+     - at most -6 (-10, project row)
+     - -15.8
+     - -16.3
+     - -14.6
+   * - S11 at 433.92 MHz, dB (s11_433)
+     - at most -6 (-10, project row)
+     - -13.6
+     - -13.7
+     - -20.0
+   * - band-pass loop margin, deg (loop)
+     - at least 55
+     - 76.9
+     - 73.2
+     - 82.0
+   * - RF loop margin, 868 MHz, deg (rfloop)
+     - at least 45
+     - 85.1
+     - 84.5
+     - 84.9
+   * - RF loop margin, 433.92 MHz, deg (rfloop433)
+     - at least 45
+     - 86.8
+     - 86.8
+     - 86.2
+   * - supply rejection, 868 MHz, dB (psrr)
+     - at least 40
+     - 50.4
+     - 48.2
+     - 54.0
+   * - supply rejection, 433.92 MHz, dB (psrr433)
+     - at least 40
+     - 50.9
+     - 48.6
+     - 53.9
+   * - front-end conversion, uV (detconv)
+     - at least 21
+     - 34.5
+     - 62.4
+     - 29.2
+   * - enable to ready, both bands, us (wake, wake433)
+     - at most 100
+     - 58.5
+     - 58.5
+     - 58.5
+   * - listening current, 868 MHz, uA (wake)
+     - at most 18 (tt)
+     - 18.77
+     - 18.20
+     - 16.95
+   * - listening current, 433.92 MHz, uA (wake433)
+     - at most 18 (tt)
+     - 15.29
+     - 15.05
+     - 14.07
+   * - power-down current, band low, nA (pd)
+     - at most 100
+     - 23.56
+     - 0.47
+     - 42.39
+   * - power-down current, band high, nA (pd433)
+     - at most 100
+     - 23.56
+     - 0.48
+     - 42.41
+
+The misses are those of the earlier record, in both bands alike. The noise at ff_rc_high is
+83.52 uVrms at 868 MHz and 83.56 uVrms at 433.92 MHz, and the signal-to-noise at 868 MHz is
+5.90 dB at ff_rc_high and 7.96 dB at ff_hot_lowv; both stand in signoff/pending
+(``crossing_noise``). The listening current reads 18.77 uA at ff_hot_lowv and 18.20 uA at
+ss_rc_low at 868 MHz, above the 18 uA that the specification binds at tt only. Every other
+row of the configuration held at every crossing in both bands, among them the listening
+checks, the switched rail and counter at the clear, the clock gate lag and the RF amplifiers'
+start-up. The 433 MHz band's signal-to-noise was not run, because chain433 has no noise
+analysis; its peak output over the noise433 figure gives about 8.1 dB at ff_rc_high and
+8.9 dB at ff_hot_lowv, worked from the table.
+
 Earlier history of this record
 ------------------------------
 

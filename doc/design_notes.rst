@@ -541,7 +541,7 @@ tank). The tank carries about 1.3 pF, so the 868 MHz trim units would have cover
 half of the spread over corners: with 5 um units and 108 nH the search picked codes 1, 4 and 7
 at ss_cold, tt and ff_hot, the end of the range at ff_hot, and the carrier at lna_out there
 was 1 dB below the centred tank. With 6.5 um units and 104 nH it picks 1, 3 and 5, as the
-868 MHz tank does (s11_433 on the schematic, working tree of this change). At 433 MHz
+868 MHz tank does (s11_433 on the schematic of commit b62acbf). At 433 MHz
 lna_out's capacitance costs half the reactance, so the amplifier runs at half the header
 (32 units, rh twice as long, 3.2 uA at tt) and still puts 12.3 dB of carrier per volt of
 source at lna_out, against 11.8 dB for the 868 MHz amplifier at 6.2 uA (schematic, tt). The
@@ -630,8 +630,13 @@ Three faults came up in the benches themselves:
   its branch current is near zero, so its convergence test is held to abstol alone, and at a
   step of attoseconds the gate charge of the band inverters moves it by more than that. The
   1 mOhm resistors, at 1000 S, put the largest entries in the matrix. The board now gives
-  each pin 50 Ohm to the source or to ground and 1 GOhm to the other, and the register drives
-  the band pin through 1 kOhm, as a register's output would. A netlist ``.if`` on the band
+  each pin 50 Ohm to the source or to ground and 1 GOhm to the other (commit 000b424). The
+  front-end deck of ``make modelfit`` on that commit then stopped at ss_cold at 4.65 us with
+  the trim bit's ideal source (``etrim0``) as the trouble node; the extraction's element
+  order differed from the run that had passed, which is enough to move the step sequence.
+  The register now drives every pin it owns, the three trim bits and band, through 1 kOhm,
+  as a register's output would. That deck then passed at the 60 ps limit, at 59.9 ps and at
+  reltol 0.99e-4, and chain58 at tt three times as above. A netlist ``.if`` on the band
   parameter was tried as well and stopped ngspice at read-in, because the kit's parameters
   were then undefined.
 - With its header off, the idle amplifier's head, lna_in and lna_out floated on junction
@@ -1515,7 +1520,8 @@ whose chain433 deck had the coarser step, at 240, 480 and 960 ps:
 Every step passes at every corner. The 960 ps runs gave the 480 ps figures to the last digit,
 normal and finer: from about 480 ps up ngspice's own truncation-error control sets every step
 at this carrier (the 480 ps run averaged 170 ps a step), so a coarser limit changes nothing.
-The chain433 deck and the model's 433 MHz decks run at 480 ps. Its figures read low by 0.08 to
+The chain433 deck and the model's 433 MHz chain run at 480 ps, and the model's 433 MHz
+front end at 240 ps (section Envelope model). The 480 ps figures read low by 0.08 to
 0.21 dB against the finer runs, on the safe side for the sensitivity row. The 480 ps run took
 1.4 minutes at tt beside five others, against 1.8 minutes at 120 ps: below 480 ps the
 maximum step binds only part of the time.

@@ -1,6 +1,9 @@
 * pad estimates at their nominal size, scaled by the tolerance record
 .param pad_scale=1
 
+* 433 mhz front end sizes, which the rf loop bench's copy of the core uses as well
+.param cser_433=22 unit_433=6.5 units_433=32
+
 .subckt ellwakerx vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out en clk iref ready rf_433 ind_tank_433
 + ind_cold_433 band
 xcore vdd vss rf_in ind_tank ind_cold trim0 trim1 trim2 out out en clk iref ready vdd_seq clk_seq rail_good
@@ -16,8 +19,8 @@ xseq clk_seq en rail_good seq_fs_bias seq_fs_bb seq_ready vdd_seq vss wur_seq
 * receive chain, one front end per band into one detector
 xmatch rf_in lna_in ind_cold trim0 trim1 trim2 vdd vss wur_match
 xlna lna_in lna_out pb sel_868 sel_433 vdd vss wur_lna
-xmatch_433 rf_433 lna_in_433 ind_cold_433 trim0 trim1 trim2 vdd vss wur_match cser=22 unit=6.5
-xlna_433 lna_in_433 lna_out_433 pb sel_433 sel_868 vdd vss wur_lna units=32
+xmatch_433 rf_433 lna_in_433 ind_cold_433 trim0 trim1 trim2 vdd vss wur_match cser={cser_433} unit={unit_433}
+xlna_433 lna_in_433 lna_out_433 pb sel_433 sel_868 vdd vss wur_lna units={units_433}
 xdet lna_out lna_out_433 vb det_p det_n pb sel_868 sel_433 vdd vss wur_det
 xbb det_p det_n out fb nb fs_bb vdd vss wur_bbamp
 
