@@ -276,7 +276,7 @@ searched its own trim code at each crossing, and both picked the same codes.
      - 53.97
      - 83.56
    * - signal-to-noise at -55 dBm, 868 MHz, dB (chain)
-     - at least 10.66 (project)
+     - at least 10.74 (project)
      - 7.96
      - 15.42
      - 5.90

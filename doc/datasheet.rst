@@ -251,29 +251,26 @@ Each figure is given with its source and its run. An extracted figure simulates 
 wur_bbamp from their merged extractions and every other block from its schematic. A
 schematic figure simulates every block from its schematic. Every bench puts the board of
 ``benches/board.inc`` around the RF pins, and every bench that the carrier reaches searches
-the trim code before its own run. A figure is given at the corners where its bench runs.
+the trim code of its band before its own run. A figure is given at the corners where its
+bench runs.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - what was run
-   * - CI aa6e051
-     - ``.ci/run`` in a clean clone of commit aa6e051 on two cores, the sign-off of the macro
+   * - CI 000b424
+     - ``.ci/run`` in a clean clone of commit 000b424 on two cores, the sign-off of the macro
        and of each drawn block (wur_bbamp's own configuration extracts the cell in full)
-   * - record aa6e051
-     - ``signoff sim --schematic`` on commit aa6e051, each bench at each corner, no mismatch
+   * - record 000b424
+     - ``signoff sim --schematic`` on commit 000b424, each bench at each corner, no mismatch
        samples
-   * - datasheet aa6e051
-     - the ``signoff sim`` runs of ``make datasheet`` on commit aa6e051, wur_det and wur_bbamp
+   * - datasheet 2aaa92e
+     - the ``signoff sim`` runs of ``make datasheet`` on commit 2aaa92e, wur_det and wur_bbamp
        extracted
-   * - CI f8e1003
-     - ``.ci/run`` in a clean clone of commit f8e1003 (the clock gate's latch, a change to
-       wur_aon alone) on two cores, the sign-off of the macro and of each drawn block; the
-       rows of the wake and pd benches are given from it
-   * - record f8e1003
-     - ``signoff sim --schematic`` on commit f8e1003, each bench at each corner, no mismatch
-       samples
+
+868 MHz band
+~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -289,324 +286,586 @@ the trim code before its own run. A figure is given at the corners where its ben
    * - 125 kHz output at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 248.3
-     - 284.8
-     - 188.0
-     - CI aa6e051
+     - 246.6
+     - 282.3
+     - 186.9
+     - CI 000b424
    * -
      -
      - schematic
-     - 326.4
-     - 378.4
-     - 243.2
-     - record aa6e051
+     - 328.1
+     - 381.1
+     - 244.5
+     - record 000b424
    * - lowest of 5 mismatch samples at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 242.3
-     - 276.5
-     - 183.9
-     - CI aa6e051
+     - 223.3
+     - 251.6
+     - 170.8
+     - CI 000b424
    * - output noise of the same circuit, uVrms (chain)
      -
      - extracted
-     - 67.85
-     - 62.35
-     - 73.25
-     - CI aa6e051
+     - 67.92
+     - 62.49
+     - 73.28
+     - CI 000b424
    * - signal-to-noise at -55 dBm, output over its noise, dB (chain)
-     - at least 10.66 (project row, pending at ff_hot)
+     - at least 10.74 (project row, pending at ff_hot)
      - extracted
-     - 11.27
-     - 13.19
-     - 8.19
-     - CI aa6e051
+     - 11.20
+     - 13.10
+     - 8.13
+     - CI 000b424
    * -
      -
      - schematic
-     - 13.60
-     - 15.61
-     - 10.39
-     - record aa6e051
+     - 13.64
+     - 15.65
+     - 10.43
+     - record 000b424
    * - lowest of 5 mismatch samples, signal-to-noise, dB (chain)
      - (the row judges the nominal runs)
      - extracted
-     - 11.06
-     - 12.94
-     - 8.00
-     - CI aa6e051
-   * - output at -58 dBm, uVp (chain58, stretch)
+     - 10.40
+     - 12.17
+     - 7.41
+     - CI 000b424
+   * - output at -58 dBm, uVp, stretch (chain58)
      - at least 113
      - extracted
-     - 124.5
+     - 123.7
      -
      -
-     - CI aa6e051
+     - CI 000b424
    * -
      -
      - schematic
-     - 163.7
-     - 189.7
-     - 121.9
-     - record aa6e051
+     - 164.5
+     -
+     -
+     - record 000b424
    * - S11 at 868 MHz at the searched trim code, dB (s11)
      - at most -6; -10 at tt (stretch); -10 at every corner (project row)
      - extracted
      - -30.3
      - -15.4
      - -15.7
-     - CI aa6e051
+     - CI 000b424
    * -
      -
      - schematic
      - -30.5
      - -15.5
      - -15.7
-     - record aa6e051
-   * - trim code picked by the search (s11 and every carrier deck)
+     - record 000b424
+   * - trim code picked by the search (s11)
      -
      - extracted
      - 3
      - 1
      - 5
-     - CI aa6e051
+     - CI 000b424
    * - carrier at the tank pin per volt of source, dB (s11)
      -
      - extracted
      - 9.92
      - 9.94
      - 9.72
-     - CI aa6e051
+     - CI 000b424
    * - carrier at lna_out per volt of source, dB (s11)
      -
      - extracted
-     - 10.80
-     - 10.70
-     - 10.33
-     - CI aa6e051
+     - 10.78
+     - 10.69
+     - 10.31
+     - CI 000b424
    * -
      -
      - schematic
-     - 11.78
-     - 11.72
-     - 11.23
-     - record aa6e051
+     - 11.81
+     - 11.76
+     - 11.26
+     - record 000b424
    * - output noise from 117 to 133 kHz, uVrms (noise)
      - at most 75 (tt); at every corner (project row)
      - extracted
      - 67.9
-     - 62.4
-     - 73.2
-     - CI aa6e051
+     - 62.5
+     - 73.3
+     - CI 000b424
    * -
      -
      - schematic
-     - 68.2
-     - 62.7
-     - 73.5
-     - record aa6e051
+     - 68.3
+     - 62.9
+     - 73.6
+     - record 000b424
    * - supply rejection, vdd to out, worst from 117 to 133 kHz, dB (psrr)
      - at least 40 (project row)
      - extracted
-     - 55.6
-     - 49.7
+     - 55.8
      - 53.2
-     - CI aa6e051
+     - 53.2
+     - CI 000b424
    * -
      -
      - schematic
-     - 61.5
-     - 51.4
-     - 61.2
-     - record aa6e051
+     - 57.2
+     - 56.4
+     - 57.7
+     - record 000b424
    * - band-pass loop phase margin, deg (loop)
      - at least 55
      - extracted
-     - 77.7
-     - 78.3
-     - 77.3
-     - CI aa6e051
+     - 77.4
+     - 78.1
+     - 77.0
+     - CI 000b424
    * -
      -
      - schematic
+     - 79.5
+     - 79.5
      - 79.7
-     - 79.7
-     - 80.0
-     - record aa6e051
+     - record 000b424
    * - band-pass loop phase margin of wur_bbamp alone, deg (bbloop)
      - at least 55
      - extracted
-     - 78.1
-     - 78.8
-     - 77.8
-     - CI aa6e051
+     - 77.9
+     - 78.6
+     - 77.5
+     - CI 000b424
    * -
      -
      - schematic
+     - 79.5
+     - 79.5
      - 79.7
-     - 79.7
-     - 80.0
-     - record aa6e051
+     - record 000b424
    * - RF amplifier loop phase margin, deg (rfloop)
      - at least 45
      - extracted
      - 84.7
      - 84.1
      - 85.1
-     - CI aa6e051
+     - CI 000b424
    * -
      -
      - schematic
      - 84.9
      - 84.2
      - 85.3
-     - record aa6e051
+     - record 000b424
    * - front-end conversion, drop of det_p against vb at -55 dBm CW, uV (detconv)
      - at least 21 (project row)
      - extracted
-     - 45.0
-     - 51.2
-     - 35.3
-     - CI aa6e051
+     - 44.8
+     - 51.0
+     - 35.1
+     - CI 000b424
    * -
      -
      - schematic
-     - 58.7
-     - 67.1
-     - 45.4
-     - record aa6e051
+     - 59.0
+     - 67.7
+     - 45.7
+     - record 000b424
+   * - enable to ready, us (wake)
+     - at most 100
+     - extracted
+     - 58.5
+     - 59.5
+     - 58.5
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 58.5
+     - 59.5
+     - 58.5
+     - record 000b424
    * - supply current when listening, bench reference excluded, uA (wake)
      - at most 18 (tt)
      - extracted
      - 17.6
      - 16.4
      - 18.9
-     - CI f8e1003
+     - CI 000b424
    * -
      -
      - schematic
      - 17.7
      - 16.6
      - 19.0
-     - record f8e1003
+     - record 000b424
    * - supply current in power-down, clock running, nA (pd)
      - at most 100 (ff_hot)
      - extracted
-     - 0.73
-     - 0.40
-     - 42.07
-     - CI f8e1003
+     - 0.80
+     - 0.47
+     - 42.40
+     - CI 000b424
    * -
      -
      - schematic
-     - 0.70
-     - 0.37
-     - 42.12
-     - record f8e1003
-   * - largest voltage across the iref switch, V (pd and wake)
+     - 0.77
+     - 0.44
+     - 42.45
+     - record 000b424
+   * - largest voltage across the iref switch, V (pd)
      - at most 1.98 (project rows)
      - extracted
-     - 1.8
+     - 1.80
      - 1.62
      - 1.98
-     - CI f8e1003
+     - CI 000b424
    * - output baseline from ready, largest distance from final, uV (wake)
      - at most 50
      - extracted
      - 0.110
-     - 0.444
+     - 0.424
      - 0.105
-     - CI f8e1003
+     - CI 000b424
    * -
      -
      - schematic
      - 0.088
-     - 0.241
+     - 0.227
      - 0.114
-     - record f8e1003
+     - record 000b424
    * - RF amplifier current from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
-     - 1.2e-05
-     - 6.9e-06
-     - 1.5e-05
-     - CI f8e1003
+     - 9.1e-07
+     - 1.5e-06
+     - 1.6e-06
+     - CI 000b424
    * -
      -
      - schematic
-     - 1.2e-05
-     - 7.3e-06
-     - 1.5e-05
-     - record f8e1003
+     - 1e-06
+     - 1.6e-06
+     - 1.6e-06
+     - record 000b424
    * - lna_out level from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
-     - 2.2e-05
-     - 1.2e-05
+     - 2.1e-05
+     - 1.1e-05
      - 0.0082
-     - CI f8e1003
+     - CI 000b424
    * -
      -
      - schematic
-     - 2.5e-05
-     - 1.4e-05
+     - 2.4e-05
+     - 1.3e-05
      - 0.0082
-     - record f8e1003
+     - record 000b424
    * - band-pass gain at 125 kHz, replica as the source of R1 (bandpass)
      - at least 6.5 (project row)
      - extracted
      - 8.93
      - 9.09
      - 8.56
-     - CI aa6e051
+     - CI 000b424
    * -
      -
      - schematic
      - 8.92
      - 9.09
      - 8.55
-     - record aa6e051
+     - record 000b424
    * - envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB (model)
      - within 1.5
      - model against extracted
-     - +0.415
-     - +0.660
-     - +0.267
-     - CI aa6e051
+     - +0.442
+     - +0.695
+     - +0.272
+     - CI 000b424
+
+433.92 MHz band
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 9 9 9 15
+
+   * - parameter (bench)
+     - limit
+     - source
+     - tt
+     - ss_cold
+     - ff_hot
+     - run
+   * - 125 kHz output at -55 dBm, uVp (chain433)
+     - at least 113
+     - extracted
+     - 285.5
+     - 349.1
+     - 206.8
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 358.5
+     - 445.7
+     - 254.5
+     - record 000b424
+   * - S11 at 433.92 MHz at the searched trim code, dB (s11_433)
+     - at most -6; -10 (project row)
+     - extracted
+     - -22.1
+     - -21.9
+     - -13.7
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - -22.1
+     - -21.9
+     - -13.7
+     - record 000b424
+   * - trim code picked by the search (s11_433)
+     -
+     - extracted
+     - 3
+     - 1
+     - 5
+     - CI 000b424
+   * - carrier at lna_out_433 per volt of source, dB (s11_433)
+     -
+     - extracted
+     - 11.52
+     - 11.64
+     - 10.86
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 12.27
+     - 12.46
+     - 11.53
+     - record 000b424
+   * - output noise from 117 to 133 kHz, uVrms (noise433)
+     - at most 75
+     - extracted
+     - 67.9
+     - 62.5
+     - 73.3
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 68.3
+     - 62.9
+     - 73.6
+     - record 000b424
+   * - supply rejection, vdd to out, worst from 117 to 133 kHz, dB (psrr433)
+     - at least 40
+     - extracted
+     - 56.3
+     - 53.9
+     - 54.0
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 57.4
+     - 58.2
+     - 58.5
+     - record 000b424
+   * - RF amplifier loop phase margin, deg (rfloop433)
+     - at least 45
+     - extracted
+     - 86.6
+     - 86.1
+     - 86.8
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 86.7
+     - 86.2
+     - 86.9
+     - record 000b424
+   * - enable to ready, us (wake433)
+     - at most 100
+     - extracted
+     - 58.5
+     - 59.5
+     - 58.5
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 58.5
+     - 59.5
+     - 58.5
+     - record 000b424
+   * - supply current when listening, bench reference excluded, uA (wake433)
+     - at most 18 (tt)
+     - extracted
+     - 14.6
+     - 13.8
+     - 15.4
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 14.7
+     - 14.0
+     - 15.5
+     - record 000b424
+   * - supply current in power-down, band high, clock running, nA (pd433)
+     - at most 100 (ff_hot)
+     - extracted
+     - 0.81
+     - 0.48
+     - 42.40
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 0.77
+     - 0.46
+     - 42.45
+     - record 000b424
+   * - output baseline from ready, largest distance from final, uV (wake433)
+     - at most 50
+     - extracted
+     - 0.110
+     - 0.408
+     - 0.105
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 0.088
+     - 0.215
+     - 0.109
+     - record 000b424
+   * - RF amplifier current from ready, largest distance from final, % (wake433)
+     - at most 5
+     - extracted
+     - 1.8e-06
+     - 2.6e-06
+     - 1.2e-06
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 1.9e-06
+     - 2.9e-06
+     - 1.4e-06
+     - record 000b424
+   * - lna_out_433 level from ready, largest distance from final, % (wake433)
+     - at most 5
+     - extracted
+     - 2.2e-05
+     - 1.2e-05
+     - 0.0066
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 2.6e-05
+     - 1.4e-05
+     - 0.0066
+     - record 000b424
+   * - idle band amplifier current, either band, uA (bandsel)
+     - at most 0.01 (project row)
+     - extracted
+     - 9.4e-11
+     - 4.3e-14
+     - 7.4e-08
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 9.4e-11
+     - 4.3e-14
+     - 7.4e-08
+     - record 000b424
+   * - live band amplifier header current, lower band of the two, uA (bandsel)
+     - at least 1 (project row)
+     - extracted
+     - 3.18
+     - 2.72
+     - 3.66
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 3.18
+     - 2.72
+     - 3.66
+     - record 000b424
+   * - det_n - det_p at the operating point, either band, mV (bandsel)
+     - at most 5 (project row)
+     - extracted
+     - 5.5e-07
+     - 7.1e-07
+     - 7.1e-06
+     - CI 000b424
+   * -
+     -
+     - schematic
+     - 5.5e-07
+     - 6.9e-07
+     - 7.1e-06
+     - record 000b424
+   * - envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB (model433)
+     - within 1.5
+     - model against extracted
+     - +0.574
+     - +0.750
+     - +0.404
+     - CI 000b424
 
 The supply current row binds at tt. Away from tt the RF amplifier's current follows the
-thermal voltage by design (5.3 uA at ss_cold and 7.2 uA at ff_hot against 6.2 uA at tt), so
-the listening current is 18.9 uA at ff_hot.
+thermal voltage by design, so the listening current is 18.9 uA at ff_hot at 868 MHz and
+15.4 uA at 433.92 MHz, whose amplifier runs at half the header. The bandsel rows hold in both
+bands: the idle band's amplifier draws at most 7.4e-8 uA, and the live band's select pass
+carries pb to the header gate within 3e-6 mV.
 
 The signal-to-noise row is the project's: the 125 kHz output at -55 dBm over the output noise
-of the same circuit from 117 to 133 kHz, at least 10.66 dB, 1 dB over the ratio at which the
-pattern record decoded (Pattern result at 4 kbps). It is met at tt and ss_cold and not at
-ff_hot (8.19 dB), where it stands in the project's pending list; the schematic reaches
-10.39 dB there, and the design notes (section Signal-to-noise at 85 C) give the budget and
-what was tried.
+of the same circuit from 117 to 133 kHz, at least 10.74 dB, 1 dB over the ratio at which the
+868 MHz pattern record decoded (Pattern result at 4 kbps). It is met at tt and ss_cold and
+not at ff_hot (8.13 dB), where it stands in the project's pending list; the schematic reaches
+10.43 dB there, and the design notes (section Signal-to-noise at 85 C) give the budget and
+what was tried. The 433.92 MHz chain runs no noise analysis; its output over the noise433
+figure is 12.5, 14.9 and 9.0 dB at tt, ss_cold and ff_hot, worked from the table.
 
 In the same runs fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every
 listening bench. The wake-up times are given under Power-down and wake-up. The chain's output
-at ff_hot over 30 mismatch samples and the convergence of the chain figure are recorded in
-the Design notes (sections Mismatch record and Convergence of the chain figure).
+at ff_hot over 30 mismatch samples in both bands and the convergence of the chain figure are
+recorded in the Design notes (sections Mismatch record and Convergence of the chain figure).
 
 .. figure:: pictures/output_55dbm.png
    :alt: output waveform at -55 dBm
 
-   Output at -55 dBm, tt, extracted (chain, datasheet aa6e051). The keying starts at 2 us and
-   the amplitude is fitted from 4 to 14 us.
+   Output at -55 dBm at 868 MHz, tt, extracted (chain, datasheet 2aaa92e). The keying starts
+   at 2 us and the amplitude is fitted from 4 to 14 us.
 
 .. figure:: pictures/s11.png
-   :alt: S11 against frequency
+   :alt: S11 against frequency at rf_in
 
-   Input reflection from 700 to 1050 MHz at the three corners, each at the trim code that its
-   search picked (3, 1 and 5), extracted (s11, datasheet aa6e051).
+   Input reflection at rf_in from 700 to 1050 MHz at the three corners, each at the trim code
+   that its search picked (3, 1 and 5), extracted (s11, datasheet 2aaa92e).
+
+.. figure:: pictures/s11_433.png
+   :alt: S11 against frequency at rf_433
+
+   Input reflection at rf_433 from 350 to 525 MHz at the three corners, each at the trim code
+   that its search picked (3, 1 and 5), extracted (s11_433, datasheet 2aaa92e).
 
 .. figure:: pictures/noise_density.png
    :alt: output noise density
 
    Output noise density with rf_in terminated in 50 Ohm, tt, extracted (noise,
-   datasheet aa6e051). The band of the noise row is shaded.
+   datasheet 2aaa92e). The band of the noise row is shaded.
 
 Tank trim
 ---------
@@ -681,7 +940,8 @@ When en rises, the macro wakes in this order:
 
 Each time below is taken where a signal crosses half of vdd (the switched rail at 0.9 of
 vdd), from en's crossing unless the table names the clear's release. The times come from the
-wake bench, run with wur_det and wur_bbamp extracted (CI f8e1003).
+wake bench at 868 MHz, run with wur_det and wur_bbamp extracted (CI 000b424). The wake433
+bench of the same run gives every time within 0.4 ns of these.
 
 .. list-table::
    :header-rows: 1
@@ -776,7 +1036,7 @@ falling delays were not measured, and shorter low pulses were not simulated.
 .. figure:: pictures/wake.png
    :alt: wake-up waveform
 
-   Wake-up at tt with no RF input, extracted (wake, datasheet aa6e051), the first 100 us of
+   Wake-up at tt with no RF input, extracted (wake, datasheet 2aaa92e), the first 100 us of
    the 120 us run. en rises at 5 us. Each logic line is drawn from vss to vdd.
 
 Envelope model
@@ -809,88 +1069,126 @@ carrier. r1 includes the replica's output resistance, and c1 is held at the draw
 r1 and r2 carry the corner's capacitance.
 
 The parameters are fitted at each corner from two transistor benches of the listening macro
-(``model/bench.py``): five carrier bursts from -61 to -37 dBm at the chain's time step give
-k_conv and p_comp, and an AC bench driven at det_p gives f_det and the band-pass. The
-sign-off's bench ``model`` then runs the model and the transistor chain with the same
-keying at -55 dBm and prints the difference of their 125 kHz amplitudes. In the 2-core CI run
-of commit aa6e051 the model gave 260.5, 307.2 and 193.9 uVp at tt, ss_cold and ff_hot against
-the extracted chain's 248.3, 284.8 and 188.0 uVp (each at its searched trim code), which is
-+0.41, +0.66 and +0.27 dB.
+(``model/bench.py``): five carrier bursts from -61 to -37 dBm give k_conv and p_comp, and an AC
+bench driven at det_p gives f_det and the band-pass. Each band has its own parameter set,
+fitted with that band's front end at its carrier (``model/bench.py --band 433`` for 433.92
+MHz). The sign-off's benches ``model`` and ``model433`` then run the model and the transistor
+chain of their band with the same keying at -55 dBm and print the difference of their 125 kHz
+amplitudes. In the 2-core CI run of commit 000b424 the model gave 259.5, 305.8 and 192.8 uVp at
+tt, ss_cold and ff_hot against the extracted chain's 246.6, 282.3 and 186.8 uVp at 868 MHz
+(+0.44, +0.69 and +0.27 dB), and 305.1, 380.6 and 216.7 uVp against 285.5, 349.1 and 206.8 uVp
+at 433.92 MHz (+0.57, +0.75 and +0.40 dB), each chain at its searched trim code.
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
      - unit
-     - tt
-     - ss_cold
-     - ff_hot
+     - tt, 868
+     - ss_cold, 868
+     - ff_hot, 868
+     - tt, 433
+     - ss_cold, 433
+     - ff_hot, 433
    * - k_conv
      - V/W
-     - 14580
-     - 16896
-     - 11324
+     - 14471
+     - 16773
+     - 11250
+     - 17011
+     - 20792
+     - 12670
    * - p_comp
      - W
-     - 3.404e-6
-     - 2.763e-6
-     - 4.514e-6
+     - 3.368e-6
+     - 2.694e-6
+     - 4.678e-6
+     - 2.992e-6
+     - 2.684e-6
+     - 3.960e-6
    * - f_det
      - Hz
-     - 1.846e6
-     - 1.701e6
-     - 1.918e6
+     - 1.815e6
+     - 1.677e6
+     - 1.885e6
+     - 1.810e6
+     - 1.667e6
+     - 1.884e6
    * - r1
      - Ohm
-     - 48597
-     - 58667
-     - 39936
+     - 48577
+     - 58641
+     - 39926
+     - 48594
+     - 58665
+     - 39938
    * - r2
      - Ohm
-     - 421152
-     - 507056
-     - 341718
+     - 421114
+     - 507017
+     - 341683
+     - 421129
+     - 507043
+     - 341692
    * - c1
      - F
-     - 68e-12
-     - 68e-12
-     - 68e-12
+     - 7e-11
+     - 7e-11
+     - 7e-11
+     - 7e-11
+     - 7e-11
+     - 7e-11
    * - f_loop
      - Hz
-     - 2.749e12
-     - 3.540e15
-     - 3.046e13
+     - 5.480e10
+     - 2.486e13
+     - 3.741e10
+     - 2.016e11
+     - 1.519e13
+     - 4.594e15
    * - q_loop
      -
-     - 2.622e-7
-     - 2.027e-10
-     - 2.222e-8
+     - 1.322e-5
+     - 2.897e-8
+     - 1.819e-5
+     - 3.595e-6
+     - 4.747e-8
+     - 1.483e-10
    * - f_loop q_loop
      - Hz
+     - 7.24e5
+     - 7.2e5
+     - 6.81e5
+     - 7.25e5
      - 7.21e5
-     - 7.18e5
-     - 6.77e5
+     - 6.81e5
    * - v_out
      - V
      - 0.8285
      - 1.0465
      - 0.5939
+     - 0.8285
+     - 1.0465
+     - 0.5939
 
-The parameters come from ``make modelfit`` on commit e8a2daf (wur_det and wur_bbamp
+The parameters come from ``make modelfit`` on commit 2aaa92e (wur_det and wur_bbamp
 extracted, the front end at each corner's searched trim code), which writes them to
-``build/modelfit/spec/modelfit/CORNER/model_parameters.txt``. Since the op-amp's common-gate
-compensation, the band-pass stage's high side is one real pole: the fit drives q_loop towards
-zero and f_loop upwards, and only their product, the pole at 0.68 to 0.72 MHz, carries meaning
-(with q_loop far below 0.5 the second-order corner is a pole at f_loop q_loop and a second pole
-at f_loop / q_loop, out of reach). The fit's rms error in the complex log of the gain is 0.005
+``build/modelfit/spec/modelfit/CORNER/model_parameters.txt`` and, for 433.92 MHz,
+``build/modelfit/spec/modelfit433/CORNER/model_parameters.txt``. The band-pass parameters
+agree between the bands, because everything from det_p on is shared; the 433 MHz front end
+converts about 18% more power into drop at tt. Since the op-amp's common-gate compensation, the
+band-pass stage's high side is one real pole: the fit drives q_loop towards zero and f_loop
+upwards, and only their product, the pole at 0.68 to 0.73 MHz, carries meaning (with q_loop
+far below 0.5 the second-order corner is a pole at f_loop q_loop and a second pole at
+f_loop / q_loop, out of reach). The fit's rms error in the complex log of the gain is 0.005
 to 0.009. The two parameters are kept so that one model serves a loop with a complex pair.
-In ngspice the model is used as follows::
+In ngspice the model is used as follows (868 MHz, tt)::
 
    .control
    pre_osdi build/model/ellwakerx_env.osdi
    .endc
-   .model envelope ellwakerx_env (k_conv=14580 p_comp=3.404e-6 f_det=1.846e6 r1=48597
-   + r2=421152 c1=68e-12 f_loop=2.749e12 q_loop=2.622e-7 v_out=0.8285)
+   .model envelope ellwakerx_env (k_conv=14471 p_comp=3.368e-6 f_det=1.815e6 r1=48577
+   + r2=421114 c1=68e-12 f_loop=5.480e10 q_loop=1.322e-5 v_out=0.8285)
    nwakeup env out 0 envelope
    rload out 0 2meg
    cload out 0 10p
@@ -900,67 +1198,98 @@ power-down or wake-up, and its output has no swing limit. Its conversion is fitt
 -37 dBm, so it extrapolates above that power.
 
 .. figure:: pictures/transfer.png
-   :alt: output amplitude against input power
+   :alt: output amplitude against input power at 868 MHz
 
    125 kHz output amplitude against available power at rf_in on the model, at the three
-   corners' parameters (``make transfer`` on commit e8a2daf). Above -37 dBm the model
+   corners' 868 MHz parameters (``make transfer`` on commit 2aaa92e). Above -37 dBm the model
    extrapolates its fitted compression.
+
+.. figure:: pictures/transfer_433.png
+   :alt: output amplitude against input power at 433.92 MHz
+
+   The same at rf_433 with the 433.92 MHz parameters (``make transfer`` on commit 2aaa92e).
 
 .. list-table::
    :header-rows: 1
 
    * - input (dBm)
-     - tt (uVp)
-     - ss_cold (uVp)
-     - ff_hot (uVp)
+     - tt, 868 (uVp)
+     - ss_cold, 868 (uVp)
+     - ff_hot, 868 (uVp)
+     - tt, 433 (uVp)
+     - ss_cold, 433 (uVp)
+     - ff_hot, 433 (uVp)
    * - -70
-     - 8.245
-     - 9.726
-     - 6.135
+     - 8.186
+     - 9.659
+     - 6.096
+     - 9.621
+     - 11.97
+     - 6.864
    * - -60
-     - 82.42
-     - 97.23
-     - 61.34
+     - 81.84
+     - 96.56
+     - 60.95
+     - 96.18
+     - 119.7
+     - 68.63
    * - -58
-     - 130.6
-     - 154.1
-     - 97.20
+     - 129.7
+     - 153
+     - 96.59
+     - 152.4
+     - 189.6
+     - 108.8
    * - -56
-     - 207.0
-     - 244.1
-     - 154.0
+     - 205.5
+     - 242.4
+     - 153.1
+     - 241.5
+     - 300.4
+     - 172.3
    * - -50
-     - 822.1
-     - 969.2
-     - 612.1
+     - 816.2
+     - 962.4
+     - 608.4
+     - 958.9
+     - 1193
+     - 684.7
    * - -40
-     - 8010
-     - 9388
-     - 6002
+     - 7951
+     - 9315
+     - 5969
+     - 9310
+     - 11542
+     - 6696
    * - -30
-     - 63754
-     - 71459
-     - 50240
+     - 63151
+     - 70491
+     - 50244
+     - 72147
+     - 87271
+     - 54827
 
 ``make transfer`` writes every point from -70 to -30 dBm in 2 dB steps to
-``build/model/transfer.txt``. The model gives 113 uVp at about -58.6 dBm at tt, -59.4 dBm at
-ss_cold and -57.4 dBm at ff_hot (interpolated in dB between the record's points), with the
+``build/model/transfer.txt`` and ``build/model/transfer_433.txt``. The model gives 113 uVp at
+about -58.6, -59.3 and -57.3 dBm at tt, ss_cold and ff_hot at 868 MHz, and at about -59.3,
+-60.2 and -57.8 dBm at 433.92 MHz (interpolated in dB between the record's points), with the
 front end at each corner's searched trim code.
 
 Pattern result at 4 kbps
 ------------------------
 
-``make pattern`` sends a wake-up pattern through the model at each corner's parameters. The
-pattern is 32 bits at 4 kbps, an 8-bit preamble (10101010) and a 24-bit word
+``make pattern`` sends a wake-up pattern through the model at each corner's parameters, in
+each band. The pattern is 32 bits at 4 kbps, an 8-bit preamble (10101010) and a 24-bit word
 (110100111000101101100101), Manchester coded as a keyed chip then a quiet chip for a 1. Each
 keyed chip is 125 us of carrier keyed by the 125 kHz subcarrier with 50 ns edges. A plain
 stand-in for the correlator takes the 125 kHz amplitude of each chip from I and Q over its
 middle 100 us and decides each bit by the larger of its two chips. The model is silent, so
-noise with the output noise density of the noise bench at the same corner is added to its
-output from a fixed seed. That density gives 67.85, 62.35 and 73.25 uVrms from 117 to 133 kHz
-at tt, ss_cold and ff_hot (the noise runs of ``make pattern`` on commit e8a2daf, wur_det and
-wur_bbamp extracted, each corner at its searched trim code). The smallest bit amplitude is
-taken from the noiseless output.
+noise with the output noise density of the band's noise bench at the same corner is added to
+its output from a fixed seed. That density gives 67.92, 62.49 and 73.28 uVrms from 117 to
+133 kHz at tt, ss_cold and ff_hot at 868 MHz, and 67.94, 62.52 and 73.30 uVrms at 433.92 MHz
+(the noise runs of ``make pattern`` on commit 2aaa92e, wur_det and wur_bbamp extracted, each
+corner at its searched trim code). The smallest bit amplitude is taken from the noiseless
+output.
 
 The record starts at -55 dBm and steps down by 1 dB until the first bit error; where -55 dBm
 does not decode, it steps up until the pattern does.
@@ -968,40 +1297,61 @@ does not decode, it steps up until the pattern does.
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - band, corner
      - smallest bit at -55 dBm (uVp)
      - bit errors at -55 dBm
      - weakest power with no bit error (dBm)
      - smallest bit there (uVp)
      - that over the noise
-   * - tt
-     - 259.5
+   * - 868 MHz, tt
+     - 257.7
      - 0
      - -56
-     - 206.2
-     - 3.04
-   * - ss_cold
-     - 305.9
+     - 204.7
+     - 3.01
+   * - 868 MHz, ss_cold
+     - 303.8
      - 0
-     - -58
-     - 153.4
-     - 2.46
-   * - ff_hot
-     - 193.2
+     - -57
+     - 191.8
+     - 3.07
+   * - 868 MHz, ff_hot
+     - 192.0
      - 0
      - -55
-     - 193.2
-     - 2.64
+     - 192.0
+     - 2.62
+   * - 433.92 MHz, tt
+     - 302.8
+     - 0
+     - -57
+     - 191.1
+     - 2.81
+   * - 433.92 MHz, ss_cold
+     - 376.5
+     - 0
+     - -58
+     - 188.8
+     - 3.02
+   * - 433.92 MHz, ff_hot
+     - 216.1
+     - 0
+     - -55
+     - 216.1
+     - 2.95
 
-The pattern decodes without error at -55 dBm at every corner, at ff_hot with no step to
-spare. The stand-in decides each bit on its own two chips, whereas a correlator matched to the
-whole pattern gains from all of them; the result is a record of the model's output through a
-simple decoder with one noise draw, and not the macro's sensitivity, which the specification
-gives as the 125 kHz amplitude (met at every corner). The largest ratio of smallest bit to
-noise at a weakest decoding power, 3.04 at tt, sets the project's signal-to-noise row at 1 dB
-over it (see Electrical characteristics). The record was made by ``make pattern`` on commit
-e8a2daf and is written to ``build/model/pattern.txt``. Before the feedback resistor's change
-(commit 4a9c73d) the stand-in made 1 bit error in 32 at ff_hot at -55 dBm.
+The pattern decodes without error at -55 dBm at every corner in both bands, at ff_hot with
+no step to spare. The stand-in decides each bit on its own two chips, whereas a correlator
+matched to the whole pattern gains from all of them; the result is a record of the model's
+output through a simple decoder with one noise draw, and not the macro's sensitivity, which
+the specification gives as the 125 kHz amplitude (met at every corner). The largest ratio of
+smallest bit to noise at a weakest decoding power at 868 MHz, 3.07 at ss_cold, sets the
+project's signal-to-noise row at 1 dB over it, 10.74 dB (see Electrical characteristics); the
+433.92 MHz record's largest is 3.02. The record was made by ``make pattern`` on commit
+2aaa92e and is written to ``build/model/pattern.txt`` and ``build/model/pattern_433.txt``.
+The record of commit e8a2daf, before the second band, gave 3.04 at tt and set the row at
+10.66 dB. Before the feedback resistor's change (commit 4a9c73d) the stand-in made 1 bit error
+in 32 at ff_hot at -55 dBm.
 
 Plots
 -----

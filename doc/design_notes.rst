@@ -493,10 +493,12 @@ are -56, -58 and -55 dBm at tt, ss_cold and ff_hot, with the smallest bit over t
 noise at 3.04, 2.46 and 2.64 there; tt failed at -57 dBm at about 2.7 (the -56 dBm ratio less
 1 dB). The decision depends
 on the one noise draw as much as on the ratio, so the signal-to-noise row takes the largest
-of the three, 3.04 (9.65 dB), and 1 dB over it: at least 10.66 dB. ff_hot reads 8.19 dB
-and the row stands in signoff/pending; the
-1.6 dB beyond attempt 3 needs the wiring estimate on lna_out gone, so the RF amplifier drawn
-beside the detector.
+of the three, 3.04 (9.65 dB), and 1 dB over it: at least 10.66 dB. With the second band the
+record of commit 2aaa92e decodes down to -56, -57 and -55 dBm at tt, ss_cold and ff_hot at
+868 MHz, with ratios of 3.01, 3.07 and 2.62 there, and the row follows its rule to 1 dB over
+3.07, at least 10.74 dB (the 433.92 MHz record's largest is 3.02). ff_hot reads 8.13 dB in the
+CI run of commit 000b424 and the row stands in signoff/pending; the 1.6 dB beyond attempt 3
+needs the wiring estimate on lna_out gone, so the RF amplifier drawn beside the detector.
 
 Schematic against extracted. The schematic record of commit aa6e051 (``signoff sim
 --schematic``, every block from its schematic) gives 243.2 uVp, 73.52 uVrms and 10.39 dB at
@@ -544,8 +546,10 @@ was 1 dB below the centred tank. With 6.5 um units and 104 nH it picks 1, 3 and 
 868 MHz tank does (s11_433 on the schematic of commit b62acbf). At 433 MHz
 lna_out's capacitance costs half the reactance, so the amplifier runs at half the header
 (32 units, rh twice as long, 3.2 uA at tt) and still puts 12.3 dB of carrier per volt of
-source at lna_out, against 11.8 dB for the 868 MHz amplifier at 6.2 uA (schematic, tt). The
-433 MHz band listens at 14.7 uA at tt against 17.7 uA (wake benches, schematic).
+source at lna_out, against 11.8 dB for the 868 MHz amplifier at 6.2 uA (s11 benches, tt,
+schematic record of commit 000b424). The 433 MHz band listens at 14.7 uA at tt against
+17.7 uA (wake benches of the same record), and at 14.6 uA against 17.6 uA extracted (CI run
+of commit 000b424).
 
 The review of the plan (design review, Review of the 433 MHz front end) found three faults in
 the switches and one in the CPU count before the layout was drawn:
@@ -584,9 +588,9 @@ the switches and one in the CPU count before the layout was drawn:
 
   With 14 and 16 um units the rejection fell again at tt and ff_hot (53.5 and 48.0 dB at
   tt). With the final switches and 12.5 um units the schematic reads 57.2, 56.4 and 57.7 dB at
-  tt, ss_cold and ff_hot, and the extracted core 55.8, 53.2 and 53.2 dB (433 MHz band 56.3,
-  53.9 and 54.0 dB), against 55.6, 49.7 and 53.2 dB before the second band (CI run of
-  f8e1003). The units are drawn at 12.5 um in the follower row, in its centroid, and their
+  tt, ss_cold and ff_hot (schematic record of commit 000b424), and the extracted core 55.8,
+  53.2 and 53.2 dB (433 MHz band 56.3, 53.9 and 54.0 dB, CI run of commit 000b424), against
+  55.6, 49.7 and 53.2 dB before the second band (CI run of f8e1003). The units are drawn at 12.5 um in the follower row, in its centroid, and their
   wells count in det_n's capacitance.
 - The pull-ups at the foot of Rg and on the header gate were planned as short pfets. At
   ff_hot the selected band's pull-up leaks about 20 nA into vb, which lifts vb with vdd (the
@@ -961,15 +965,16 @@ runs on one core in the sign-off (commit 006b1c5). A 2-core run is estimated as 
 CPU-minutes of every run in CI plus the longest single run, and the estimate must stay at
 100 minutes or less, which leaves room for the build and the unit tests.
 
-The ledger below is the CI run of commit f8e1003 (the clock gate's latch, a change to
-wur_aon alone): ``.ci/run`` in a clean clone with an empty HOME and a bare environment,
-restricted to two cores with ``taskset -c 0,1``, so that the sign-off ran with ``-j 2``, on an
-8-core machine (AMD EPYC) with no other work on it. It gave SIGNOFF PASS on wur_bbamp and
-wur_det and SIGNOFF OPEN on the macro, whose one failing row is the pending signal-to-noise
-row, in 44.6 minutes. Each run's time is taken from its folder's files (first written to last
-written), which on two jobs for two cores is its CPU time; the sum, 84.8, agrees with
-``/usr/bin/time`` (85.5 CPU-minutes for the whole run, build, unit tests, drawn checks and
-fault runs included). A tt chain run took 3.00 minutes in it, its noise analysis included.
+The ledger below is the CI run of commit 000b424 (both bands): ``.ci/run`` in a clean clone
+with an empty HOME and a bare environment, restricted to two cores with ``taskset -c 0,1``, so
+that the sign-off ran with ``-j 2``, on an 8-core machine (AMD EPYC) whose other six cores ran
+the mismatch record, the crossings, the schematic record and the model's records at the same
+time. It gave SIGNOFF PASS on wur_bbamp and wur_det and SIGNOFF OPEN on the macro, whose one
+failing row is the pending signal-to-noise row, in 67.0 minutes. Each run's time is taken from
+its folder's files (first written to last written), which on two jobs for two cores is its CPU
+time; the sum, 130.4, agrees with ``/usr/bin/time`` (131.0 CPU-minutes for the whole run,
+build, unit tests, drawn checks and fault runs included). A tt chain run took 4.29 minutes in
+it, its noise analysis included.
 
 .. list-table::
    :header-rows: 1
@@ -982,43 +987,58 @@ fault runs included). A tt chain run took 3.00 minutes in it, its noise analysis
    * - chain (with its noise)
      - ellwakerx
      - 18 (15 mismatch samples, 3 nominal)
-     - 3.06
-     - 55.1
-   * - chain58
-     - ellwakerx
-     - 1
-     - 2.81
-     - 2.8
+     - 4.06
+     - 73.1
    * - model (front end, band-pass, model, chain)
      - ellwakerx
      - 3
-     - 4.36
-     - 13.1
+     - 5.56
+     - 16.7
    * - wake
      - ellwakerx
      - 3
-     - 2.61
-     - 7.8
+     - 3.51
+     - 10.5
+   * - model433
+     - ellwakerx
+     - 3
+     - 2.41
+     - 7.2
+   * - wake433
+     - ellwakerx
+     - 3
+     - 2.27
+     - 6.8
+   * - chain433
+     - ellwakerx
+     - 3
+     - 1.46
+     - 4.4
    * - detconv
      - wur_det
      - 3
-     - 1.26
-     - 3.8
+     - 1.35
+     - 4.1
+   * - chain58
+     - ellwakerx
+     - 1
+     - 3.89
+     - 3.9
    * - seqflow
      - ellwakerx
      - 1
-     - 1.15
+     - 1.20
      - 1.2
-   * - pd
+   * - pd and pd433
      - ellwakerx
-     - 3
-     - 0.17
-     - 0.5
-   * - rfloop, noise, s11, loop, bandpass, psrr, seqbench
+     - 6
+     - 0.19
+     - 1.1
+   * - s11, s11_433, rfloop, rfloop433, noise, noise433, loop, bandsel, psrr, psrr433, bandpass, seqbench
      - ellwakerx
-     - 19
-     - 0.02
-     - 0.5
+     - 34
+     - 0.04
+     - 1.3
    * - bbloop
      - wur_bbamp
      - 3
@@ -1028,22 +1048,30 @@ fault runs included). A tt chain run took 3.00 minutes in it, its noise analysis
      -
      -
      -
-     - 0.7
+     - 0.6
    * - total (``/usr/bin/time``)
      -
      -
      -
-     - 85.5
+     - 131.0
 
-The 2-core estimate is 85.5 / 2 + 4.50 (the longest run, the model bench at ss_cold) = 47.2
-minutes, within the 100 minutes allowed; the run itself took 44.6 minutes. This machine runs
-a tt chain in 3.00 minutes against 5.06 on the Intel Xeon at 2.0 GHz of the ledger before, so
-scaled by that ratio the estimate is about 80 minutes there. The wake bench fell further than
-the chain, from 6.42 to 2.61 minutes a run (4.40 scaled); the clock gate's latch is the only
-change to its circuits, and the cause was not analysed. The same commit on
-all eight cores of the machine with no other work took 14.8 minutes and 86.4 CPU-minutes
-(tt chain 3.22 minutes), with every figure as in the 2-core run but for the last digit of the
-model row at ss_cold (+0.660 against +0.659 dB) and of a few listening-bench residues.
+The 2-core estimate is 131.0 / 2 + 5.84 (the longest run, the model bench at tt) = 71.3
+minutes, within the 100 minutes allowed; the run itself took 67.0 minutes. The second band
+added 19.6 CPU-minutes of its own benches (chain433, wake433, model433, pd433 and the short
+ones), and every 868 MHz run grew as well: the tt chain took 4.29 minutes against 3.00 in the
+CI run of commit f8e1003, which ran with nothing beside it. Part of that is the second front
+end and follower in every deck, and part the six busy cores beside this run (about 15% in the
+ledger of commit 9eb0b74); the two were not separated. Scaled by the tt chain's time, the
+estimate is about 84 minutes on the Intel Xeon machine of the earlier ledgers (5.06 minutes a
+tt chain), and it would pass 100 minutes on a machine whose tt chain takes about 6.0 minutes
+in the same conditions.
+
+The ledger before this one was the CI run of commit f8e1003 (the clock gate's latch) on two
+cores of the same machine with no other work on it: 85.5 CPU-minutes (chain 55.1, chain58 2.8,
+model 13.1, wake 7.8, detconv 3.8, seqflow 1.2, pd 0.5, the short benches 0.6, build and checks
+0.7), a tt chain run of 3.00 minutes, an estimate of 85.5 / 2 + 4.50 (the model bench at
+ss_cold) = 47.2 minutes and a run of 44.6 minutes. The same commit on all eight cores of the
+machine with no other work took 14.8 minutes and 86.4 CPU-minutes (tt chain 3.22 minutes).
 
 The ledger before this one was the CI run of commit aa6e051 (the feedback resistor in
 segments, the chain's own noise analysis with the sparse solver, the noise bench at every
@@ -1529,13 +1557,13 @@ maximum step binds only part of the time.
 Mismatch record
 ---------------
 
-``make mismatch`` runs the chain and the loop bench at ff_hot, the corner with the least
-output, with 30 fixed-seed mismatch samples each, on the merged extractions of the drawn
-cells (``mismatch/ellwakerx_mismatch.toml``). Each chain sample searches its own trim code
-and runs the output noise of its own circuit before the transient, and every sample picked
-code 5. The record below was run on commit e8a2daf (the feedback resistor in four segments,
-the chain's own noise) on 6 of the 8 cores, beside the crossings' chain and noise runs and
-then a 2-core CI run.
+``make mismatch`` runs the chain of each band and the loop bench at ff_hot, the corner with the
+least output, with 30 fixed-seed mismatch samples each, on the merged extractions of the drawn
+cells (``mismatch/ellwakerx_mismatch.toml``). Each chain sample searches its own trim code,
+and the 868 MHz chain runs the output noise of its own circuit before the transient. Every
+sample picked code 5 in both bands. The record below was run on commit 000b424 (both bands,
+the board with each pin at 50 Ohm and 1 GOhm) on 3 of the 8 cores, beside the crossings and a
+2-core CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1547,41 +1575,51 @@ then a 2-core CI run.
      - standard deviation
      - highest
      - limit
-   * - chain output at -55 dBm (uVp)
-     - 188.0
-     - 175.0 (sample 18)
-     - 189.1
-     - 7.93
-     - 206.1
+   * - chain output at -55 dBm, 868 MHz (uVp)
+     - 186.9
+     - 170.8 (sample 1)
+     - 184.4
+     - 7.79
+     - 200.2
      - at least 113
    * - output noise of the same sample (uVrms)
-     - 73.25
-     - 72.03
-     - 73.06
-     - 0.60
-     - 74.34 (sample 7)
+     - 73.28
+     - 72.58
+     - 73.28
+     - 0.55
+     - 74.46 (sample 30)
      - at most 75 (project row, nominal)
-   * - signal-to-noise (dB)
-     - 8.19
-     - 7.61 (sample 18)
-     - 8.25
-     - 0.36
-     - 8.93
-     - at least 10.66 (project row, pending)
+   * - signal-to-noise, 868 MHz (dB)
+     - 8.13
+     - 7.29 (sample 30)
+     - 8.01
+     - 0.35
+     - 8.77
+     - at least 10.74 (project row, pending)
+   * - chain output at -55 dBm, 433.92 MHz (uVp)
+     - 206.8
+     - 178.8 (sample 27)
+     - 200.8
+     - 8.88
+     - 222.0
+     - at least 113
    * - band-pass loop phase margin (deg)
-     - 77.3
-     - 76.9 (sample 18)
-     - 77.3
-     - 0.28
+     - 77.0
+     - 76.4 (sample 1)
+     - 77.0
+     - 0.33
      - 77.9
      - at least 55
 
-The lowest sample is 3.8 dB above the sensitivity limit. The mismatch configuration includes
-the macro's rows, so ``make mismatch`` ends with make's error on the signal-to-noise row, which
-stands in signoff/pending; every other row held. The record of commit 9eb0b74 (before the
-feedback resistor's change) gave 176.0 uVp nominal, 167.7 lowest and a standard deviation of
-6.31 uVp; the first record (commit b3e237e, before the RF pins) 182.8, 160.8 and 12.5 uVp and a
-loop margin of 60.0 degrees at its lowest. Which devices set the spread was not analysed.
+The lowest 868 MHz sample is 3.6 dB above the sensitivity limit and the lowest 433.92 MHz
+sample 4.0 dB. The 433.92 MHz chain has no noise analysis, so its signal-to-noise over
+mismatch was not run. The mismatch configuration includes the macro's rows, so ``make
+mismatch`` ends with make's error on the signal-to-noise row, which stands in
+signoff/pending; every other row held. The record of commit e8a2daf (before the second band)
+gave 188.0 uVp nominal, 175.0 lowest and a standard deviation of 7.93 uVp at 868 MHz; the
+record of commit 9eb0b74 176.0, 167.7 and 6.31 uVp; the first record (commit b3e237e, before
+the RF pins) 182.8, 160.8 and 12.5 uVp and a loop margin of 60.0 degrees at its lowest. Which
+devices set the spread was not analysed.
 
 Front-end conversion row
 ------------------------

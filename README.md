@@ -81,7 +81,7 @@ clk ---+-- wur_seq on the switched rail ----------------------------------------
 
 ## Results
 
-The extracted figures below come from the CI run of commit f8e1003 (2026-12-22): `.ci/run`
+The extracted figures below come from the CI run of commit 000b424 (2026-12-22): `.ci/run`
 in a clean clone with an empty HOME and a bare environment, restricted to two cores of the
 machine (`taskset -c 0,1`), which runs `signoff run` on `signoff/wur_bbamp.toml`,
 `signoff/wur_det.toml` and `signoff/ellwakerx.toml` one after another. It ended in SIGNOFF
@@ -92,90 +92,139 @@ merged, by `layout/extract.py`; wur_bbamp's own configuration uses the sign-off'
 extraction), and every other block from its schematic with estimated wire loads, with the
 board of `benches/board.inc` around the RF pins. The schematic figures beside them come from
 `signoff sim` with `--schematic` on the same commit (each bench at each corner, no mismatch
-samples, and detconv and bbloop from the drawn blocks' own configurations). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
-high) and ff_hot (1.98 V, 85 C, low). The model row compares the envelope model, fitted in the
-same run, with the extracted transistor chain; the sequencer's rows come from its RTL in
-Icarus and from the routed block.
+samples, and detconv and bbloop from the drawn blocks' own configurations). Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V,
+85 C, low). The model rows compare the envelope model, fitted in the same run, with the
+extracted transistor chain of its band; the sequencer's rows come from its RTL in Icarus and
+from the routed block.
+
+Commit 2aaa92e and the commits after it change the benches' register (1 kOhm on each trim bit
+and the band pin) and the documents, not the circuits. The signal-to-noise row's limit was
+raised from 10.66 to 10.74 dB after the run, from the pattern record of commit 2aaa92e; the
+figures below are judged against the new limit.
+
+### 868 MHz band
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 125 kHz output at -55 dBm, uVp | chain | at least 113 | extracted | 248.3 | 284.8 | 188.0 |
-| | | | schematic | 326.4 | 378.4 | 243.2 |
-| lowest of 5 mismatch samples at -55 dBm, uVp | chain | at least 113 | extracted | 242.3 | 276.5 | 183.9 |
-| output noise of the same circuit, uVrms | chain | | extracted | 67.85 | 62.35 | 73.25 |
-| signal-to-noise at -55 dBm, output over its noise, dB | chain | at least 10.66 (project row, pending at ff_hot) | extracted | 11.27 | 13.19 | 8.19 |
-| | | | schematic | 13.60 | 15.61 | 10.39 |
-| lowest of 5 mismatch samples, signal-to-noise, dB | chain | (the row judges the nominal runs) | extracted | 11.06 | 12.94 | 8.00 |
-| output at -58 dBm, uVp, stretch | chain58 | at least 113 | extracted | 124.5 | | |
-| | | | schematic | 163.7 | 189.7 | 121.9 |
+| 125 kHz output at -55 dBm, uVp | chain | at least 113 | extracted | 246.6 | 282.3 | 186.9 |
+| | | | schematic | 328.1 | 381.1 | 244.5 |
+| lowest of 5 mismatch samples at -55 dBm, uVp | chain | at least 113 | extracted | 223.3 | 251.6 | 170.8 |
+| output noise of the same circuit, uVrms | chain |  | extracted | 67.92 | 62.49 | 73.28 |
+| signal-to-noise at -55 dBm, output over its noise, dB | chain | at least 10.74 (project row, pending at ff_hot) | extracted | 11.20 | 13.10 | 8.13 |
+| | | | schematic | 13.64 | 15.65 | 10.43 |
+| lowest of 5 mismatch samples, signal-to-noise, dB | chain | (the row judges the nominal runs) | extracted | 10.40 | 12.17 | 7.41 |
+| output at -58 dBm, uVp, stretch | chain58 | at least 113 | extracted | 123.7 |  |  |
+| | | | schematic | 164.5 |  |  |
 | S11 at 868 MHz at the searched trim code, dB | s11 | at most -6; -10 at tt (stretch); -10 at every corner (project row) | extracted | -30.3 | -15.4 | -15.7 |
 | | | | schematic | -30.5 | -15.5 | -15.7 |
-| trim code picked by the search | s11 and every carrier deck | | extracted | 3 | 1 | 5 |
-| carrier at the tank pin per volt of source, dB | s11 | | extracted | 9.92 | 9.94 | 9.72 |
-| carrier at lna_out per volt of source, dB | s11 | | extracted | 10.80 | 10.70 | 10.33 |
-| | | | schematic | 11.78 | 11.72 | 11.23 |
-| output noise from 117 to 133 kHz, uVrms | noise | at most 75 (tt); at every corner (project row) | extracted | 67.9 | 62.4 | 73.2 |
-| | | | schematic | 68.2 | 62.7 | 73.5 |
-| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr | at least 40 (project row) | extracted | 55.6 | 49.7 | 53.2 |
-| | | | schematic | 61.5 | 51.4 | 61.2 |
-| band-pass loop phase margin, deg | loop | at least 55 | extracted | 77.7 | 78.3 | 77.3 |
-| | | | schematic | 79.7 | 79.7 | 80.0 |
-| band-pass loop phase margin of wur_bbamp alone, deg | bbloop | at least 55 | extracted | 78.1 | 78.8 | 77.8 |
-| | | | schematic | 79.7 | 79.7 | 80.0 |
+| trim code picked by the search | s11 |  | extracted | 3 | 1 | 5 |
+| carrier at the tank pin per volt of source, dB | s11 |  | extracted | 9.92 | 9.94 | 9.72 |
+| carrier at lna_out per volt of source, dB | s11 |  | extracted | 10.78 | 10.69 | 10.31 |
+| | | | schematic | 11.81 | 11.76 | 11.26 |
+| output noise from 117 to 133 kHz, uVrms | noise | at most 75 (tt); at every corner (project row) | extracted | 67.9 | 62.5 | 73.3 |
+| | | | schematic | 68.3 | 62.9 | 73.6 |
+| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr | at least 40 (project row) | extracted | 55.8 | 53.2 | 53.2 |
+| | | | schematic | 57.2 | 56.4 | 57.7 |
+| band-pass loop phase margin, deg | loop | at least 55 | extracted | 77.4 | 78.1 | 77.0 |
+| | | | schematic | 79.5 | 79.5 | 79.7 |
+| band-pass loop phase margin of wur_bbamp alone, deg | bbloop | at least 55 | extracted | 77.9 | 78.6 | 77.5 |
+| | | | schematic | 79.5 | 79.5 | 79.7 |
 | RF amplifier loop phase margin, deg | rfloop | at least 45 | extracted | 84.7 | 84.1 | 85.1 |
 | | | | schematic | 84.9 | 84.2 | 85.3 |
-| front-end conversion, drop of det_p against vb at -55 dBm CW, uV | detconv | at least 21 (project row) | extracted | 45.0 | 51.2 | 35.3 |
-| | | | schematic | 58.7 | 67.1 | 45.4 |
+| front-end conversion, drop of det_p against vb at -55 dBm CW, uV | detconv | at least 21 (project row) | extracted | 44.8 | 51.0 | 35.1 |
+| | | | schematic | 59.0 | 67.7 | 45.7 |
 | enable to ready, us | wake | at most 100 | extracted | 58.5 | 59.5 | 58.5 |
 | | | | schematic | 58.5 | 59.5 | 58.5 |
 | supply current when listening, bench reference excluded, uA | wake | at most 18 (tt) | extracted | 17.6 | 16.4 | 18.9 |
 | | | | schematic | 17.7 | 16.6 | 19.0 |
-| supply current in power-down, clock running, nA | pd | at most 100 (ff_hot) | extracted | 0.73 | 0.40 | 42.07 |
-| | | | schematic | 0.70 | 0.37 | 42.12 |
-| largest voltage across the iref switch, V | pd and wake | at most 1.98 (project rows) | extracted | 1.8 | 1.62 | 1.98 |
-| output baseline from ready, largest distance from final, uV | wake | at most 50 | extracted | 0.110 | 0.444 | 0.105 |
-| | | | schematic | 0.088 | 0.241 | 0.114 |
-| RF amplifier current from ready, largest distance from final, % | wake | at most 5 | extracted | 1.2e-05 | 6.9e-06 | 1.5e-05 |
-| | | | schematic | 1.2e-05 | 7.3e-06 | 1.5e-05 |
-| lna_out level from ready, largest distance from final, % | wake | at most 5 | extracted | 2.2e-05 | 1.2e-05 | 0.0082 |
-| | | | schematic | 2.5e-05 | 1.4e-05 | 0.0082 |
+| supply current in power-down, clock running, nA | pd | at most 100 (ff_hot) | extracted | 0.80 | 0.47 | 42.40 |
+| | | | schematic | 0.77 | 0.44 | 42.45 |
+| largest voltage across the iref switch, V | pd | at most 1.98 (project rows) | extracted | 1.80 | 1.62 | 1.98 |
+| output baseline from ready, largest distance from final, uV | wake | at most 50 | extracted | 0.110 | 0.424 | 0.105 |
+| | | | schematic | 0.088 | 0.227 | 0.114 |
+| RF amplifier current from ready, largest distance from final, % | wake | at most 5 | extracted | 9.1e-07 | 1.5e-06 | 1.6e-06 |
+| | | | schematic | 1e-06 | 1.6e-06 | 1.6e-06 |
+| lna_out level from ready, largest distance from final, % | wake | at most 5 | extracted | 2.1e-05 | 1.1e-05 | 0.0082 |
+| | | | schematic | 2.4e-05 | 1.3e-05 | 0.0082 |
 | band-pass gain at 125 kHz, replica as the source of R1 | bandpass | at least 6.5 (project row) | extracted | 8.93 | 9.09 | 8.56 |
 | | | | schematic | 8.92 | 9.09 | 8.55 |
-| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model | within 1.5 | model against extracted | +0.415 | +0.659 | +0.267 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model | within 1.5 | model against extracted | +0.442 | +0.695 | +0.272 |
 | sequencer testbench failures | seqbench | 0 | RTL, Icarus | 0 | | |
 | unknown outputs after reset | seqbench | 0 | RTL, Icarus | 0 | | |
 | worst setup slack after routing, slow Liberty, 5% derate, ns | seqflow | at least 0 | routed block | 19.43 | | |
 | worst hold slack after routing, fast Liberty, 5% derate, ns | seqflow | at least 0 | routed block | 0.217 | | |
 | routing DRC violations and unrouted nets | seqflow | 0 | routed block | 0 | | |
 
+### 433.92 MHz band
+
+| row | bench | limit | source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 125 kHz output at -55 dBm, uVp | chain433 | at least 113 | extracted | 285.5 | 349.1 | 206.8 |
+| | | | schematic | 358.5 | 445.7 | 254.5 |
+| S11 at 433.92 MHz at the searched trim code, dB | s11_433 | at most -6; -10 (project row) | extracted | -22.1 | -21.9 | -13.7 |
+| | | | schematic | -22.1 | -21.9 | -13.7 |
+| trim code picked by the search | s11_433 |  | extracted | 3 | 1 | 5 |
+| carrier at lna_out_433 per volt of source, dB | s11_433 |  | extracted | 11.52 | 11.64 | 10.86 |
+| | | | schematic | 12.27 | 12.46 | 11.53 |
+| output noise from 117 to 133 kHz, uVrms | noise433 | at most 75 | extracted | 67.9 | 62.5 | 73.3 |
+| | | | schematic | 68.3 | 62.9 | 73.6 |
+| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr433 | at least 40 | extracted | 56.3 | 53.9 | 54.0 |
+| | | | schematic | 57.4 | 58.2 | 58.5 |
+| RF amplifier loop phase margin, deg | rfloop433 | at least 45 | extracted | 86.6 | 86.1 | 86.8 |
+| | | | schematic | 86.7 | 86.2 | 86.9 |
+| enable to ready, us | wake433 | at most 100 | extracted | 58.5 | 59.5 | 58.5 |
+| | | | schematic | 58.5 | 59.5 | 58.5 |
+| supply current when listening, bench reference excluded, uA | wake433 | at most 18 (tt) | extracted | 14.6 | 13.8 | 15.4 |
+| | | | schematic | 14.7 | 14.0 | 15.5 |
+| supply current in power-down, band high, clock running, nA | pd433 | at most 100 (ff_hot) | extracted | 0.81 | 0.48 | 42.40 |
+| | | | schematic | 0.77 | 0.46 | 42.45 |
+| output baseline from ready, largest distance from final, uV | wake433 | at most 50 | extracted | 0.110 | 0.408 | 0.105 |
+| | | | schematic | 0.088 | 0.215 | 0.109 |
+| RF amplifier current from ready, largest distance from final, % | wake433 | at most 5 | extracted | 1.8e-06 | 2.6e-06 | 1.2e-06 |
+| | | | schematic | 1.9e-06 | 2.9e-06 | 1.4e-06 |
+| lna_out_433 level from ready, largest distance from final, % | wake433 | at most 5 | extracted | 2.2e-05 | 1.2e-05 | 0.0066 |
+| | | | schematic | 2.6e-05 | 1.4e-05 | 0.0066 |
+| idle band amplifier current, either band, uA | bandsel | at most 0.01 (project row) | extracted | 9.4e-11 | 4.3e-14 | 7.4e-08 |
+| | | | schematic | 9.4e-11 | 4.3e-14 | 7.4e-08 |
+| live band amplifier header current, lower band of the two, uA | bandsel | at least 1 (project row) | extracted | 3.18 | 2.72 | 3.66 |
+| | | | schematic | 3.18 | 2.72 | 3.66 |
+| det_n - det_p at the operating point, either band, mV | bandsel | at most 5 (project row) | extracted | 5.5e-07 | 7.1e-07 | 7.1e-06 |
+| | | | schematic | 5.5e-07 | 6.9e-07 | 7.1e-06 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model433 | within 1.5 | model against extracted | +0.574 | +0.750 | +0.404 |
+
 The supply current is bound at tt only; at ff_hot the RF amplifier's header raises its
 current with temperature by design (the design notes' section RF pins and tank trim). The
-signal-to-noise row is the project's, set 1 dB over the ratio at which the pattern record
-decoded; it is met at tt and ss_cold and not at ff_hot (design notes, Signal-to-noise at 85 C).
-The project's other rows were all met in the same run: the switched rail is at 0.999 of vdd
-or more and the counter at zero when the synchroniser clear releases, fs_bias is held 31.49 us
-or more from the clear's release (at least 30), the gated clock's first edge follows the
-clear's release by 491, 1013 and 776 ns at tt, ss_cold and ff_hot (at least 20), fs_bias and fs_bb
-stay below 1 uV and ready within 1 ppm of vdd in every listening bench, and every poly
-resistor makes noise in the noise bench. The four planted faults are caught: a shared n-well
-under the follower row in wur_det's layout script by LVS, a series capacitor in the match
-drawn a tenth of its width by the S11 row, R2 of the band-pass a decade short in schematic and
-layout by the band-pass gain row, and fs_bb released with fs_bias in the RTL by the
-sequencer's testbench.
+signal-to-noise row is the project's, set 1 dB over the ratio at which the 868 MHz pattern
+record decoded; it is met at tt and ss_cold and not at ff_hot (design notes, Signal-to-noise
+at 85 C). The project's other rows were all met in the same run, in both bands: the switched
+rail is at 0.999 of vdd or more and the counter at zero when the synchroniser clear releases,
+fs_bias is held 31.49 us or more from the clear's release (at least 30), the gated clock's
+first edge follows the clear's release by 491, 1013 and 776 ns at tt, ss_cold and ff_hot (at
+least 20), fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every listening
+bench, S11 is -13.7 dB or lower in both bands at every corner (at most -10), and every poly
+resistor makes noise in both noise benches. The five planted faults are caught: a shared
+n-well under the follower row in wur_det's layout script by LVS, a series capacitor in the
+match drawn a tenth of its width by the S11 row, R2 of the band-pass a decade short in
+schematic and layout by the band-pass gain row, fs_bb released with fs_bias in the RTL by the
+sequencer's testbench, and the band select lines swapped by the band selection bench's offset
+row.
 
-The 30-sample mismatch record at ff_hot (lowest sample 175.0 uVp, signal-to-noise 7.61 to
-8.93 dB), the convergence check at every corner, the CPU ledger, the budget of the RF pins and
-the signal-to-noise budget are in `doc/design_notes.rst`; the crossings and the inductor and
-pad tolerance record are in `doc/crossings.rst`. At the crossings the noise at ff_rc_high
-(83.45 uVrms) and the signal-to-noise at ff_rc_high and ff_hot_lowv miss, listed in
-`signoff/pending`; every other row checked there was met. `make pattern` decodes the 4 kbps
-wake-up pattern at -55 dBm at every corner (doc/datasheet.rst, Pattern result at 4 kbps).
+The 30-sample mismatch record at ff_hot in both bands (lowest sample 170.8 uVp at 868 MHz and
+178.8 uVp at 433.92 MHz), the convergence check at every corner, the CPU ledger, the budget of
+the RF pins and the signal-to-noise budget are in `doc/design_notes.rst`; the crossings of
+both bands and the inductor and pad tolerance record are in `doc/crossings.rst`. At the
+crossings the noise at ff_rc_high (83.52 uVrms at 868 MHz, 83.56 uVrms at 433.92 MHz) and
+the signal-to-noise at ff_rc_high and ff_hot_lowv miss, listed in `signoff/pending`; every
+other row checked there was met but the listening current, which is bound at tt only.
+`make pattern` decodes the 4 kbps wake-up pattern at -55 dBm at every corner in both bands
+(doc/datasheet.rst, Pattern result at 4 kbps).
 
-The CI run above took 44.6 minutes on two cores and 85.5 CPU-minutes (`/usr/bin/time`), with
-nothing else running on the machine. One tt chain run took 3.0 minutes in it. The ledger's
-2-core estimate, half the CPU-minutes plus the longest run (a model bench, 4.5 minutes), is
-47.2 minutes on this machine and about 80 minutes scaled to the slower machine of the
-earlier ledgers, whose tt chain run took 5.1 minutes.
+The CI run above took 67.0 minutes on two cores and 131.0 CPU-minutes (`/usr/bin/time`),
+while the other six cores of the machine ran the mismatch record, the crossings, the schematic
+record and the model's records. One tt chain run took 4.29 minutes in it. The ledger's 2-core
+estimate, half the CPU-minutes plus the longest run (the model bench at tt, 5.84 minutes), is
+71.3 minutes on this machine.
 
 ## Set-up
 
