@@ -1066,6 +1066,12 @@ estimate is about 84 minutes on the Intel Xeon machine of the earlier ledgers (5
 tt chain), and it would pass 100 minutes on a machine whose tt chain takes about 6.0 minutes
 in the same conditions.
 
+The last run of this landing, a clean clone of commit f065e00 (the register's 1 kOhm outputs
+and the records) with ``.ci/run`` on all eight cores, an empty HOME and no other work on the
+machine, gave SIGNOFF PASS on wur_bbamp and wur_det and SIGNOFF OPEN on the macro in 15.5
+minutes and 109.1 CPU-minutes, with a tt chain run of 3.39 minutes. The chain at ff_hot read
+186.6 uVp and 8.12 dB there, against 186.9 uVp and 8.13 dB in the 2-core run of 000b424.
+
 The ledger before this one was the CI run of commit f8e1003 (the clock gate's latch) on two
 cores of the same machine with no other work on it: 85.5 CPU-minutes (chain 55.1, chain58 2.8,
 model 13.1, wake 7.8, detconv 3.8, seqflow 1.2, pd 0.5, the short benches 0.6, build and checks

@@ -224,7 +224,11 @@ The CI run above took 67.0 minutes on two cores and 131.0 CPU-minutes (`/usr/bin
 while the other six cores of the machine ran the mismatch record, the crossings, the schematic
 record and the model's records. One tt chain run took 4.29 minutes in it. The ledger's 2-core
 estimate, half the CPU-minutes plus the longest run (the model bench at tt, 5.84 minutes), is
-71.3 minutes on this machine.
+71.3 minutes on this machine. The last run before landing, a clean clone of commit f065e00
+with `.ci/run` on all eight cores, an empty HOME and no other work on the machine, ended the
+same way (SIGNOFF PASS on both drawn blocks, SIGNOFF OPEN on the macro with the one pending
+row, 8.12 dB at ff_hot) in 15.5 minutes and 109.1 CPU-minutes, with a tt chain run of 3.39
+minutes.
 
 ## Set-up
 
