@@ -892,7 +892,7 @@ Per-part procedure, at the chip's production test, once for each band:
 The code may change while en is high. The benches choose the code the same way, on the
 carrier at the selected band's lna_out in an AC step at its carrier, which the output follows
 as its square. At the sign-off corners they pick codes 3 (tt), 1 (ss_cold) and 5 (ff_hot) in
-either band; over the 868 MHz inductor's plus and minus 2% and the pads' plus and minus 20%
+either band (CI 000b424); over the 868 MHz inductor's plus and minus 2% and the pads' plus and minus 20%
 the codes range from 1 to 6 (Crossings record). The tolerance record was not run in the
 433 MHz band.
 
