@@ -30,7 +30,8 @@ foreach selected 0 1
   alterparam band = $selected
   reset
   op
-  let completed = completed + 1
+  * count the operating points that solved, because a failed one leaves no det_p to add
+  let completed = completed + length(v(xdut.xcore.det_p))
   let live = @m.xdut.xcore.xlna.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
   let idle = @m.xdut.xcore.xlna_433.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
   let header_gate = v(xdut.xcore.xlna.xamp.hgate)

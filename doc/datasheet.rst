@@ -110,11 +110,11 @@ Pins
    * - band
      - input
      - band select, vdd logic, low for 868 MHz and high for 433.92 MHz. Changed only while en
-       is low (see Power-down and wake-up)
+       is low (see Power-down and wake-up). Characterised with a 1 kOhm source
    * - trim2, trim1, trim0
      - input
      - tank trim code of the selected band, vdd logic, trim2 the most significant, may change
-       while en is high
+       while en is high. Characterised with a 1 kOhm source on each bit
    * - out
      - output
      - 125 kHz baseband to the correlator, DC level near det_p when listening

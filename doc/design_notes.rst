@@ -599,7 +599,7 @@ the switches and one in the CPU count before the layout was drawn:
   drew 95.7 nA at ff_hot, against 42.2 nA before. The pull-ups are pfet_01v8_hvt with
   w = 0.5 and l = 0.5 um.
 
-Three faults came up in the benches themselves:
+These faults came up in the benches themselves:
 
 - The board first passed the bench's signal to the selected band's 50 Ohm source through a
   behavioural source whose gain was a parameter expression. ngspice put the expression's value
@@ -617,7 +617,8 @@ Three faults came up in the benches themselves:
   different processor rounds the last bits differently, so the step sequence, and with it
   the place where a collapse can start, moves between machines. To judge a selector, the
   deck was therefore run three times, at the 60 ps limit, at 59.9 ps and at reltol
-  0.99e-4 (chain58 at tt, sign-off start-up file):
+  0.99e-4 (chain58 at tt, wur_det and wur_bbamp extracted, sign-off start-up file, circuits
+  of commit 9e48369 with only the board changed):
 
   ==========================================  =========================================
   selector                                    result of the three runs
@@ -642,7 +643,14 @@ Three faults came up in the benches themselves:
   as a register's output would. That deck then passed at the 60 ps limit, at 59.9 ps and at
   reltol 0.99e-4, and chain58 at tt three times as above. A netlist ``.if`` on the band
   parameter was tried as well and stopped ngspice at read-in, because the kit's parameters
-  were then undefined.
+  were then undefined. The steps just after a breakpoint can still be shorter than the last
+  digit of the 10-digit print that the sign-off's start-up file sets, so the chain, front-end
+  and wake decks write their waveforms with 16 digits, and the amplitude fit's refusal of a
+  time that does not increase stays in force.
+- The band selection bench started its figures at values that pass their rows and printed
+  them after both operating points whatever happened to them, so a bench whose operating
+  points failed could have reported a pass. It now counts the operating points that left a
+  det_p and prints its figures only when both did.
 - With its header off, the idle amplifier's head, lna_in and lna_out floated on junction
   leakage alone. ngspice's time step then collapsed at a clock edge: chain58 stopped at
   5.25 us at tt with a time step too small, and chain433 at ss_cold wrote ten rows at one time
