@@ -826,8 +826,8 @@ bench runs.
 
 The supply current row binds at tt. Away from tt the RF amplifier's current follows the
 thermal voltage by design, so the listening current is 18.9 uA at ff_hot at 868 MHz and
-15.4 uA at 433.92 MHz, whose amplifier runs at half the header. The bandsel rows hold in both
-bands: the idle band's amplifier draws at most 7.4e-8 uA, and the live band's select pass
+15.4 uA at 433.92 MHz, whose amplifier runs at half the header (CI 000b424, extracted). The
+bandsel rows hold in both bands in the same run: the idle band's amplifier draws at most 7.4e-8 uA, and the live band's select pass
 carries pb to the header gate within 3e-6 mV.
 
 The signal-to-noise row is the project's: the 125 kHz output at -55 dBm over the output noise
@@ -836,7 +836,8 @@ of the same circuit from 117 to 133 kHz, at least 10.74 dB, 1 dB over the ratio 
 not at ff_hot (8.13 dB), where it stands in the project's pending list; the schematic reaches
 10.43 dB there, and the design notes (section Signal-to-noise at 85 C) give the budget and
 what was tried. The 433.92 MHz chain runs no noise analysis; its output over the noise433
-figure is 12.5, 14.9 and 9.0 dB at tt, ss_cold and ff_hot, worked from the table.
+figure is 12.5, 14.9 and 9.0 dB at tt, ss_cold and ff_hot, worked from the extracted figures of
+the table (CI 000b424).
 
 In the same runs fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every
 listening bench. The wake-up times are given under Power-down and wake-up. The chain's output

@@ -494,7 +494,7 @@ noise at 3.04, 2.46 and 2.64 there; tt failed at -57 dBm at about 2.7 (the -56 d
 1 dB). The decision depends
 on the one noise draw as much as on the ratio, so the signal-to-noise row takes the largest
 of the three, 3.04 (9.65 dB), and 1 dB over it: at least 10.66 dB. With the second band the
-record of commit 2aaa92e decodes down to -56, -57 and -55 dBm at tt, ss_cold and ff_hot at
+record of commit 2aaa92e (the model fitted to the extracted core) decodes down to -56, -57 and -55 dBm at tt, ss_cold and ff_hot at
 868 MHz, with ratios of 3.01, 3.07 and 2.62 there, and the row follows its rule to 1 dB over
 3.07, at least 10.74 dB (the 433.92 MHz record's largest is 3.02). ff_hot reads 8.13 dB in the
 CI run of commit 000b424 and the row stands in signoff/pending; the 1.6 dB beyond attempt 3
