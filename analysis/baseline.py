@@ -4,7 +4,8 @@
 The final value comes from a fit of everything after ready to a constant plus one
 decaying exponential, with the time constant searched on a logarithmic grid. The
 first vector of the file is the output (printed in uV), the second is ready, and
-each further vector is judged in percent of its own final value.
+each further vector is judged in percent of its own final value. With --until, only the
+samples up to that time are read, so that a run may go on past the listening window.
 """
 
 import argparse
@@ -23,8 +24,8 @@ class BaselineError(Exception):
     pass
 
 
-def read_vectors(path, count):
-    """The `count` vectors of an ngspice wrdata file, as (time, value) pairs."""
+def read_vectors(path, count, until=None):
+    """The `count` vectors of an ngspice wrdata file, as (time, value) pairs, up to `until`."""
     try:
         data = read_columns(path, 2 * count, least=10)
     except WaveformError as error:
@@ -33,6 +34,12 @@ def read_vectors(path, count):
     for pair in range(count):
         if not np.array_equal(data[:, 2 * pair], time):
             raise BaselineError(f"{path}: vector {pair + 1} has its own time axis")
+    if until is not None:
+        if time[-1] < until:
+            raise BaselineError(f"{path}: the run ends at {time[-1]:.4g} s, before --until {until:.4g} s")
+        kept = time <= until
+        data = data[kept]
+        time = data[:, 0]
     return time, [data[:, 2 * pair + 1] for pair in range(count)]
 
 
@@ -80,10 +87,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("waveform", help="wrdata file: output, ready, then the --also vectors")
     parser.add_argument("--also", action="append", default=[], help="name of a further vector, judged in percent")
+    parser.add_argument("--until", type=float, help="last time in seconds to read, the end of the listening window")
     options = parser.parse_args(argv)
 
     try:
-        time, vectors = read_vectors(options.waveform, 2 + len(options.also))
+        time, vectors = read_vectors(options.waveform, 2 + len(options.also), options.until)
         start = ready_time(time, vectors[1])
         output_error, _ = worst_distance(time, vectors[0], start)
         shares = []

@@ -21,7 +21,7 @@ xmatch_433 rf_433 lna_in_433 ind_cold_433 trim0 trim1 trim2 vdd vss wur_match cs
 xamp_433 lna_in_433 lna_out_433 pb sel_433 sel_868 vdd vss wur_lna_amp units={units_433}
 xfb_433 lna_out_433 rf_end_433 vss wur_lna_fb
 xdet lna_out lna_out_433 vb det_p det_n pb sel_868 sel_433 vdd vss wur_det
-xbb det_p det_n out out nb fs_bb vdd vss wur_bbamp
+xbb det_p det_n out out nb fs_bb pdb vdd vss wur_bbamp
 xbias iref nb pb vb pd pdb fs_bias vdd vss wur_bias
 xaon en clk band rail_good pd pdb vdd_seq clk_seq seq_fs_bias seq_fs_bb seq_ready fs_bias fs_bb ready
 + sel_868 sel_433 vdd vss wur_aon

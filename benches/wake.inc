@@ -1,4 +1,5 @@
-* wake-up from power-down in the selected band, no rf input, included by the wake decks
+* wake-up from power-down in the selected band, listening, and the return to power-down, no rf
+* input, included by the wake decks
 .include ../spice/ellwakerx.spice
 .include board.inc
 
@@ -7,8 +8,9 @@ vref refrail 0 {vdd}
 xref refrail iref chip_reference
 xregister vdd trim0 trim1 trim2 band chip_register
 
-* en rises at 5 us, the clock runs throughout
-ven en_src 0 pwl(0 0 5u 0 5.02u {vdd})
+* en rises at 5 us and falls at 125 us, 60 us after ready, as the chip's power management
+* gates the macro. the clock runs throughout
+ven en_src 0 pwl(0 0 5u 0 5.02u {vdd} 125u {vdd} 125.01u 0)
 ren en_src en 1k
 * each 10 ns clock edge is drawn in 0.5 ns steps, because ngspice otherwise crosses it in
 * 3 ns steps and the kit flip-flops settle to their other state. 1 ns steps once miscounted
@@ -41,9 +43,11 @@ cload out 0 10p
 .save v(xdut.xcore.lna_out_433)
 .save @m.xdut.xcore.xlna.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xcore.xlna_433.xamp.xhead.msky130_fd_pr__pfet_01v8[id]
-* 120 us: ready rises about 58.5 us after en, which leaves about 56 us of tail for the fit of
-* the final values in analysis/baseline.py and 20 clock periods at its end for the supply current
-.tran 20n 120u
+* ready rises about 58.5 us after en. analysis/baseline.py fits the final values on the 56 us
+* from ready to 120 us (its --until in the configuration), and the listening supply current is
+* taken over the 20 clock periods before 120 us. the power-down current is taken 40 to 60 us
+* after en falls
+.tran 20n 185u
 
 .include band.inc
 
@@ -143,6 +147,24 @@ echo "iref_switch_max_v = $&switch_max"
 meas tran idd_avg avg i(vdd) from=100u to=120u
 let idd_active_ua = -idd_avg * 1e6
 echo "idd_active_ua = $&idd_active_ua"
+
+* return to power-down from listening: supply current, out and ready 40 to 60 us after en falls
+let t_off = -1
+meas tran t_off when v(en)=$&half fall=1
+if t_off > t_ready & t_ready > t_en & t_en > 0
+  let from = t_off + 40u
+  let to = t_off + 60u
+  meas tran idd_off avg i(vdd) from=$&from to=$&to
+  let idd_pd_return_na = -idd_off * 1e9
+  echo "idd_pd_return_na = $&idd_pd_return_na"
+  meas tran out_off max v(out) from=$&from to=$&to
+  let out_pd_return_mv = out_off * 1e3
+  echo "out_pd_return_mv = $&out_pd_return_mv"
+  meas tran ready_off max v(ready) from=$&from to=$&to
+  echo "ready_pd_return_v = $&ready_off"
+else
+  echo "wake: en did not fall after ready"
+end
 
 let lna_idd = $header_id
 * times to 16 digits, because the steps just after a breakpoint can be shorter than the last

@@ -9,7 +9,7 @@ LAYERS = {
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "hvtp": (78, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -348,9 +348,14 @@ box("psdm", mirror_left.x0 - 0.125, Y_P - 0.125, mirror_right.x1 + 0.125, Y_P + 
 # output device
 cs = mos(X_CS, Y_P, 5.0, 0.3, 16, "p")
 
+# power-down hold of stage1, w=0.5 l=0.5 hvt, in the output device's well. the gap keeps the
+# p+ implants 0.38 um apart and the hvt implant off the output device's diffusion
+hold_pd = mos(cs.x1 + 0.7, Y_P, 0.5, 0.5, 1, "p")
+box("hvtp", hold_pd.x0 - 0.18, hold_pd.y0 - 0.18, hold_pd.x1 + 0.18, hold_pd.y1 + 0.18)
+
 # n-well and its tap row
-well_tap = tap_row(mirror_left.x0, Y_TAP_WELL, cs.x1, "n")
-box("nwell", mirror_left.x0 - 0.55, Y_P - 1.1, cs.x1 + 0.5, Y_TAP_WELL + 0.7)
+well_tap = tap_row(mirror_left.x0, Y_TAP_WELL, hold_pd.x1, "n")
+box("nwell", mirror_left.x0 - 0.55, Y_P - 1.1, hold_pd.x1 + 0.5, Y_TAP_WELL + 0.7)
 
 # miller capacitor
 mim(X_CC, Y_CC, CC)
@@ -455,6 +460,14 @@ stack(X_CS_GATE, Y_STAGE1, "met1", "met2")
 tie_dummy(cs, 0, 0, +1)
 tie_dummy(cs, 15, 16, +1)
 
+# power-down hold: source to the well tap, drain down to the stage1 bus, gate up to its port
+columns(hold_pd, [0], well_tap)
+columns(hold_pd, [1], Y_STAGE1, via=True)
+X_PDB = hold_pd.x1 + 0.7
+pdb_bar = gate_bar(hold_pd, [0], +1, reach=X_PDB + 0.25)
+stack(X_PDB, pdb_bar, "li", "met3")
+vwire("met3", X_PDB, pdb_bar, Y_PINS, 0.5)
+
 # common-gate buffers and sinks
 columns(cg, [0, 2], Y_COMP, via=True)
 columns(cg, [1], Y_STAGE1, via=True)
@@ -551,6 +564,7 @@ stack(mirror_left.x0 + 0.3, well_tap, "met1", "met2")
 label("met3", "det_n", 0.35, C1_SIDE / 2)
 label("met3", "det_p", X_DET_P, Y_PINS - 0.3)
 label("met3", "nb", X_NB, Y_PINS - 0.3)
+label("met3", "pdb", X_PDB, Y_PINS - 0.3)
 label("met4", "out", X_CC - 0.7, Y_TOP_PINS)
 label("met4", "fb", X_CC - 2.5, Y_TOP_PINS)
 label("met1", "fs_bb", X_FS, (fs_top + fs_bottom) / 2)

@@ -22,7 +22,7 @@ xlna lna_in lna_out pb sel_868 sel_433 vdd vss wur_lna
 xmatch_433 rf_433 lna_in_433 ind_cold_433 trim0 trim1 trim2 vdd vss wur_match cser={cser_433} unit={unit_433}
 xlna_433 lna_in_433 lna_out_433 pb sel_433 sel_868 vdd vss wur_lna units={units_433}
 xdet lna_out lna_out_433 vb det_p det_n pb sel_868 sel_433 vdd vss wur_det
-xbb det_p det_n out fb nb fs_bb vdd vss wur_bbamp
+xbb det_p det_n out fb nb fs_bb pdb vdd vss wur_bbamp
 
 * bias and control
 xbias iref nb pb vb pd pdb fs_bias vdd vss wur_bias

@@ -1,4 +1,4 @@
-.subckt wur_bbamp det_p det_n out fb nb fs_bb vdd vss
+.subckt wur_bbamp det_p det_n out fb nb fs_bb pdb vdd vss
 
 * input pair, 50 um2 each for flicker noise
 * nfet_01v8_lvt, because det_p falls to 0.52 v at ff_hot and the tail still needs 0.1 v
@@ -21,6 +21,14 @@ xmld2 stage1 stage1_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1
 xmcs out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.3 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsink2 out nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down hold of the output device
+* nb's clamp turns off the tail, the sinks and the buffers but leaves stage1 floating at its
+* listening level, where xmcs stays on and drives out for hundreds of microseconds at 85 c.
+* xmpd pulls stage1 to vdd while pdb is low, whatever level it held when en fell. hvt and
+* l=0.5, as the macro's other pull-ups: off, it leaks about 0.04 pa into stage1 at ff_hot,
+* where a minimum pfet_01v8 leaks about 5 na.
+xmpd stage1 pdb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * miller compensation through common-gate buffers
 * cc returns into stage1 through xmcg and not onto the output device's gate, so that gate stays

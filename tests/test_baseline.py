@@ -42,6 +42,26 @@ def test_slow_drift_is_not_hidden_by_the_last_sample():
     assert figures["baseline_err_uv"] > 90.0
 
 
+def test_until_reads_the_listening_window_alone():
+    result, figures = run("wake_then_powerdown.txt", "--until", "230e-6", "--also", "lna_idd")
+    assert result.returncode == 0, result.stderr
+    assert figures["baseline_err_uv"] == pytest.approx(40.0, rel=0.02)
+
+
+def test_run_past_the_listening_window_fails_without_until():
+    result, figures = run("wake_then_powerdown.txt", "--also", "lna_idd")
+    assert result.returncode != 0
+    assert "ready never rises" in result.stderr
+    assert "baseline_err_uv" not in figures
+
+
+def test_until_after_the_end_of_the_run_fails():
+    result, figures = run("wake_above_40uv.txt", "--until", "400e-6", "--also", "lna_idd")
+    assert result.returncode != 0
+    assert "before --until" in result.stderr
+    assert "baseline_err_uv" not in figures
+
+
 @pytest.mark.parametrize(
     "name, words",
     [

@@ -71,6 +71,13 @@ def wake_cases():
                 wake_vectors(time, lambda s: bump(s, 10e-6, -60e-6) + bump(s, 40e-6, 30e-6)))
     write_pairs("wake_slow_drift.txt", time, wake_vectors(time, lambda s: 100e-6 * np.exp(-s / 400e-6)))
 
+    # the run goes on into power-down: at 240 us ready falls and out falls towards vss
+    down = wake_vectors(time, lambda s: 40e-6 * np.exp(-s / 8e-6))
+    after = time >= 240e-6
+    down[0] = np.where(after, down[0] * np.exp(-(time - 240e-6) / 20e-6), down[0])
+    down[1] = np.where(after, 0.0, down[1])
+    write_pairs("wake_then_powerdown.txt", time, down)
+
     never = wake_vectors(time, lambda s: 0 * s)
     never[1] = 0 * never[1]
     write_pairs("wake_never_ready.txt", time, never)
