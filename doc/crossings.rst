@@ -232,15 +232,15 @@ Two misses, listed in signoff/pending as the project's own row ``crossing_noise`
 - The signal-to-noise at ff_rc_high is 5.99 dB and at ff_hot_lowv 8.02 dB, below the project's
   10.66 dB, as at ff_hot (the design notes' section Signal-to-noise at 85 C).
 
-Both bands at the crossings, commit 000b424
+Both bands at the crossings, commit 27390f0
 -------------------------------------------
 
-With the second band the crossings were run again on commit 000b424 (the board of both
-bands, with each pin at 50 Ohm and 1 GOhm and the register on 1 kOhm at the band pin) by
-``make crossings``, wur_det and wur_bbamp extracted, no mismatch samples, on 3 of the
-machine's 8 cores beside a 2-core CI run and the 30-sample mismatch record. The 433 MHz
-benches are chain433, s11_433, rfloop433, psrr433, wake433, pd433 and noise433. Each band
-searched its own trim code at each crossing, and both picked the same codes.
+The crossings were run again on commit 27390f0 (the band-pass amplifier's power-down hold,
+and the wake benches' return to power-down 60 us after ready) by ``make crossings``, wur_det
+and wur_bbamp extracted, no mismatch samples, on 3 of the machine's 8 cores beside a 2-core CI
+run and the schematic record. The 433 MHz benches are chain433, s11_433, rfloop433, psrr433,
+wake433, pd433 and noise433. Each band searched its own trim code at each crossing, and both
+picked the same codes.
 
 .. list-table::
    :header-rows: 1
@@ -252,14 +252,14 @@ searched its own trim code at each crossing, and both picked the same codes.
      - ff_rc_high
    * - output at -55 dBm, 868 MHz, uVp (chain)
      - at least 113
-     - 183.3
-     - 318.5
-     - 164.7
+     - 183.1
+     - 318.1
+     - 164.0
    * - output at -55 dBm, 433.92 MHz, uVp (chain433)
      - at least 113
-     - 204.1
-     - 336.6
-     - 212.2
+     - 205.2
+     - 336.4
+     - 213.3
    * - trim code picked, both bands
      -
      - 5
@@ -268,7 +268,7 @@ searched its own trim code at each crossing, and both picked the same codes.
    * - output noise of the chain, 868 MHz, uVrms (chain)
      - at most 75 (project, sign-off corners)
      - 73.30
-     - 53.95
+     - 53.96
      - 83.52
    * - output noise, 433.92 MHz, uVrms (noise433)
      - at most 75
@@ -277,13 +277,13 @@ searched its own trim code at each crossing, and both picked the same codes.
      - 83.56
    * - signal-to-noise at -55 dBm, 868 MHz, dB (chain)
      - at least 10.74 (project)
-     - 7.96
-     - 15.42
-     - 5.90
+     - 7.95
+     - 15.41
+     - 5.86
    * - S11 at 868 MHz, dB (s11)
      - at most -6 (-10, project row)
      - -15.8
-     - -16.3
+     - -16.2
      - -14.6
    * - S11 at 433.92 MHz, dB (s11_433)
      - at most -6 (-10, project row)
@@ -294,7 +294,7 @@ searched its own trim code at each crossing, and both picked the same codes.
      - at least 55
      - 76.9
      - 73.2
-     - 82.0
+     - 81.9
    * - RF loop margin, 868 MHz, deg (rfloop)
      - at least 45
      - 85.1
@@ -307,19 +307,19 @@ searched its own trim code at each crossing, and both picked the same codes.
      - 86.2
    * - supply rejection, 868 MHz, dB (psrr)
      - at least 40
-     - 50.4
-     - 48.2
-     - 54.0
+     - 50.2
+     - 48.1
+     - 54.3
    * - supply rejection, 433.92 MHz, dB (psrr433)
      - at least 40
-     - 50.9
-     - 48.6
-     - 53.9
+     - 50.8
+     - 48.5
+     - 54.1
    * - front-end conversion, uV (detconv)
      - at least 21
      - 34.5
-     - 62.4
-     - 29.2
+     - 62.2
+     - 29.1
    * - enable to ready, both bands, us (wake, wake433)
      - at most 100
      - 58.5
@@ -338,24 +338,46 @@ searched its own trim code at each crossing, and both picked the same codes.
    * - power-down current, band low, nA (pd)
      - at most 100
      - 23.56
-     - 0.47
+     - 0.46
      - 42.39
    * - power-down current, band high, nA (pd433)
      - at most 100
      - 23.56
      - 0.48
      - 42.41
+   * - power-down current 40 to 60 us after en falls from listening, 868 MHz, nA (wake)
+     - at most 100 (ff_hot)
+     - 26.28
+     - 6.95
+     - 46.43
+   * - the same, 433.92 MHz, nA (wake433)
+     - at most 100 (ff_hot)
+     - 25.33
+     - 6.79
+     - 44.82
+   * - out, most from 40 to 60 us after en falls, both bands, mV (wake, wake433)
+     -
+     - 44.3
+     - 145.3
+     - 35.9
 
-The misses are those of the earlier record, in both bands alike. The noise at ff_rc_high is
+The misses are those of the earlier records, in both bands alike. The noise at ff_rc_high is
 83.52 uVrms at 868 MHz and 83.56 uVrms at 433.92 MHz, and the signal-to-noise at 868 MHz is
-5.90 dB at ff_rc_high and 7.96 dB at ff_hot_lowv; both stand in signoff/pending
+5.86 dB at ff_rc_high and 7.95 dB at ff_hot_lowv; both stand in signoff/pending
 (``crossing_noise``). The listening current reads 18.77 uA at ff_hot_lowv and 18.20 uA at
 ss_rc_low at 868 MHz, above the 18 uA that the specification binds at tt only. Every other
 row of the configuration held at every crossing in both bands, among them the listening
 checks, the switched rail and counter at the clear, the clock gate lag and the RF amplifiers'
-start-up. The 433 MHz band's signal-to-noise was not run, because chain433 has no noise
-analysis; its peak output over the noise433 figure gives about 8.1 dB at ff_rc_high and
-8.9 dB at ff_hot_lowv, worked from the table.
+start-up. The power-down rows bind at ff_hot only; entered from listening, power-down stays
+under 47 nA at every crossing. At ss_rc_low out falls with det_n, which discharges more slowly
+in the cold (the datasheet's Power-down and wake-up). The 433 MHz band's signal-to-noise was
+not run, because chain433 has no noise analysis; its peak output over the noise433 figure
+gives about 8.1 dB at ff_rc_high and 8.9 dB at ff_hot_lowv, worked from the table.
+
+The record of commit 000b424, before the hold device, gave figures within 0.6% of output and
+0.3 dB of supply rejection of these at every crossing (868 MHz output 183.3, 318.5 and
+164.7 uVp, 433.92 MHz output 204.1, 336.6 and 212.2 uVp, signal-to-noise 7.96, 15.42 and
+5.90 dB) and ran no return to power-down.
 
 Earlier history of this record
 ------------------------------

@@ -259,11 +259,11 @@ bench runs.
 
    * - run
      - what was run
-   * - CI 000b424
-     - ``.ci/run`` in a clean clone of commit 000b424 on two cores, the sign-off of the macro
+   * - CI 27390f0
+     - ``.ci/run`` in a clean clone of commit 27390f0 on two cores, the sign-off of the macro
        and of each drawn block (wur_bbamp's own configuration extracts the cell in full)
-   * - record 000b424
-     - ``signoff sim --schematic`` on commit 000b424, each bench at each corner, no mismatch
+   * - record 27390f0
+     - ``signoff sim --schematic`` on commit 27390f0, each bench at each corner, no mismatch
        samples
    * - datasheet 2aaa92e
      - the ``signoff sim`` runs of ``make datasheet`` on commit 2aaa92e, wur_det and wur_bbamp
@@ -286,304 +286,318 @@ bench runs.
    * - 125 kHz output at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 246.6
-     - 282.3
-     - 186.9
-     - CI 000b424
+     - 245.9
+     - 281.5
+     - 186.6
+     - CI 27390f0
    * -
      -
      - schematic
-     - 328.1
-     - 381.1
-     - 244.5
-     - record 000b424
+     - 327.2
+     - 380.1
+     - 244.2
+     - record 27390f0
    * - lowest of 5 mismatch samples at -55 dBm, uVp (chain)
      - at least 113
      - extracted
-     - 223.3
-     - 251.6
-     - 170.8
-     - CI 000b424
+     - 220.9
+     - 248.7
+     - 169.3
+     - CI 27390f0
    * - output noise of the same circuit, uVrms (chain)
      -
      - extracted
      - 67.92
      - 62.49
-     - 73.28
-     - CI 000b424
+     - 73.29
+     - CI 27390f0
    * - signal-to-noise at -55 dBm, output over its noise, dB (chain)
      - at least 10.74 (project row, pending at ff_hot)
      - extracted
-     - 11.20
-     - 13.10
-     - 8.13
-     - CI 000b424
+     - 11.18
+     - 13.07
+     - 8.12
+     - CI 27390f0
    * -
      -
      - schematic
-     - 13.64
-     - 15.65
-     - 10.43
-     - record 000b424
+     - 13.61
+     - 15.63
+     - 10.42
+     - record 27390f0
    * - lowest of 5 mismatch samples, signal-to-noise, dB (chain)
      - (the row judges the nominal runs)
      - extracted
-     - 10.40
-     - 12.17
-     - 7.41
-     - CI 000b424
+     - 10.35
+     - 12.11
+     - 7.38
+     - CI 27390f0
    * - output at -58 dBm, uVp, stretch (chain58)
      - at least 113
      - extracted
-     - 123.7
+     - 123.3
      -
      -
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
-     - 164.5
+     - 164.1
      -
      -
-     - record 000b424
+     - record 27390f0
    * - S11 at 868 MHz at the searched trim code, dB (s11)
      - at most -6; -10 at tt (stretch); -10 at every corner (project row)
      - extracted
-     - -30.3
-     - -15.4
-     - -15.7
-     - CI 000b424
-   * -
-     -
-     - schematic
      - -30.5
      - -15.5
      - -15.7
-     - record 000b424
+     - CI 27390f0
+   * -
+     -
+     - schematic
+     - -30.7
+     - -15.6
+     - -15.7
+     - record 27390f0
    * - trim code picked by the search (s11)
      -
      - extracted
      - 3
      - 1
      - 5
-     - CI 000b424
+     - CI 27390f0
    * - carrier at the tank pin per volt of source, dB (s11)
      -
      - extracted
-     - 9.92
-     - 9.94
+     - 9.91
+     - 9.93
      - 9.72
-     - CI 000b424
+     - CI 27390f0
    * - carrier at lna_out per volt of source, dB (s11)
      -
      - extracted
-     - 10.78
-     - 10.69
+     - 10.77
+     - 10.67
      - 10.31
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
-     - 11.81
-     - 11.76
-     - 11.26
-     - record 000b424
+     - 11.79
+     - 11.75
+     - 11.25
+     - record 27390f0
    * - output noise from 117 to 133 kHz, uVrms (noise)
      - at most 75 (tt); at every corner (project row)
      - extracted
      - 67.9
      - 62.5
      - 73.3
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 68.3
      - 62.9
      - 73.6
-     - record 000b424
+     - record 27390f0
    * - supply rejection, vdd to out, worst from 117 to 133 kHz, dB (psrr)
      - at least 40 (project row)
      - extracted
-     - 55.8
-     - 53.2
-     - 53.2
-     - CI 000b424
+     - 55.6
+     - 53.0
+     - 53.0
+     - CI 27390f0
    * -
      -
      - schematic
      - 57.2
      - 56.4
      - 57.7
-     - record 000b424
+     - record 27390f0
    * - band-pass loop phase margin, deg (loop)
      - at least 55
      - extracted
      - 77.4
      - 78.1
      - 77.0
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 79.5
      - 79.5
      - 79.7
-     - record 000b424
+     - record 27390f0
    * - band-pass loop phase margin of wur_bbamp alone, deg (bbloop)
      - at least 55
      - extracted
      - 77.9
      - 78.6
      - 77.5
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 79.5
      - 79.5
      - 79.7
-     - record 000b424
+     - record 27390f0
    * - RF amplifier loop phase margin, deg (rfloop)
      - at least 45
      - extracted
      - 84.7
      - 84.1
      - 85.1
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 84.9
      - 84.2
      - 85.3
-     - record 000b424
+     - record 27390f0
    * - front-end conversion, drop of det_p against vb at -55 dBm CW, uV (detconv)
      - at least 21 (project row)
      - extracted
-     - 44.8
-     - 51.0
+     - 44.7
+     - 50.9
      - 35.1
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
-     - 59.0
-     - 67.7
-     - 45.7
-     - record 000b424
+     - 58.9
+     - 67.6
+     - 45.6
+     - record 27390f0
    * - enable to ready, us (wake)
      - at most 100
      - extracted
      - 58.5
      - 59.5
      - 58.5
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 58.5
      - 59.5
      - 58.5
-     - record 000b424
+     - record 27390f0
    * - supply current when listening, bench reference excluded, uA (wake)
      - at most 18 (tt)
      - extracted
      - 17.6
      - 16.4
      - 18.9
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 17.7
      - 16.6
      - 19.0
-     - record 000b424
+     - record 27390f0
    * - supply current in power-down, clock running, nA (pd)
      - at most 100 (ff_hot)
      - extracted
-     - 0.80
-     - 0.47
+     - 0.81
+     - 0.46
      - 42.40
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
-     - 0.77
-     - 0.44
-     - 42.45
-     - record 000b424
+     - 0.76
+     - 0.43
+     - 42.44
+     - record 27390f0
+   * - supply current 40 to 60 us after en falls from listening, clock running, nA (wake)
+     - at most 100 (ff_hot)
+     - extracted
+     - 6.21
+     - 8.34
+     - 45.97
+     - CI 27390f0
+   * -
+     -
+     - schematic
+     - 5.78
+     - 7.67
+     - 45.94
+     - record 27390f0
    * - largest voltage across the iref switch, V (pd)
      - at most 1.98 (project rows)
      - extracted
      - 1.80
      - 1.62
      - 1.98
-     - CI 000b424
+     - CI 27390f0
    * - output baseline from ready, largest distance from final, uV (wake)
      - at most 50
      - extracted
-     - 0.110
-     - 0.424
-     - 0.105
-     - CI 000b424
+     - 0.111
+     - 0.449
+     - 0.108
+     - CI 27390f0
    * -
      -
      - schematic
      - 0.088
-     - 0.227
-     - 0.114
-     - record 000b424
+     - 0.247
+     - 0.115
+     - record 27390f0
    * - RF amplifier current from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
      - 9.1e-07
      - 1.5e-06
      - 1.6e-06
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 1e-06
      - 1.6e-06
      - 1.6e-06
-     - record 000b424
+     - record 27390f0
    * - lna_out level from ready, largest distance from final, % (wake)
      - at most 5
      - extracted
      - 2.1e-05
      - 1.1e-05
      - 0.0082
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 2.4e-05
      - 1.3e-05
      - 0.0082
-     - record 000b424
+     - record 27390f0
    * - band-pass gain at 125 kHz, replica as the source of R1 (bandpass)
      - at least 6.5 (project row)
      - extracted
      - 8.93
      - 9.09
      - 8.56
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 8.92
      - 9.09
      - 8.55
-     - record 000b424
+     - record 27390f0
    * - envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB (model)
      - within 1.5
      - model against extracted
-     - +0.442
-     - +0.695
-     - +0.272
-     - CI 000b424
+     - +0.439
+     - +0.701
+     - +0.280
+     - CI 27390f0
 
 433.92 MHz band
 ~~~~~~~~~~~~~~~
@@ -602,242 +616,256 @@ bench runs.
    * - 125 kHz output at -55 dBm, uVp (chain433)
      - at least 113
      - extracted
-     - 285.5
-     - 349.1
-     - 206.8
-     - CI 000b424
+     - 287.4
+     - 349.5
+     - 208.0
+     - CI 27390f0
    * -
      -
      - schematic
-     - 358.5
-     - 445.7
-     - 254.5
-     - record 000b424
+     - 358.9
+     - 446.5
+     - 254.9
+     - record 27390f0
    * - S11 at 433.92 MHz at the searched trim code, dB (s11_433)
      - at most -6; -10 (project row)
      - extracted
      - -22.1
      - -21.9
      - -13.7
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - -22.1
-     - -21.9
+     - -22.0
      - -13.7
-     - record 000b424
+     - record 27390f0
    * - trim code picked by the search (s11_433)
      -
      - extracted
      - 3
      - 1
      - 5
-     - CI 000b424
+     - CI 27390f0
    * - carrier at lna_out_433 per volt of source, dB (s11_433)
      -
      - extracted
-     - 11.52
+     - 11.51
      - 11.64
      - 10.86
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
-     - 12.27
+     - 12.26
      - 12.46
      - 11.53
-     - record 000b424
+     - record 27390f0
    * - output noise from 117 to 133 kHz, uVrms (noise433)
      - at most 75
      - extracted
      - 67.9
      - 62.5
      - 73.3
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 68.3
      - 62.9
      - 73.6
-     - record 000b424
+     - record 27390f0
    * - supply rejection, vdd to out, worst from 117 to 133 kHz, dB (psrr433)
      - at least 40
      - extracted
-     - 56.3
-     - 53.9
-     - 54.0
-     - CI 000b424
+     - 56.1
+     - 53.8
+     - 53.8
+     - CI 27390f0
    * -
      -
      - schematic
      - 57.4
      - 58.2
      - 58.5
-     - record 000b424
+     - record 27390f0
    * - RF amplifier loop phase margin, deg (rfloop433)
      - at least 45
      - extracted
      - 86.6
      - 86.1
      - 86.8
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 86.7
      - 86.2
      - 86.9
-     - record 000b424
+     - record 27390f0
    * - enable to ready, us (wake433)
      - at most 100
      - extracted
      - 58.5
      - 59.5
      - 58.5
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 58.5
      - 59.5
      - 58.5
-     - record 000b424
+     - record 27390f0
    * - supply current when listening, bench reference excluded, uA (wake433)
      - at most 18 (tt)
      - extracted
      - 14.6
      - 13.8
      - 15.4
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 14.7
      - 14.0
      - 15.5
-     - record 000b424
+     - record 27390f0
    * - supply current in power-down, band high, clock running, nA (pd433)
      - at most 100 (ff_hot)
      - extracted
-     - 0.81
+     - 0.82
      - 0.48
-     - 42.40
-     - CI 000b424
+     - 42.41
+     - CI 27390f0
    * -
      -
      - schematic
-     - 0.77
-     - 0.46
+     - 0.78
+     - 0.44
      - 42.45
-     - record 000b424
+     - record 27390f0
+   * - supply current 40 to 60 us after en falls from listening, band high, clock running, nA (wake433)
+     - at most 100 (ff_hot)
+     - extracted
+     - 5.69
+     - 8.17
+     - 44.36
+     - CI 27390f0
+   * -
+     -
+     - schematic
+     - 5.26
+     - 7.50
+     - 44.32
+     - record 27390f0
    * - output baseline from ready, largest distance from final, uV (wake433)
      - at most 50
      - extracted
-     - 0.110
-     - 0.408
-     - 0.105
-     - CI 000b424
+     - 0.111
+     - 0.432
+     - 0.107
+     - CI 27390f0
    * -
      -
      - schematic
      - 0.088
-     - 0.215
+     - 0.234
      - 0.109
-     - record 000b424
+     - record 27390f0
    * - RF amplifier current from ready, largest distance from final, % (wake433)
      - at most 5
      - extracted
      - 1.8e-06
      - 2.6e-06
      - 1.2e-06
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 1.9e-06
      - 2.9e-06
      - 1.4e-06
-     - record 000b424
+     - record 27390f0
    * - lna_out_433 level from ready, largest distance from final, % (wake433)
      - at most 5
      - extracted
-     - 2.2e-05
+     - 2.3e-05
      - 1.2e-05
      - 0.0066
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 2.6e-05
      - 1.4e-05
      - 0.0066
-     - record 000b424
+     - record 27390f0
    * - idle band amplifier current, either band, uA (bandsel)
      - at most 0.01 (project row)
      - extracted
      - 9.4e-11
      - 4.3e-14
      - 7.4e-08
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 9.4e-11
      - 4.3e-14
      - 7.4e-08
-     - record 000b424
+     - record 27390f0
    * - live band amplifier header current, lower band of the two, uA (bandsel)
      - at least 1 (project row)
      - extracted
      - 3.18
      - 2.72
      - 3.66
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 3.18
      - 2.72
      - 3.66
-     - record 000b424
+     - record 27390f0
    * - det_n - det_p at the operating point, either band, mV (bandsel)
      - at most 5 (project row)
      - extracted
      - 5.5e-07
-     - 7.1e-07
+     - 7.2e-07
      - 7.1e-06
-     - CI 000b424
+     - CI 27390f0
    * -
      -
      - schematic
      - 5.5e-07
      - 6.9e-07
      - 7.1e-06
-     - record 000b424
+     - record 27390f0
    * - envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB (model433)
      - within 1.5
      - model against extracted
-     - +0.574
-     - +0.750
-     - +0.404
-     - CI 000b424
+     - +0.486
+     - +0.686
+     - +0.367
+     - CI 27390f0
 
 The supply current row binds at tt. Away from tt the RF amplifier's current follows the
 thermal voltage by design, so the listening current is 18.9 uA at ff_hot at 868 MHz and
-15.4 uA at 433.92 MHz, whose amplifier runs at half the header (CI 000b424, extracted). The
+15.4 uA at 433.92 MHz, whose amplifier runs at half the header (CI 27390f0, extracted). The
 bandsel rows hold in both bands in the same run: the idle band's amplifier draws at most 7.4e-8 uA, and the live band's select pass
 carries pb to the header gate within 3e-6 mV.
 
 The signal-to-noise row is the project's: the 125 kHz output at -55 dBm over the output noise
 of the same circuit from 117 to 133 kHz, at least 10.74 dB, 1 dB over the ratio at which the
 868 MHz pattern record decoded (Pattern result at 4 kbps). It is met at tt and ss_cold and
-not at ff_hot (8.13 dB), where it stands in the project's pending list; the schematic reaches
-10.43 dB there, and the design notes (section Signal-to-noise at 85 C) give the budget and
+not at ff_hot (8.12 dB), where it stands in the project's pending list; the schematic reaches
+10.42 dB there, and the design notes (section Signal-to-noise at 85 C) give the budget and
 what was tried. The 433.92 MHz chain runs no noise analysis; its output over the noise433
-figure is 12.5, 14.9 and 9.0 dB at tt, ss_cold and ff_hot, worked from the extracted figures of
-the table (CI 000b424).
+figure is 12.5, 15.0 and 9.1 dB at tt, ss_cold and ff_hot, worked from the extracted figures of
+the table (CI 27390f0).
 
 In the same runs fs_bias and fs_bb stay below 1 uV and ready within 1 ppm of vdd in every
 listening bench. The wake-up times are given under Power-down and wake-up. The chain's output
@@ -893,7 +921,7 @@ Per-part procedure, at the chip's production test, once for each band:
 The code may change while en is high. The benches choose the code the same way, on the
 carrier at the selected band's lna_out in an AC step at its carrier, which the output follows
 as its square. At the sign-off corners they pick codes 3 (tt), 1 (ss_cold) and 5 (ff_hot) in
-either band (CI 000b424); over the 868 MHz inductor's plus and minus 2% and the pads' plus and minus 20%
+either band (CI 27390f0); over the 868 MHz inductor's plus and minus 2% and the pads' plus and minus 20%
 the codes range from 1 to 6 (Crossings record). The tolerance record was not run in the
 433 MHz band.
 
@@ -903,7 +931,9 @@ Power-down and wake-up
 en low holds the macro in power-down. To wake it, set band and the trim code of that band,
 raise en and wait for ready. The output carries the received baseband from ready onwards,
 with its baseline settled. Lowering en returns the macro to power-down at once, from any
-phase.
+phase. Entered from listening, power-down draws 6.2, 8.3 and 46.0 nA at tt, ss_cold and ff_hot
+from 40 to 60 us after en falls (5.7, 8.2 and 44.4 nA in the 433.92 MHz band; wake and
+wake433, CI 27390f0, extracted), against 100 nA at ff_hot.
 
 band may change only while en is low. Its select lines are static logic on vdd and settle
 within nanoseconds, and in power-down pb at vdd and vb at vss hold both bands' amplifiers and
@@ -920,7 +950,15 @@ In power-down, pd is high and the always-on control holds every other block off:
 - The clock gate is closed and holds the sequencer's clock low.
 - The isolation stage drives fs_bias and fs_bb high and ready low, whatever the unpowered
   sequencer's outputs do.
-- out rests near vss (at the start of the wake bench).
+- The band-pass amplifier's hold device pulls the gate of its output device to vdd, so the
+  output stage is off whatever level that gate held when en fell.
+- out falls towards vss through the correlator's load. It follows det_n, which C1 and the
+  feedback resistors join to it and which discharges more slowly in the cold (the crossings'
+  wake deck at ss_rc_low on commit 27390f0, run again with det_n written out: det_n 27 mV and
+  out 71 mV 60 us after en falls, from 1.07 V). From 40 to
+  60 us after en falls from listening, out is at most 90, 154 and 44 mV at tt, ss_cold and
+  ff_hot in either band (wake, CI 27390f0). Entered from the operating point with en low, as
+  the wake bench starts, out is near vss.
 
 The clock may keep running in power-down.
 
@@ -941,7 +979,7 @@ When en rises, the macro wakes in this order:
 
 Each time below is taken where a signal crosses half of vdd (the switched rail at 0.9 of
 vdd), from en's crossing unless the table names the clear's release. The times come from the
-wake bench at 868 MHz, run with wur_det and wur_bbamp extracted (CI 000b424). The wake433
+wake bench at 868 MHz, run with wur_det and wur_bbamp extracted (CI 27390f0). The wake433
 bench of the same run gives every time within 0.4 ns of these.
 
 .. list-table::
@@ -1075,10 +1113,10 @@ bench driven at det_p gives f_det and the band-pass. Each band has its own param
 fitted with that band's front end at its carrier (``model/bench.py --band 433`` for 433.92
 MHz). The sign-off's benches ``model`` and ``model433`` then run the model and the transistor
 chain of their band with the same keying at -55 dBm and print the difference of their 125 kHz
-amplitudes. In the 2-core CI run of commit 000b424 the model gave 259.5, 305.8 and 192.8 uVp at
-tt, ss_cold and ff_hot against the extracted chain's 246.6, 282.3 and 186.8 uVp at 868 MHz
-(+0.44, +0.69 and +0.27 dB), and 305.1, 380.6 and 216.7 uVp against 285.5, 349.1 and 206.8 uVp
-at 433.92 MHz (+0.57, +0.75 and +0.40 dB), each chain at its searched trim code.
+amplitudes. In the 2-core CI run of commit 27390f0 the model gave 258.7, 305.1 and 192.7 uVp at
+tt, ss_cold and ff_hot against the extracted chain's 245.9, 281.5 and 186.6 uVp at 868 MHz
+(+0.44, +0.70 and +0.28 dB), and 304.0, 378.2 and 217.0 uVp against 287.4, 349.5 and 208.0 uVp
+at 433.92 MHz (+0.49, +0.69 and +0.37 dB), each chain at its searched trim code.
 
 .. list-table::
    :header-rows: 1
@@ -1175,7 +1213,11 @@ at 433.92 MHz (+0.57, +0.75 and +0.40 dB), each chain at its searched trim code.
 The parameters come from ``make modelfit`` on commit 2aaa92e (wur_det and wur_bbamp
 extracted, the front end at each corner's searched trim code), which writes them to
 ``build/modelfit/spec/modelfit/CORNER/model_parameters.txt`` and, for 433.92 MHz,
-``build/modelfit/spec/modelfit433/CORNER/model_parameters.txt``. The band-pass parameters
+``build/modelfit/spec/modelfit433/CORNER/model_parameters.txt``. They were not fitted again
+by ``make modelfit`` after wur_bbamp gained its power-down hold device; the model benches of
+the CI run of commit 27390f0, which fit them anew at each corner and band, gave every
+parameter within 0.15% of the table (f_loop and q_loop through their product), and the
+transfer and pattern records below stand from commit 2aaa92e. The band-pass parameters
 agree between the bands, because everything from det_p on is shared; the 433 MHz front end
 converts about 18% more power into drop at tt. Since the op-amp's common-gate compensation, the
 band-pass stage's high side is one real pole: the fit drives q_loop towards zero and f_loop

@@ -190,6 +190,44 @@ Bias tree
   0.90 mV at ss_cold, far above the 10 uV allowed for a release step. The line now runs at
   1 uA at all times (four units in its diode) and has no boost.
 
+Power-down entered from listening
+---------------------------------
+
+Power-down drew 261.3 nA at 868 MHz and 259.7 nA at 433.92 MHz at ff_hot, against the
+specification's 100 nA, when en fell while the macro listened with ready high (the wake
+benches of commit 27390f0, which let en fall 60 us after ready and average the supply current
+from 40 to 60 us after the fall, run by ``signoff sim`` at ff_hot with the amplifier of commit
+5272b3b, extracted). out was still at 278 mV. The pd and pd433 benches start from the
+operating point with en low, and every wake bench started from it too, so no bench had entered
+power-down from listening.
+
+Cause: nb's clamp in the bias tree turns off wur_bbamp's tail, its output sinks and its
+common-gate buffers, but left stage1, the gate of the output device xmcs, floating at its
+listening level. xmcs stayed on and drove out into the correlator's 2 MOhm until leakage
+through the mirror load lifted stage1 to vdd.
+
+Fix: xmpd, a pfet_01v8_hvt of w = 0.5 and l = 0.5 um from vdd to stage1 with its gate on pdb
+(a new port of wur_bbamp), pulls stage1 to vdd while pdb is low. It is drawn in the output
+device's well, 0.7 um beyond it so that the p+ implants keep 0.38 um apart. Off, it leaks
+0.04 pA at ff (85 C, 1.98 V, 0.6 V across it), where a minimum pfet_01v8 leaks 4.6 nA
+(an operating point of the two devices alone, a deck not kept), so it was taken as long and
+hvt as the macro's other pull-ups. With it the same benches read 45.97 nA and 44.36 nA at
+ff_hot, extracted; the CI run of commit 27390f0 gives 6.21, 8.34 and 45.97 nA at tt, ss_cold
+and ff_hot at 868 MHz and 5.69, 8.17 and 44.36 nA at 433.92 MHz. Against the amplifier of
+commit 5272b3b at ff_hot (``signoff sim``, extracted, both on this machine) the supply
+rejection went from 53.17 to 53.04 dB at 868 MHz and from 53.97 to 53.83 dB at 433.92 MHz,
+and the band-pass loop margin from 77.04 to 76.99 degrees; the cause of the 0.13 dB was not
+looked for. In the CI run of commit 27390f0 the nominal chain outputs moved by -0.3% at
+868 MHz and +0.7% at 433.92 MHz against the CI run of commit 000b424, and the lowest of the
+five mismatch samples at each corner by up to -1.2%; whether the new device changes the
+mismatch draws of the other devices was not analysed.
+
+out then falls towards vss with det_n, which C1 and the feedback resistors join to it: from
+40 to 60 us after en falls it is at most 90, 154 and 44 mV at tt, ss_cold and ff_hot (CI run of
+commit 27390f0), and at the ss_rc_low crossing det_n was 27 mV and out 71 mV 60 us after the
+fall (the crossings' wake deck of that commit, run again with det_n written out), while the
+output stage is held off by stage1 at vdd and nb at vss.
+
 Supply rejection
 ----------------
 
@@ -973,16 +1011,16 @@ runs on one core in the sign-off (commit 006b1c5). A 2-core run is estimated as 
 CPU-minutes of every run in CI plus the longest single run, and the estimate must stay at
 100 minutes or less, which leaves room for the build and the unit tests.
 
-The ledger below is the CI run of commit 000b424 (both bands): ``.ci/run`` in a clean clone
-with an empty HOME and a bare environment, restricted to two cores with ``taskset -c 0,1``, so
-that the sign-off ran with ``-j 2``, on an 8-core machine (AMD EPYC) whose other six cores ran
-the mismatch record, the crossings, the schematic record and the model's records at the same
-time. It gave SIGNOFF PASS on wur_bbamp and wur_det and SIGNOFF OPEN on the macro, whose one
-failing row is the pending signal-to-noise row, in 67.0 minutes. Each run's time is taken from
-its folder's files (first written to last written), which on two jobs for two cores is its CPU
-time; the sum, 130.4, agrees with ``/usr/bin/time`` (131.0 CPU-minutes for the whole run,
-build, unit tests, drawn checks and fault runs included). A tt chain run took 4.29 minutes in
-it, its noise analysis included.
+The ledger below is the CI run of commit 27390f0 (the band-pass amplifier's power-down hold
+and the wake benches' return to power-down): ``.ci/run`` in a clean clone with an empty HOME
+and a bare environment, restricted to two cores with ``taskset -c 0,1``, so that the sign-off
+ran with ``-j 2``, on the 8-core machine (AMD EPYC) whose other six cores ran the crossings
+and the schematic record (three jobs each) for the first 28 minutes and the mismatch record
+(three jobs) from the 26th minute to the end. It gave SIGNOFF PASS on wur_bbamp and wur_det and SIGNOFF OPEN on the
+macro, whose one failing row is the pending signal-to-noise row (8.12 dB at ff_hot), in 60.9
+minutes and 119.3 CPU-minutes (``/usr/bin/time``). Each run's time is taken from its folder's
+files (first written to last written); their sum is 118.5. A tt chain run took 3.26 minutes in
+it, its noise analysis included, and the 18 chain runs 3.54 minutes on average.
 
 .. list-table::
    :header-rows: 1
@@ -995,58 +1033,58 @@ it, its noise analysis included.
    * - chain (with its noise)
      - ellwakerx
      - 18 (15 mismatch samples, 3 nominal)
-     - 4.06
-     - 73.1
+     - 3.54
+     - 63.7
    * - model (front end, band-pass, model, chain)
      - ellwakerx
      - 3
-     - 5.56
-     - 16.7
-   * - wake
+     - 4.88
+     - 14.6
+   * - wake (to 185 us)
      - ellwakerx
      - 3
-     - 3.51
-     - 10.5
+     - 3.57
+     - 10.7
+   * - wake433 (to 185 us)
+     - ellwakerx
+     - 3
+     - 2.84
+     - 8.5
    * - model433
      - ellwakerx
      - 3
-     - 2.41
-     - 7.2
-   * - wake433
-     - ellwakerx
-     - 3
-     - 2.27
+     - 2.28
      - 6.8
    * - chain433
      - ellwakerx
      - 3
-     - 1.46
-     - 4.4
-   * - detconv
-     - wur_det
-     - 3
-     - 1.35
-     - 4.1
+     - 1.39
+     - 4.2
    * - chain58
      - ellwakerx
      - 1
-     - 3.89
-     - 3.9
+     - 3.42
+     - 3.4
+   * - detconv
+     - wur_det
+     - 3
+     - 1.11
+     - 3.3
    * - seqflow
      - ellwakerx
      - 1
-     - 1.20
-     - 1.2
+     - 1.06
+     - 1.1
    * - pd and pd433
      - ellwakerx
      - 6
-     - 0.19
-     - 1.1
+     - 0.14
+     - 0.9
    * - s11, s11_433, rfloop, rfloop433, noise, noise433, loop, bandsel, psrr, psrr433, bandpass, seqbench
      - ellwakerx
      - 34
-     - 0.04
-     - 1.3
+     - 0.03
+     - 1.1
    * - bbloop
      - wur_bbamp
      - 3
@@ -1056,38 +1094,47 @@ it, its noise analysis included.
      -
      -
      -
-     - 0.6
+     - 0.8
    * - total (``/usr/bin/time``)
      -
      -
      -
-     - 131.0
+     - 119.3
 
-The 2-core estimate is 131.0 / 2 + 5.84 (the longest run, the model bench at tt) = 71.3
-minutes, within the 100 minutes allowed; the run itself took 67.0 minutes. The second band
-added 19.6 CPU-minutes of its own benches (chain433, wake433, model433, pd433 and the short
-ones), and every 868 MHz run grew as well: the tt chain took 4.29 minutes against 3.00 in the
-CI run of commit f8e1003, which ran with nothing beside it. Part of that is the second front
-end and follower in every deck, and part the six busy cores beside this run (about 15% in the
-ledger of commit 9eb0b74); the two were not separated. Scaled by the tt chain's time, the
-estimate is about 84 minutes on the Intel Xeon machine of the earlier ledgers (5.06 minutes a
-tt chain), and it would pass 100 minutes on a machine whose tt chain takes about 6.0 minutes
-in the same conditions.
+The 2-core estimate is 119.3 / 2 + 4.94 (the longest run, the model bench at tt) = 64.6
+minutes, within the 100 minutes allowed; the run itself took 60.9 minutes. The machine was
+less loaded than in the ledger of commit 000b424 below, so the two are compared in chain runs:
+that run's work was 131.0 / 4.06 = 32.3 average chain runs, this one's 119.3 / 3.54 = 33.7,
+4% more, which is the longer wake benches (3.57 and 2.84 CPU-minutes a run against 3.51 and
+2.27 there, while a chain run took 13% less). In the conditions of that ledger the estimate
+would be about 74 minutes, and scaled as there to the Intel Xeon machine of the earlier ledgers
+about 88 minutes. Scaled by this run's tt chain alone (3.26 minutes, below its own average
+chain run) to that machine's 5.06 minutes a tt chain, it reads 100.3 minutes; one chain run is
+a noisy yardstick on a shared machine, and the average of the 18 is taken above.
 
-The last run of this landing, a clean clone of commit f065e00 (the register's 1 kOhm outputs
+The ledger before this one was the CI run of commit 000b424 (both bands), restricted to two
+cores the same way beside six cores of records: SIGNOFF OPEN on the macro with the pending
+signal-to-noise row, 67.0 minutes and 131.0 CPU-minutes (chain 73.1 over 18 runs, model 16.7,
+wake 10.5, model433 7.2, wake433 6.8, chain433 4.4, detconv 4.1, chain58 3.9, seqflow 1.2,
+pd and pd433 1.1, the short benches 1.3, bbloop 0.1, build and checks 0.6), a tt chain run of
+4.29 minutes, and an estimate of 131.0 / 2 + 5.84 (the model bench at tt) = 71.3 minutes,
+about 84 scaled by the tt chain to the Intel Xeon machine (5.06 minutes a tt chain). The
+second band had added 19.6 CPU-minutes of its own benches.
+
+The last run of the second band's landing, a clean clone of commit f065e00 (the register's 1 kOhm outputs
 and the records) with ``.ci/run`` on all eight cores, an empty HOME and no other work on the
 machine, gave SIGNOFF PASS on wur_bbamp and wur_det and SIGNOFF OPEN on the macro in 15.5
 minutes and 109.1 CPU-minutes, with a tt chain run of 3.39 minutes. The chain at ff_hot read
 186.6 uVp and 8.12 dB there, against 186.9 uVp and 8.13 dB in the 2-core run of 000b424.
 
-The ledger before this one was the CI run of commit f8e1003 (the clock gate's latch) on two
+The ledger before that was the CI run of commit f8e1003 (the clock gate's latch) on two
 cores of the same machine with no other work on it: 85.5 CPU-minutes (chain 55.1, chain58 2.8,
 model 13.1, wake 7.8, detconv 3.8, seqflow 1.2, pd 0.5, the short benches 0.6, build and checks
 0.7), a tt chain run of 3.00 minutes, an estimate of 85.5 / 2 + 4.50 (the model bench at
 ss_cold) = 47.2 minutes and a run of 44.6 minutes. The same commit on all eight cores of the
 machine with no other work took 14.8 minutes and 86.4 CPU-minutes (tt chain 3.22 minutes).
 
-The ledger before this one was the CI run of commit aa6e051 (the feedback resistor in
+The ledger before that one was the CI run of commit aa6e051 (the feedback resistor in
 segments, the chain's own noise analysis with the sparse solver, the noise bench at every
 corner) on two cores of the Intel Xeon machine, whose other six cores ran records for the
 first 50 minutes: 150.7 CPU-minutes (chain 93.1, chain58 5.1, model 22.8, wake 19.3, detconv
@@ -1160,6 +1207,16 @@ Scaled to the 5.53-minute chain, the total was 202.7 CPU-minutes and the estimat
 
 Wake bench
 ~~~~~~~~~~
+
+Since commit 27390f0 en falls at 125 us, 60 us after ready, and the run ends at 185 us, so
+that the bench also returns the macro to power-down from listening (section Power-down
+entered from listening). The figures of the wake-up are taken as before: ``analysis/baseline.py``
+reads the waveform up to 120 us (``--until``), and the listening current is averaged from 100
+to 120 us. At ff_hot the first 120 us gave the figures of the CI run of commit 000b424 in every
+digit that the README prints (58.5 us, 18.9 uA and 0.105 uV at 868 MHz, with the amplifier of
+commit 5272b3b). The longer run cost 3.57 and 2.84 CPU-minutes a run of wake and wake433 in
+the CI run of commit 27390f0, against 3.51 and 2.27 in that of commit 000b424 (different
+loads on the machine; see the CPU ledger).
 
 The wake bench runs 120 us instead of 200 (commit a38829c). ready rises about 58.5 us after
 en at 5 us, so the fit of ``analysis/baseline.py`` gets about 56 us of tail, and a ready as
@@ -1575,9 +1632,8 @@ Mismatch record
 least output, with 30 fixed-seed mismatch samples each, on the merged extractions of the drawn
 cells (``mismatch/ellwakerx_mismatch.toml``). Each chain sample searches its own trim code,
 and the 868 MHz chain runs the output noise of its own circuit before the transient. Every
-sample picked code 5 in both bands. The record below was run on commit 000b424 (both bands,
-the board with each pin at 50 Ohm and 1 GOhm) on 3 of the 8 cores, beside the crossings and a
-2-core CI run.
+sample picked code 5 in both bands. The record below was run on commit 27390f0 (the
+band-pass amplifier's power-down hold) on 3 of the 8 cores, beside a 2-core CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1590,50 +1646,55 @@ the board with each pin at 50 Ohm and 1 GOhm) on 3 of the 8 cores, beside the cr
      - highest
      - limit
    * - chain output at -55 dBm, 868 MHz (uVp)
-     - 186.9
-     - 170.8 (sample 1)
-     - 184.4
-     - 7.79
-     - 200.2
+     - 186.6
+     - 169.3 (sample 1)
+     - 187.0
+     - 6.40
+     - 199.4
      - at least 113
    * - output noise of the same sample (uVrms)
-     - 73.28
-     - 72.58
-     - 73.28
-     - 0.55
-     - 74.46 (sample 30)
+     - 73.29
+     - 72.02
+     - 73.35
+     - 0.57
+     - 74.30 (sample 30)
      - at most 75 (project row, nominal)
    * - signal-to-noise, 868 MHz (dB)
-     - 8.13
-     - 7.29 (sample 30)
-     - 8.01
-     - 0.35
-     - 8.77
+     - 8.12
+     - 7.38 (sample 1)
+     - 8.12
+     - 0.27
+     - 8.66
      - at least 10.74 (project row, pending)
    * - chain output at -55 dBm, 433.92 MHz (uVp)
-     - 206.8
-     - 178.8 (sample 27)
-     - 200.8
-     - 8.88
-     - 222.0
+     - 208.0
+     - 192.3 (sample 18)
+     - 206.3
+     - 6.97
+     - 217.8
      - at least 113
    * - band-pass loop phase margin (deg)
      - 77.0
      - 76.4 (sample 1)
      - 77.0
-     - 0.33
-     - 77.9
+     - 0.28
+     - 77.6
      - at least 55
 
-The lowest 868 MHz sample is 3.6 dB above the sensitivity limit and the lowest 433.92 MHz
-sample 4.0 dB. The 433.92 MHz chain has no noise analysis, so its signal-to-noise over
+The lowest 868 MHz sample is 3.5 dB above the sensitivity limit and the lowest 433.92 MHz
+sample 4.6 dB. The 433.92 MHz chain has no noise analysis, so its signal-to-noise over
 mismatch was not run. The mismatch configuration includes the macro's rows, so ``make
 mismatch`` ends with make's error on the signal-to-noise row, which stands in
-signoff/pending; every other row held. The record of commit e8a2daf (before the second band)
-gave 188.0 uVp nominal, 175.0 lowest and a standard deviation of 7.93 uVp at 868 MHz; the
-record of commit 9eb0b74 176.0, 167.7 and 6.31 uVp; the first record (commit b3e237e, before
-the RF pins) 182.8, 160.8 and 12.5 uVp and a loop margin of 60.0 degrees at its lowest. Which
-devices set the spread was not analysed.
+signoff/pending; every other row held. The record of commit 000b424, the same circuits but for
+the hold device, gave 186.9 uVp nominal, 170.8 lowest (sample 1), a mean of 184.4 and a
+standard deviation of 7.79 uVp at 868 MHz, and 206.8, 178.8 (sample 27), 200.8 and 8.88 uVp
+at 433.92 MHz. The nominal figures moved by under 0.6% while the lowest 433.92 MHz sample rose
+by 7.5% and both spreads narrowed; whether the added device changes which mismatch draw each
+device of the netlist takes was not analysed. The record of commit e8a2daf (before the second
+band) gave 188.0 uVp nominal, 175.0 lowest and a standard deviation of 7.93 uVp at 868 MHz;
+the record of commit 9eb0b74 176.0, 167.7 and 6.31 uVp; the first record (commit b3e237e,
+before the RF pins) 182.8, 160.8 and 12.5 uVp and a loop margin of 60.0 degrees at its lowest.
+Which devices set the spread was not analysed.
 
 Front-end conversion row
 ------------------------

@@ -400,3 +400,23 @@ held in that work. Four findings:
        record outside CI (``make mismatch``), as the review of the RF pins set out. The
        ledger counts every run of the landing.
      - the CPU ledger in the design notes, from a ``.ci/run`` restricted to two cores
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R31
+     - Entered from listening, power-down drew 261 nA at ff_hot: nb's clamp left the output
+       device's gate floating on.
+     - serious
+     - xmpd, an hvt pull-up on pdb, holds stage1 at vdd.
+     - ``wake`` and ``wake433`` at ff_hot (rows ``powerdown_after_listening`` and
+       ``powerdown_after_listening_433``)

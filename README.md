@@ -81,7 +81,7 @@ clk ---+-- wur_seq on the switched rail ----------------------------------------
 
 ## Results
 
-The extracted figures below come from the CI run of commit 000b424 (2026-12-22): `.ci/run`
+The extracted figures below come from the CI run of commit 27390f0 (2026-12-23): `.ci/run`
 in a clean clone with an empty HOME and a bare environment, restricted to two cores of the
 machine (`taskset -c 0,1`), which runs `signoff run` on `signoff/wur_bbamp.toml`,
 `signoff/wur_det.toml` and `signoff/ellwakerx.toml` one after another. It ended in SIGNOFF
@@ -98,33 +98,35 @@ samples, and detconv and bbloop from the drawn blocks' own configurations). Corn
 extracted transistor chain of its band; the sequencer's rows come from its RTL in Icarus and
 from the routed block.
 
-Commit 2aaa92e and the commits after it change the benches' register (1 kOhm on each trim bit
-and the band pin) and the documents, not the circuits. The signal-to-noise row's limit was
-raised from 10.66 to 10.74 dB after the run, from the pattern record of commit 2aaa92e; the
-figures below are judged against the new limit.
+Commit 27390f0 gave the band-pass amplifier its power-down hold device (design notes,
+Power-down entered from listening) and the wake benches their return to power-down; against
+the CI run of commit 000b424 before it, the nominal extracted outputs below moved by at most
+0.7% (0.06 dB), the lowest mismatch samples by at most 1.2% and the supply rejection by at
+most 0.2 dB. The signal-to-noise row's limit is 10.74 dB,
+from the pattern record of commit 2aaa92e.
 
 ### 868 MHz band
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 125 kHz output at -55 dBm, uVp | chain | at least 113 | extracted | 246.6 | 282.3 | 186.9 |
-| | | | schematic | 328.1 | 381.1 | 244.5 |
-| lowest of 5 mismatch samples at -55 dBm, uVp | chain | at least 113 | extracted | 223.3 | 251.6 | 170.8 |
-| output noise of the same circuit, uVrms | chain |  | extracted | 67.92 | 62.49 | 73.28 |
-| signal-to-noise at -55 dBm, output over its noise, dB | chain | at least 10.74 (project row, pending at ff_hot) | extracted | 11.20 | 13.10 | 8.13 |
-| | | | schematic | 13.64 | 15.65 | 10.43 |
-| lowest of 5 mismatch samples, signal-to-noise, dB | chain | (the row judges the nominal runs) | extracted | 10.40 | 12.17 | 7.41 |
-| output at -58 dBm, uVp, stretch | chain58 | at least 113 | extracted | 123.7 |  |  |
-| | | | schematic | 164.5 |  |  |
-| S11 at 868 MHz at the searched trim code, dB | s11 | at most -6; -10 at tt (stretch); -10 at every corner (project row) | extracted | -30.3 | -15.4 | -15.7 |
-| | | | schematic | -30.5 | -15.5 | -15.7 |
+| 125 kHz output at -55 dBm, uVp | chain | at least 113 | extracted | 245.9 | 281.5 | 186.6 |
+| | | | schematic | 327.2 | 380.1 | 244.2 |
+| lowest of 5 mismatch samples at -55 dBm, uVp | chain | at least 113 | extracted | 220.9 | 248.7 | 169.3 |
+| output noise of the same circuit, uVrms | chain |  | extracted | 67.92 | 62.49 | 73.29 |
+| signal-to-noise at -55 dBm, output over its noise, dB | chain | at least 10.74 (project row, pending at ff_hot) | extracted | 11.18 | 13.07 | 8.12 |
+| | | | schematic | 13.61 | 15.63 | 10.42 |
+| lowest of 5 mismatch samples, signal-to-noise, dB | chain | (the row judges the nominal runs) | extracted | 10.35 | 12.11 | 7.38 |
+| output at -58 dBm, uVp, stretch | chain58 | at least 113 | extracted | 123.3 |  |  |
+| | | | schematic | 164.1 |  |  |
+| S11 at 868 MHz at the searched trim code, dB | s11 | at most -6; -10 at tt (stretch); -10 at every corner (project row) | extracted | -30.5 | -15.5 | -15.7 |
+| | | | schematic | -30.7 | -15.6 | -15.7 |
 | trim code picked by the search | s11 |  | extracted | 3 | 1 | 5 |
-| carrier at the tank pin per volt of source, dB | s11 |  | extracted | 9.92 | 9.94 | 9.72 |
-| carrier at lna_out per volt of source, dB | s11 |  | extracted | 10.78 | 10.69 | 10.31 |
-| | | | schematic | 11.81 | 11.76 | 11.26 |
+| carrier at the tank pin per volt of source, dB | s11 |  | extracted | 9.91 | 9.93 | 9.72 |
+| carrier at lna_out per volt of source, dB | s11 |  | extracted | 10.77 | 10.67 | 10.31 |
+| | | | schematic | 11.79 | 11.75 | 11.25 |
 | output noise from 117 to 133 kHz, uVrms | noise | at most 75 (tt); at every corner (project row) | extracted | 67.9 | 62.5 | 73.3 |
 | | | | schematic | 68.3 | 62.9 | 73.6 |
-| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr | at least 40 (project row) | extracted | 55.8 | 53.2 | 53.2 |
+| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr | at least 40 (project row) | extracted | 55.6 | 53.0 | 53.0 |
 | | | | schematic | 57.2 | 56.4 | 57.7 |
 | band-pass loop phase margin, deg | loop | at least 55 | extracted | 77.4 | 78.1 | 77.0 |
 | | | | schematic | 79.5 | 79.5 | 79.7 |
@@ -132,24 +134,26 @@ figures below are judged against the new limit.
 | | | | schematic | 79.5 | 79.5 | 79.7 |
 | RF amplifier loop phase margin, deg | rfloop | at least 45 | extracted | 84.7 | 84.1 | 85.1 |
 | | | | schematic | 84.9 | 84.2 | 85.3 |
-| front-end conversion, drop of det_p against vb at -55 dBm CW, uV | detconv | at least 21 (project row) | extracted | 44.8 | 51.0 | 35.1 |
-| | | | schematic | 59.0 | 67.7 | 45.7 |
+| front-end conversion, drop of det_p against vb at -55 dBm CW, uV | detconv | at least 21 (project row) | extracted | 44.7 | 50.9 | 35.1 |
+| | | | schematic | 58.9 | 67.6 | 45.6 |
 | enable to ready, us | wake | at most 100 | extracted | 58.5 | 59.5 | 58.5 |
 | | | | schematic | 58.5 | 59.5 | 58.5 |
 | supply current when listening, bench reference excluded, uA | wake | at most 18 (tt) | extracted | 17.6 | 16.4 | 18.9 |
 | | | | schematic | 17.7 | 16.6 | 19.0 |
-| supply current in power-down, clock running, nA | pd | at most 100 (ff_hot) | extracted | 0.80 | 0.47 | 42.40 |
-| | | | schematic | 0.77 | 0.44 | 42.45 |
+| supply current in power-down, clock running, nA | pd | at most 100 (ff_hot) | extracted | 0.81 | 0.46 | 42.40 |
+| | | | schematic | 0.76 | 0.43 | 42.44 |
+| supply current 40 to 60 us after en falls from listening, clock running, nA | wake | at most 100 (ff_hot) | extracted | 6.21 | 8.34 | 45.97 |
+| | | | schematic | 5.78 | 7.67 | 45.94 |
 | largest voltage across the iref switch, V | pd | at most 1.98 (project rows) | extracted | 1.80 | 1.62 | 1.98 |
-| output baseline from ready, largest distance from final, uV | wake | at most 50 | extracted | 0.110 | 0.424 | 0.105 |
-| | | | schematic | 0.088 | 0.227 | 0.114 |
+| output baseline from ready, largest distance from final, uV | wake | at most 50 | extracted | 0.111 | 0.449 | 0.108 |
+| | | | schematic | 0.088 | 0.247 | 0.115 |
 | RF amplifier current from ready, largest distance from final, % | wake | at most 5 | extracted | 9.1e-07 | 1.5e-06 | 1.6e-06 |
 | | | | schematic | 1e-06 | 1.6e-06 | 1.6e-06 |
 | lna_out level from ready, largest distance from final, % | wake | at most 5 | extracted | 2.1e-05 | 1.1e-05 | 0.0082 |
 | | | | schematic | 2.4e-05 | 1.3e-05 | 0.0082 |
 | band-pass gain at 125 kHz, replica as the source of R1 | bandpass | at least 6.5 (project row) | extracted | 8.93 | 9.09 | 8.56 |
 | | | | schematic | 8.92 | 9.09 | 8.55 |
-| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model | within 1.5 | model against extracted | +0.442 | +0.695 | +0.272 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model | within 1.5 | model against extracted | +0.439 | +0.701 | +0.280 |
 | sequencer testbench failures | seqbench | 0 | RTL, Icarus | 0 | | |
 | unknown outputs after reset | seqbench | 0 | RTL, Icarus | 0 | | |
 | worst setup slack after routing, slow Liberty, 5% derate, ns | seqflow | at least 0 | routed block | 19.43 | | |
@@ -160,16 +164,16 @@ figures below are judged against the new limit.
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 125 kHz output at -55 dBm, uVp | chain433 | at least 113 | extracted | 285.5 | 349.1 | 206.8 |
-| | | | schematic | 358.5 | 445.7 | 254.5 |
+| 125 kHz output at -55 dBm, uVp | chain433 | at least 113 | extracted | 287.4 | 349.5 | 208.0 |
+| | | | schematic | 358.9 | 446.5 | 254.9 |
 | S11 at 433.92 MHz at the searched trim code, dB | s11_433 | at most -6; -10 (project row) | extracted | -22.1 | -21.9 | -13.7 |
-| | | | schematic | -22.1 | -21.9 | -13.7 |
+| | | | schematic | -22.1 | -22.0 | -13.7 |
 | trim code picked by the search | s11_433 |  | extracted | 3 | 1 | 5 |
-| carrier at lna_out_433 per volt of source, dB | s11_433 |  | extracted | 11.52 | 11.64 | 10.86 |
-| | | | schematic | 12.27 | 12.46 | 11.53 |
+| carrier at lna_out_433 per volt of source, dB | s11_433 |  | extracted | 11.51 | 11.64 | 10.86 |
+| | | | schematic | 12.26 | 12.46 | 11.53 |
 | output noise from 117 to 133 kHz, uVrms | noise433 | at most 75 | extracted | 67.9 | 62.5 | 73.3 |
 | | | | schematic | 68.3 | 62.9 | 73.6 |
-| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr433 | at least 40 | extracted | 56.3 | 53.9 | 54.0 |
+| supply rejection, vdd to out, worst from 117 to 133 kHz, dB | psrr433 | at least 40 | extracted | 56.1 | 53.8 | 53.8 |
 | | | | schematic | 57.4 | 58.2 | 58.5 |
 | RF amplifier loop phase margin, deg | rfloop433 | at least 45 | extracted | 86.6 | 86.1 | 86.8 |
 | | | | schematic | 86.7 | 86.2 | 86.9 |
@@ -177,21 +181,23 @@ figures below are judged against the new limit.
 | | | | schematic | 58.5 | 59.5 | 58.5 |
 | supply current when listening, bench reference excluded, uA | wake433 | at most 18 (tt) | extracted | 14.6 | 13.8 | 15.4 |
 | | | | schematic | 14.7 | 14.0 | 15.5 |
-| supply current in power-down, band high, clock running, nA | pd433 | at most 100 (ff_hot) | extracted | 0.81 | 0.48 | 42.40 |
-| | | | schematic | 0.77 | 0.46 | 42.45 |
-| output baseline from ready, largest distance from final, uV | wake433 | at most 50 | extracted | 0.110 | 0.408 | 0.105 |
-| | | | schematic | 0.088 | 0.215 | 0.109 |
+| supply current in power-down, band high, clock running, nA | pd433 | at most 100 (ff_hot) | extracted | 0.82 | 0.48 | 42.41 |
+| | | | schematic | 0.78 | 0.44 | 42.45 |
+| supply current 40 to 60 us after en falls from listening, band high, clock running, nA | wake433 | at most 100 (ff_hot) | extracted | 5.69 | 8.17 | 44.36 |
+| | | | schematic | 5.26 | 7.50 | 44.32 |
+| output baseline from ready, largest distance from final, uV | wake433 | at most 50 | extracted | 0.111 | 0.432 | 0.107 |
+| | | | schematic | 0.088 | 0.234 | 0.109 |
 | RF amplifier current from ready, largest distance from final, % | wake433 | at most 5 | extracted | 1.8e-06 | 2.6e-06 | 1.2e-06 |
 | | | | schematic | 1.9e-06 | 2.9e-06 | 1.4e-06 |
-| lna_out_433 level from ready, largest distance from final, % | wake433 | at most 5 | extracted | 2.2e-05 | 1.2e-05 | 0.0066 |
+| lna_out_433 level from ready, largest distance from final, % | wake433 | at most 5 | extracted | 2.3e-05 | 1.2e-05 | 0.0066 |
 | | | | schematic | 2.6e-05 | 1.4e-05 | 0.0066 |
 | idle band amplifier current, either band, uA | bandsel | at most 0.01 (project row) | extracted | 9.4e-11 | 4.3e-14 | 7.4e-08 |
 | | | | schematic | 9.4e-11 | 4.3e-14 | 7.4e-08 |
 | live band amplifier header current, lower band of the two, uA | bandsel | at least 1 (project row) | extracted | 3.18 | 2.72 | 3.66 |
 | | | | schematic | 3.18 | 2.72 | 3.66 |
-| det_n - det_p at the operating point, either band, mV | bandsel | at most 5 (project row) | extracted | 5.5e-07 | 7.1e-07 | 7.1e-06 |
+| det_n - det_p at the operating point, either band, mV | bandsel | at most 5 (project row) | extracted | 5.5e-07 | 7.2e-07 | 7.1e-06 |
 | | | | schematic | 5.5e-07 | 6.9e-07 | 7.1e-06 |
-| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model433 | within 1.5 | model against extracted | +0.574 | +0.750 | +0.404 |
+| envelope model minus transistor chain, 125 kHz amplitude at -55 dBm, dB | model433 | within 1.5 | model against extracted | +0.486 | +0.686 | +0.367 |
 
 The supply current is bound at tt only; at ff_hot the RF amplifier's header raises its
 current with temperature by design (the design notes' section RF pins and tank trim). The
@@ -210,25 +216,22 @@ schematic and layout by the band-pass gain row, fs_bb released with fs_bias in t
 sequencer's testbench, and the band select lines swapped by the band selection bench's offset
 row.
 
-The 30-sample mismatch record at ff_hot in both bands (lowest sample 170.8 uVp at 868 MHz and
-178.8 uVp at 433.92 MHz), the convergence check at every corner, the CPU ledger, the budget of
+The 30-sample mismatch record at ff_hot in both bands (lowest sample 169.3 uVp at 868 MHz and
+192.3 uVp at 433.92 MHz), the convergence check at every corner, the CPU ledger, the budget of
 the RF pins and the signal-to-noise budget are in `doc/design_notes.rst`; the crossings of
 both bands and the inductor and pad tolerance record are in `doc/crossings.rst`. At the
 crossings the noise at ff_rc_high (83.52 uVrms at 868 MHz, 83.56 uVrms at 433.92 MHz) and
 the signal-to-noise at ff_rc_high and ff_hot_lowv miss, listed in `signoff/pending`; every
 other row checked there was met but the listening current, which is bound at tt only.
-`make pattern` decodes the 4 kbps wake-up pattern at -55 dBm at every corner in both bands
+`make pattern` on commit 2aaa92e decodes the 4 kbps wake-up pattern at -55 dBm at every corner in both bands
 (doc/datasheet.rst, Pattern result at 4 kbps).
 
-The CI run above took 67.0 minutes on two cores and 131.0 CPU-minutes (`/usr/bin/time`),
-while the other six cores of the machine ran the mismatch record, the crossings, the schematic
-record and the model's records. One tt chain run took 4.29 minutes in it. The ledger's 2-core
-estimate, half the CPU-minutes plus the longest run (the model bench at tt, 5.84 minutes), is
-71.3 minutes on this machine. The last run before landing, a clean clone of commit f065e00
-with `.ci/run` on all eight cores, an empty HOME and no other work on the machine, ended the
-same way (SIGNOFF PASS on both drawn blocks, SIGNOFF OPEN on the macro with the one pending
-row, 8.12 dB at ff_hot) in 15.5 minutes and 109.1 CPU-minutes, with a tt chain run of 3.39
-minutes.
+The CI run above took 60.9 minutes on two cores and 119.3 CPU-minutes (`/usr/bin/time`),
+while the other six cores of the machine ran the crossings, the schematic record and the
+mismatch record. One tt chain run took 3.26 minutes in it, and a chain run 3.54 minutes on
+average. The ledger's 2-core estimate, half the CPU-minutes plus the longest run (the model
+bench at tt, 4.94 minutes), is 64.6 minutes on this machine; the ledger in
+`doc/design_notes.rst` compares it with the earlier runs.
 
 ## Set-up
 
