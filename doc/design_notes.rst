@@ -208,11 +208,12 @@ through the mirror load lifted stage1 to vdd.
 
 Fix: xmpd, a pfet_01v8_hvt of w = 0.5 and l = 0.5 um from vdd to stage1 with its gate on pdb
 (a new port of wur_bbamp), pulls stage1 to vdd while pdb is low. It is drawn in the output
-device's well, 0.7 um beyond it so that the p+ implants keep 0.38 um apart. Off, it leaks
+device's well, 0.7 um beyond it: drawn 0.6 um beyond, its p+ implant stood 0.35 um from the
+output device's and failed the kit's KLayout rule psdm.1 (0.38 um). Off, it leaks
 0.04 pA at ff (85 C, 1.98 V, 0.6 V across it), where a minimum pfet_01v8 leaks 4.6 nA
 (an operating point of the two devices alone, a deck not kept), so it was taken as long and
 hvt as the macro's other pull-ups. With it the same benches read 45.97 nA and 44.36 nA at
-ff_hot, extracted; the CI run of commit 27390f0 gives 6.21, 8.34 and 45.97 nA at tt, ss_cold
+ff_hot (``signoff sim`` of commit 27390f0, extracted); the CI run of commit 27390f0 gives 6.21, 8.34 and 45.97 nA at tt, ss_cold
 and ff_hot at 868 MHz and 5.69, 8.17 and 44.36 nA at 433.92 MHz. Against the amplifier of
 commit 5272b3b at ff_hot (``signoff sim``, extracted, both on this machine) the supply
 rejection went from 53.17 to 53.04 dB at 868 MHz and from 53.97 to 53.83 dB at 433.92 MHz,
