@@ -148,10 +148,16 @@ meas tran idd_avg avg i(vdd) from=100u to=120u
 let idd_active_ua = -idd_avg * 1e6
 echo "idd_active_ua = $&idd_active_ua"
 
-* return to power-down from listening: supply current, out and ready 40 to 60 us after en falls
+* return to power-down from listening: supply current, out and ready 40 to 60 us after en falls,
+* taken only if ready stayed high from its rise until en fell
 let t_off = -1
 meas tran t_off when v(en)=$&half fall=1
+let ready_min_on = -1
 if t_off > t_ready & t_ready > t_en & t_en > 0
+  let on_from = t_ready + 1u
+  meas tran ready_min_on min v(ready) from=$&on_from to=$&t_off
+end
+if t_off > t_ready & t_ready > t_en & t_en > 0 & ready_min_on > half
   let from = t_off + 40u
   let to = t_off + 60u
   meas tran idd_off avg i(vdd) from=$&from to=$&to
@@ -163,7 +169,7 @@ if t_off > t_ready & t_ready > t_en & t_en > 0
   meas tran ready_off max v(ready) from=$&from to=$&to
   echo "ready_pd_return_v = $&ready_off"
 else
-  echo "wake: en did not fall after ready"
+  echo "wake: en did not fall while the macro listened with ready high"
 end
 
 let lna_idd = $header_id
