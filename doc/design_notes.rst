@@ -1211,7 +1211,8 @@ Wake bench
 
 Since commit 27390f0 en falls at 125 us, 60 us after ready, and the run ends at 185 us, so
 that the bench also returns the macro to power-down from listening (section Power-down
-entered from listening). The figures of the wake-up are taken as before: ``analysis/baseline.py``
+entered from listening). The power-down figures are printed only if ready stayed above half
+of vdd from 1 us after its rise until en fell (commit 4e4271b). The figures of the wake-up are taken as before: ``analysis/baseline.py``
 reads the waveform up to 120 us (``--until``), and the listening current is averaged from 100
 to 120 us. At ff_hot the first 120 us gave the figures of the CI run of commit 000b424 in every
 digit that the README prints (58.5 us, 18.9 uA and 0.105 uV at 868 MHz, with the amplifier of
