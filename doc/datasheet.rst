@@ -929,11 +929,12 @@ Power-down and wake-up
 ----------------------
 
 en low holds the macro in power-down. To wake it, set band and the trim code of that band,
-raise en and wait for ready. The output carries the received baseband from ready onwards,
-with its baseline settled. Lowering en returns the macro to power-down at once, from any
-phase. Entered from listening, power-down draws 6.2, 8.3 and 46.0 nA at tt, ss_cold and ff_hot
-from 40 to 60 us after en falls (5.7, 8.2 and 44.4 nA in the 433.92 MHz band; wake and
-wake433, CI 27390f0, extracted), against 100 nA at ff_hot.
+raise en and wait for ready. Raise en only once vdd is steady within 1.62 to 1.98 V, because
+ready does not allow for a supply that is still rising. The output carries the received
+baseband from ready onwards, with its baseline settled. Lowering en returns the macro to
+power-down at once, from any phase. Entered from listening, power-down draws 6.2, 8.3 and
+46.0 nA at tt, ss_cold and ff_hot from 40 to 60 us after en falls (5.7, 8.2 and 44.4 nA in
+the 433.92 MHz band; wake and wake433, CI 27390f0, extracted), against 100 nA at ff_hot.
 
 band may change only while en is low. Its select lines are static logic on vdd and settle
 within nanoseconds, and in power-down pb at vdd and vb at vss hold both bands' amplifiers and

@@ -420,3 +420,9 @@ Faults found after landing
      - xmpd, an hvt pull-up on pdb, holds stage1 at vdd.
      - ``wake`` and ``wake433`` at ff_hot (rows ``powerdown_after_listening`` and
        ``powerdown_after_listening_433``)
+   * - R32
+     - en raised with vdd on a 100 us ramp: ready rose before the output baseline had
+       settled.
+     - minor
+     - The datasheet: raise en once vdd is steady.
+     - none; a condition of use, with no bench in the project
