@@ -46,8 +46,9 @@ cload out 0 10p
 * ready rises about 58.5 us after en. analysis/baseline.py fits the final values on the 56 us
 * from ready to 120 us (its --until in the configuration), and the listening supply current is
 * taken over the 20 clock periods before 120 us. the power-down current is taken 40 to 60 us
-* after en falls
-.tran 20n 185u
+* after en falls, and the run goes 1 us past that window, because meas would clip a window that
+* ran past its end
+.tran 20n 186u
 
 .include band.inc
 
@@ -160,14 +161,19 @@ end
 if t_off > t_ready & t_ready > t_en & t_en > 0 & ready_min_on > half
   let from = t_off + 40u
   let to = t_off + 60u
-  meas tran idd_off avg i(vdd) from=$&from to=$&to
-  let idd_pd_return_na = -idd_off * 1e9
-  echo "idd_pd_return_na = $&idd_pd_return_na"
-  meas tran out_off max v(out) from=$&from to=$&to
-  let out_pd_return_mv = out_off * 1e3
-  echo "out_pd_return_mv = $&out_pd_return_mv"
-  meas tran ready_off max v(ready) from=$&from to=$&to
-  echo "ready_pd_return_v = $&ready_off"
+  let t_last = time[length(time) - 1]
+  if to <= t_last
+    meas tran idd_off avg i(vdd) from=$&from to=$&to
+    let idd_pd_return_na = -idd_off * 1e9
+    echo "idd_pd_return_na = $&idd_pd_return_na"
+    meas tran out_off max v(out) from=$&from to=$&to
+    let out_pd_return_mv = out_off * 1e3
+    echo "out_pd_return_mv = $&out_pd_return_mv"
+    meas tran ready_off max v(ready) from=$&from to=$&to
+    echo "ready_pd_return_v = $&ready_off"
+  else
+    echo "wake: the run ends before the window 40 to 60 us after en fell"
+  end
 else
   echo "wake: en did not fall while the macro listened with ready high"
 end
