@@ -369,8 +369,9 @@ ss_rc_low at 868 MHz, above the 18 uA that the specification binds at tt only. E
 row of the configuration held at every crossing in both bands, among them the listening
 checks, the switched rail and counter at the clear, the clock gate lag and the RF amplifiers'
 start-up. The power-down rows bind at ff_hot only; entered from listening, power-down stays
-under 47 nA at every crossing. At ss_rc_low out falls with det_n, which discharges more slowly
-in the cold (the datasheet's Power-down and wake-up). The 433 MHz band's signal-to-noise was
+under 47 nA at every crossing. These runs ended at 185 us, so their window after en fell
+closed at 185.000 us instead of 185.005 us (design notes, Wake bench). At ss_rc_low out falls
+with det_n, which discharges more slowly in the cold (the datasheet's Power-down and wake-up). The 433 MHz band's signal-to-noise was
 not run, because chain433 has no noise analysis; its peak output over the noise433 figure
 gives about 8.1 dB at ff_rc_high and 8.9 dB at ff_hot_lowv, worked from the table.
 

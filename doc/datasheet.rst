@@ -262,9 +262,13 @@ bench runs.
    * - CI 27390f0
      - ``.ci/run`` in a clean clone of commit 27390f0 on two cores, the sign-off of the macro
        and of each drawn block (wur_bbamp's own configuration extracts the cell in full)
+   * - CI 5f54fe3
+     - ``.ci/run`` in a clean clone of commit 5f54fe3 on two cores, as CI 27390f0, with the wake
+       benches run to 186 us; given for the power-down current after listening
    * - record 27390f0
      - ``signoff sim --schematic`` on commit 27390f0, each bench at each corner, no mismatch
-       samples
+       samples; its wake runs ended at 185 us, so their window 40 to 60 us after en fell closed
+       5 ns early
    * - datasheet 2aaa92e
      - the ``signoff sim`` runs of ``make datasheet`` on commit 2aaa92e, wur_det and wur_bbamp
        extracted
@@ -520,7 +524,7 @@ bench runs.
      - 6.21
      - 8.34
      - 45.97
-     - CI 27390f0
+     - CI 5f54fe3
    * -
      -
      - schematic
@@ -752,7 +756,7 @@ bench runs.
      - 5.69
      - 8.17
      - 44.36
-     - CI 27390f0
+     - CI 5f54fe3
    * -
      -
      - schematic
@@ -934,7 +938,7 @@ ready does not allow for a supply that is still rising. The output carries the r
 baseband from ready onwards, with its baseline settled. Lowering en returns the macro to
 power-down at once, from any phase. Entered from listening, power-down draws 6.2, 8.3 and
 46.0 nA at tt, ss_cold and ff_hot from 40 to 60 us after en falls (5.7, 8.2 and 44.4 nA in
-the 433.92 MHz band; wake and wake433, CI 27390f0, extracted), against 100 nA at ff_hot.
+the 433.92 MHz band; wake and wake433, CI 5f54fe3, extracted), against 100 nA at ff_hot.
 
 band may change only while en is low. Its select lines are static logic on vdd and settle
 within nanoseconds, and in power-down pb at vdd and vb at vss hold both bands' amplifiers and
@@ -956,9 +960,9 @@ In power-down, pd is high and the always-on control holds every other block off:
 - out falls towards vss through the correlator's load. It follows det_n, which C1 and the
   feedback resistors join to it and which discharges more slowly in the cold (the crossings'
   wake deck at ss_rc_low on commit 27390f0, run again with det_n written out: det_n 27 mV and
-  out 71 mV 60 us after en falls, from 1.07 V). From 40 to
-  60 us after en falls from listening, out is at most 90, 154 and 44 mV at tt, ss_cold and
-  ff_hot in either band (wake, CI 27390f0). Entered from the operating point with en low, as
+  out 71 mV 60 us after en falls, from 1.07 V). From 40 to 60 us after en falls from
+  listening, out is at most 90, 154 and 44 mV at tt, ss_cold and ff_hot in either band (wake
+  and wake433, CI 5f54fe3). Entered from the operating point with en low, as
   the wake bench starts, out is near vss.
 
 The clock may keep running in power-down.

@@ -296,7 +296,7 @@ Failures on the way, on the same AC benches:
 
 - The buffer alone gave 31 dB at ss_cold, where the input pair's drain had 0.17 V. A wider
   output device gave it headroom. An lvt output device put out at 1.72 V at ff_hot, and longer
-  output devices (L = 0.5 and 0.8 um) lost 9 to 14 dB at ss_cold, because their |vgs| rose.
+  output devices (L = 0.5 and 0.8 um) lost 9 to 14 dB at ss_cold, because their \|vgs\| rose.
 - Without the neutralizing capacitor the output device's unmatched gate-drain capacitance left
   5 to 6 mV/V. A sweep from 20 to 80 fF put the best value near 40 fF.
 - The pb cascode cut the line's current by 9% and the RF amplifier's from 6.08 to 5.54 uA
@@ -468,7 +468,7 @@ and wur_bbamp extracted (decks not kept):
   has 0.4 uA to spare.
 - Widths: the PMOS from 8 to 20 um and the NMOS from 3 to 6 um moved the carrier by 0.2 dB at
   most. With the drain junctions counted the wider pair lost 0.16 dB at tt in the chain (both
-trials with rh in xhigh_po, attempt 1 below).
+  trials with rh in xhigh_po, attempt 1 below).
 - The tank pin's ESD junction: taking it out moved the carrier by less than 0.01 dB once the
   trim had re-centred. It is not a lever.
 
@@ -1012,16 +1012,16 @@ runs on one core in the sign-off (commit 006b1c5). A 2-core run is estimated as 
 CPU-minutes of every run in CI plus the longest single run, and the estimate must stay at
 100 minutes or less, which leaves room for the build and the unit tests.
 
-The ledger below is the CI run of commit 27390f0 (the band-pass amplifier's power-down hold
-and the wake benches' return to power-down): ``.ci/run`` in a clean clone with an empty HOME
-and a bare environment, restricted to two cores with ``taskset -c 0,1``, so that the sign-off
-ran with ``-j 2``, on the 8-core machine (AMD EPYC) whose other six cores ran the crossings
-and the schematic record (three jobs each) for the first 28 minutes and the mismatch record
-(three jobs) from the 26th minute to the end. It gave SIGNOFF PASS on wur_bbamp and wur_det and SIGNOFF OPEN on the
-macro, whose one failing row is the pending signal-to-noise row (8.12 dB at ff_hot), in 60.9
-minutes and 119.3 CPU-minutes (``/usr/bin/time``). Each run's time is taken from its folder's
-files (first written to last written); their sum is 118.5. A tt chain run took 3.26 minutes in
-it, its noise analysis included, and the 18 chain runs 3.54 minutes on average.
+The ledger below is the CI run of commit 5f54fe3 (the wake benches run to 186 us, so that the
+window of the power-down current after listening is whole; section Wake bench): ``.ci/run``
+in a clean clone with an empty HOME and a bare environment, restricted to two cores with
+``taskset -c 0,1``, so that the sign-off ran with ``-j 2``, on the 8-core machine (AMD EPYC)
+with no other runs of the project beside it. It gave SIGNOFF PASS on wur_bbamp and wur_det and
+SIGNOFF OPEN on the macro, whose one failing row is the pending signal-to-noise row (8.12 dB at
+ff_hot), in 68.0 minutes and 133.6 CPU-minutes (``/usr/bin/time``). Each run's time is taken
+from its folder's files (first written to last written); their sum is 132.9. A tt chain run
+took 3.61 minutes in it, its noise analysis included, and the 18 chain runs 3.86 minutes on
+average.
 
 .. list-table::
    :header-rows: 1
@@ -1034,86 +1034,105 @@ it, its noise analysis included, and the 18 chain runs 3.54 minutes on average.
    * - chain (with its noise)
      - ellwakerx
      - 18 (15 mismatch samples, 3 nominal)
-     - 3.54
-     - 63.7
+     - 3.86
+     - 69.4
    * - model (front end, band-pass, model, chain)
      - ellwakerx
      - 3
-     - 4.88
-     - 14.6
-   * - wake (to 185 us)
+     - 5.48
+     - 16.4
+   * - wake (to 186 us)
      - ellwakerx
      - 3
-     - 3.57
-     - 10.7
-   * - wake433 (to 185 us)
+     - 3.96
+     - 11.9
+   * - wake433 (to 186 us)
      - ellwakerx
      - 3
-     - 2.84
-     - 8.5
+     - 3.73
+     - 11.2
    * - model433
      - ellwakerx
      - 3
-     - 2.28
-     - 6.8
+     - 2.68
+     - 8.0
    * - chain433
      - ellwakerx
      - 3
-     - 1.39
-     - 4.2
+     - 1.67
+     - 5.0
    * - chain58
      - ellwakerx
      - 1
-     - 3.42
-     - 3.4
+     - 3.75
+     - 3.7
    * - detconv
      - wur_det
      - 3
-     - 1.11
+     - 1.09
      - 3.3
    * - seqflow
      - ellwakerx
      - 1
-     - 1.06
-     - 1.1
+     - 1.36
+     - 1.4
    * - pd and pd433
      - ellwakerx
      - 6
-     - 0.14
-     - 0.9
+     - 0.20
+     - 1.2
    * - s11, s11_433, rfloop, rfloop433, noise, noise433, loop, bandsel, psrr, psrr433, bandpass, seqbench
      - ellwakerx
      - 34
-     - 0.03
-     - 1.1
+     - 0.04
+     - 1.2
    * - bbloop
      - wur_bbamp
      - 3
-     - 0.04
+     - 0.03
      - 0.1
    * - build, unit tests, drawn checks and fault runs
      -
      -
      -
-     - 0.8
+     - 0.7
    * - total (``/usr/bin/time``)
      -
      -
      -
-     - 119.3
+     - 133.6
 
-The 2-core estimate is 119.3 / 2 + 4.94 (the longest run, the model bench at tt) = 64.6
-minutes, within the 100 minutes allowed; the run itself took 60.9 minutes. The machine was
-less loaded than in the ledger of commit 000b424 below, so the two are compared in chain runs:
-that run's work was 131.0 / 4.06 = 32.3 average chain runs, this one's 119.3 / 3.54 = 33.7,
-4% more, which is the longer wake benches (3.57 and 2.84 CPU-minutes a run against 3.51 and
-2.27 there, while a chain run took 13% less). In the conditions of that ledger the estimate
-would be about 74 minutes, and scaled as there to the Intel Xeon machine of the earlier ledgers
-about 88 minutes. Scaled by this run's tt chain alone (3.26 minutes, below its own average
-chain run) to that machine's 5.06 minutes a tt chain, it reads 100.3 minutes; one chain run is
-a noisy yardstick on a shared machine, and the average of the 18 is taken above.
+The 2-core estimate is 133.6 / 2 + 5.85 (the longest run, the model bench at ff_hot) = 72.7
+minutes, within the 100 minutes allowed; the run itself took 68.0 minutes. The work is that of
+commit 27390f0 below and 1 us more of each wake run. Yet the macro's benches ran slower: a chain run
+took 9% longer on average (3.86 against 3.54 minutes), the model bench 12% (5.48 against
+4.88), wake433 31% (3.73 against 2.84), though in the 27390f0 run six more cores ran records
+beside it. The cause was not traced; in average chain runs the work is 133.6 / 3.86 = 34.6
+against 33.7 there, 3% more. Scaled to the Intel Xeon machine of the earlier ledgers (5.06
+minutes a tt chain run), the estimate reads 72.7 x 5.06 / 3.61 = 101.9 minutes by this run's tt
+chain and 72.7 x 5.06 / 3.86 = 95.3 by its average chain run; the 100 minutes bind the
+estimate on the machine that runs CI, here 72.7.
 
-The ledger before this one was the CI run of commit 000b424 (both bands), restricted to two
+A clean clone of commit 90dd382 (documents only, the benches of 27390f0) run with ``.ci/run``
+on all eight cores, an empty HOME and no other work on the machine, gave the same verdicts in
+17.5 minutes and 124.8 CPU-minutes, with an average chain run of 3.50 minutes.
+
+The ledger before this one was the CI run of commit 27390f0 (the band-pass amplifier's
+power-down hold and the wake benches' return to power-down), restricted to two cores the same
+way, whose other six cores ran the crossings and the schematic record for the first 28 minutes
+and the mismatch record from the 26th minute to the end: SIGNOFF OPEN on the macro with the
+pending signal-to-noise row, 60.9 minutes and 119.3 CPU-minutes (chain 63.7 over 18 runs,
+model 14.6, wake 10.7 and wake433 8.5 with runs to 185 us, model433 6.8, chain433 4.2, chain58
+3.4, detconv 3.3, seqflow 1.1, pd and pd433 0.9, the short benches 1.1, bbloop 0.1, build and
+checks 0.8), a tt chain run of 3.26 minutes and an average chain run of 3.54, and an estimate
+of 119.3 / 2 + 4.94 (the model bench at tt) = 64.6 minutes. Against the ledger of commit
+000b424 below, its work was 4% more in average chain runs (the longer wake benches: 3.57 and
+2.84 CPU-minutes a run against 3.51 and 2.27 there). In the conditions of that ledger its
+estimate would be about 74 minutes, and scaled as there to the Intel Xeon machine about 88
+minutes; scaled by its tt chain alone to that machine's 5.06 minutes a tt chain, it read 100.3
+minutes, one chain run being a noisy yardstick on a shared machine.
+
+The ledger before that was the CI run of commit 000b424 (both bands), restricted to two
 cores the same way beside six cores of records: SIGNOFF OPEN on the macro with the pending
 signal-to-noise row, 67.0 minutes and 131.0 CPU-minutes (chain 73.1 over 18 runs, model 16.7,
 wake 10.5, model433 7.2, wake433 6.8, chain433 4.4, detconv 4.1, chain58 3.9, seqflow 1.2,
@@ -1209,12 +1228,17 @@ Scaled to the 5.53-minute chain, the total was 202.7 CPU-minutes and the estimat
 Wake bench
 ~~~~~~~~~~
 
-Since commit 27390f0 en falls at 125 us, 60 us after ready, and the run ends at 185 us, so
-that the bench also returns the macro to power-down from listening (section Power-down
-entered from listening). The power-down figures are printed only if ready stayed above half
-of vdd from 1 us after its rise until en fell (commit 4e4271b). The figures of the wake-up are taken as before: ``analysis/baseline.py``
-reads the waveform up to 120 us (``--until``), and the listening current is averaged from 100
-to 120 us. At ff_hot the first 120 us gave the figures of the CI run of commit 000b424 in every
+Since commit 27390f0 en falls at 125 us, 60 us after ready, so that the bench also returns
+the macro to power-down from listening (section Power-down entered from listening). The
+power-down figures are printed only if ready stayed above half of vdd from 1 us after its rise
+until en fell (commit 4e4271b), and only if the window 40 to 60 us after en fell ends within
+the run (commit 5f54fe3). The run ends at 186 us. It ended at 185 us before, and the window,
+which ends at 185.005 us, ran past it: ngspice's meas clips such a window at the run's end
+without a word, so the CI run of commit 27390f0 averaged from 165.005 to 185.000 us. At
+ff_hot, ``signoff sim`` of wake on commit 5f54fe3 (extracted core) read 45.9695 nA over the
+whole window, against 45.9689 nA over the clipped one in that CI run. The figures of the
+wake-up are taken as before: ``analysis/baseline.py`` reads the waveform up to 120 us
+(``--until``), and the listening current is averaged from 100 to 120 us. At ff_hot the first 120 us gave the figures of the CI run of commit 000b424 in every
 digit that the README prints (58.5 us, 18.9 uA and 0.105 uV at 868 MHz, with the amplifier of
 commit 5272b3b). The longer run cost 3.57 and 2.84 CPU-minutes a run of wake and wake433 in
 the CI run of commit 27390f0, against 3.51 and 2.27 in that of commit 000b424 (different

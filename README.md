@@ -102,8 +102,12 @@ Commit 27390f0 gave the band-pass amplifier its power-down hold device (design n
 Power-down entered from listening) and the wake benches their return to power-down; against
 the CI run of commit 000b424 before it, the nominal extracted outputs below moved by at most
 0.7% (0.06 dB), the lowest mismatch samples by at most 1.2% and the supply rejection by at
-most 0.2 dB. The signal-to-noise row's limit is 10.74 dB,
-from the pattern record of commit 2aaa92e.
+most 0.2 dB. In that run the wake benches ended at 185 us, so the window 40 to 60 us after en
+fell closed 5 ns early; the 2-core CI run of commit 5f54fe3, whose wake benches run to 186 us,
+gave the same extracted power-down figures after listening to the digits printed below
+(design notes, Wake bench); the schematic figures of those rows come from runs that ended at
+185 us. The signal-to-noise row's limit is 10.74 dB, from the pattern record of commit
+2aaa92e.
 
 ### 868 MHz band
 
@@ -228,10 +232,12 @@ other row checked there was met but the listening current, which is bound at tt 
 
 The CI run above took 60.9 minutes on two cores and 119.3 CPU-minutes (`/usr/bin/time`),
 while the other six cores of the machine ran the crossings, the schematic record and the
-mismatch record. One tt chain run took 3.26 minutes in it, and a chain run 3.54 minutes on
-average. The ledger's 2-core estimate, half the CPU-minutes plus the longest run (the model
-bench at tt, 4.94 minutes), is 64.6 minutes on this machine; the ledger in
-`doc/design_notes.rst` compares it with the earlier runs.
+mismatch record. The 2-core CI run of commit 5f54fe3, the same circuits with the wake benches
+1 us longer, took 68.0 minutes and 133.6 CPU-minutes with no other runs of the project beside
+it; one tt chain run took 3.61 minutes in it, and a chain run 3.86 minutes on average. Its
+2-core estimate, half the CPU-minutes plus the longest run (the model bench at ff_hot, 5.85
+minutes), is 72.7 minutes on this machine; the CPU ledger in `doc/design_notes.rst` compares
+it with the earlier runs.
 
 ## Set-up
 
